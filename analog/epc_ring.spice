@@ -1,0 +1,86 @@
+.subckt epc_ring vinp vinm arm start tap_x tap_y vdd vss
+
+* CONTROL
+Xarmb armb arm vdd vss sg13g2_inv_1
+Xarmi arm_i armb vdd vss sg13g2_inv_1
+Xrunb runb arm start vdd vss sg13g2_nand2_1
+Xrun run runb vdd vss sg13g2_inv_2               ; both NAND start pins and ten reset gates
+Xhold hold armb start vdd vss sg13g2_nor2_1
+
+* FOOT
+XMF foot arm_i vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u         ; about 10 mV drop with two cells pulling
+XMFP foot arm_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u     ; holds the starving sources high while disarmed
+Cfoot foot vss 5f                                  ; wire estimate
+
+* RING
+Xnand1 s15 run y1 vdd vss epc_nand
+Xc0 y1 s0 vinm foot vdd vss epc_cell
+Xc1 s0 s1 vinp foot vdd vss epc_cell
+Xc2 s1 s2 vinm foot vdd vss epc_cell
+Xc3 s2 s3 vinp foot vdd vss epc_cell
+Xc4 s3 s4 vinm foot vdd vss epc_cell
+Xc5 s4 s5 vinp foot vdd vss epc_cell
+Xc6 s5 s6 vinm foot vdd vss epc_cell
+Xc7 s6 s7 vinp foot vdd vss epc_cell
+Xnand2 s7 run y2 vdd vss epc_nand
+Xc8 y2 s8 vinp foot vdd vss epc_cell
+Xc9 s8 s9 vinm foot vdd vss epc_cell
+Xc10 s9 s10 vinp foot vdd vss epc_cell
+Xc11 s10 s11 vinm foot vdd vss epc_cell
+Xc12 s11 s12 vinp foot vdd vss epc_cell
+Xc13 s12 s13 vinm foot vdd vss epc_cell
+Xc14 s13 s14 vinp foot vdd vss epc_cell
+Xc15 s14 s15 vinm foot vdd vss epc_cell
+
+* RESET DEVICES
+XMRy1 y1 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRy2 y2 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs1 s1 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs3 s3 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs5 s5 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs7 s7 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs9 s9 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs11 s11 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs13 s13 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs15 s15 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMDs0 s0 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; pulls high while disarmed
+XMRs0 s0 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; pulls low while armed and waiting
+XMDs2 s2 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs2 s2 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMDs4 s4 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs4 s4 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMDs6 s6 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs6 s6 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMDs8 s8 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs8 s8 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMDs10 s10 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs10 s10 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMDs12 s12 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs12 s12 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMDs14 s14 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRs14 s14 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+
+* TAPS
+Xtapy tap_y s3 vdd vss sg13g2_buf_1
+Xtapx tap_x s11 vdd vss sg13g2_buf_1
+
+* WIRE LOADS
+Cwy1 y1 vss 1f                                 ; wire estimate
+Cws0 s0 vss 1f                                 ; wire estimate
+Cws1 s1 vss 1f                                 ; wire estimate
+Cws2 s2 vss 1f                                 ; wire estimate
+Cws3 s3 vss 1f                                 ; wire estimate
+Cws4 s4 vss 1f                                 ; wire estimate
+Cws5 s5 vss 1f                                 ; wire estimate
+Cws6 s6 vss 1f                                 ; wire estimate
+Cws7 s7 vss 1f                                 ; wire estimate
+Cwy2 y2 vss 1f                                 ; wire estimate
+Cws8 s8 vss 1f                                 ; wire estimate
+Cws9 s9 vss 1f                                 ; wire estimate
+Cws10 s10 vss 1f                                 ; wire estimate
+Cws11 s11 vss 1f                                 ; wire estimate
+Cws12 s12 vss 1f                                 ; wire estimate
+Cws13 s13 vss 1f                                 ; wire estimate
+Cws14 s14 vss 1f                                 ; wire estimate
+Cws15 s15 vss 1f                                 ; wire estimate
+.ends epc_ring
