@@ -60,64 +60,14 @@ echo "settling_lsb = $&settling_lsb"
 
 * DEVICE VOLTAGES
 let max_device_v = 0
-foreach across v(xswp.gate)-v(top_p) \
-+ v(xswp.gate)-v(vinp) \
-+ v(vinp)-v(top_p) \
-+ -v(vinn) \
-+ -v(top_p) \
-+ v(top_p)-v(vinn) \
-+ v(xswp.gate)-v(xswp.boost) \
-+ v(xswp.gate)-v(vdd) \
-+ v(vdd)-v(xswp.boost) \
-+ v(xswp.trackb) \
-+ v(xswp.trackb)-v(xswp.bottom) \
-+ v(xswp.bottom) \
-+ v(xswp.gate)-v(xswp.bottom) \
-+ v(vinp)-v(xswp.bottom) \
-+ v(xswp.pgate)-v(xswp.boost) \
-+ v(xswp.pgate)-v(xswp.gate) \
-+ v(track)-v(vdd) \
-+ v(track)-v(xswp.pgate) \
-+ v(xswp.pgate)-v(vdd) \
-+ v(track)-v(xswp.bottom) \
-+ v(xswp.pgate)-v(xswp.bottom) \
-+ v(xswp.gate)-v(xswp.pgate) \
-+ v(vdd)-v(xswp.clamp) \
-+ v(vdd)-v(xswp.gate) \
-+ v(xswp.gate)-v(xswp.clamp) \
-+ v(xswp.trackb)-v(xswp.clamp) \
-+ v(xswp.clamp) \
-+ v(track)-v(xswp.trackb) \
-+ v(xswp.trackb)-v(vdd) \
-+ v(track) \
-+ v(xswn.gate)-v(top_n) \
-+ v(xswn.gate)-v(vinn) \
-+ v(vinn)-v(top_n) \
-+ -v(vinp) \
-+ -v(top_n) \
-+ v(top_n)-v(vinp) \
-+ v(xswn.gate)-v(xswn.boost) \
-+ v(xswn.gate)-v(vdd) \
-+ v(vdd)-v(xswn.boost) \
-+ v(xswn.trackb) \
-+ v(xswn.trackb)-v(xswn.bottom) \
-+ v(xswn.bottom) \
-+ v(xswn.gate)-v(xswn.bottom) \
-+ v(vinn)-v(xswn.bottom) \
-+ v(xswn.pgate)-v(xswn.boost) \
-+ v(xswn.pgate)-v(xswn.gate) \
-+ v(track)-v(xswn.pgate) \
-+ v(xswn.pgate)-v(vdd) \
-+ v(track)-v(xswn.bottom) \
-+ v(xswn.pgate)-v(xswn.bottom) \
-+ v(xswn.gate)-v(xswn.pgate) \
-+ v(vdd)-v(xswn.clamp) \
-+ v(vdd)-v(xswn.gate) \
-+ v(xswn.gate)-v(xswn.clamp) \
-+ v(xswn.trackb)-v(xswn.clamp) \
-+ v(xswn.clamp) \
-+ v(track)-v(xswn.trackb) \
-+ v(xswn.trackb)-v(vdd)
+foreach across v(xswp.gate)-v(top_p) v(xswp.gate)-v(vinp) v(vinp)-v(top_p) -v(vinn) -v(top_p) v(top_p)-v(vinn) v(xswp.gate)-v(xswp.boost) v(xswp.gate)-v(vdd) v(vdd)-v(xswp.boost) v(xswp.trackb) v(xswp.trackb)-v(xswp.bottom) v(xswp.bottom) v(xswp.gate)-v(xswp.bottom) v(vinp)-v(xswp.bottom) v(xswp.pgate)-v(xswp.boost) v(xswp.pgate)-v(xswp.gate) v(track)-v(vdd) v(track)-v(xswp.pgate) v(xswp.pgate)-v(vdd) v(track)-v(xswp.bottom) v(xswp.pgate)-v(xswp.bottom) v(xswp.gate)-v(xswp.pgate) v(vdd)-v(xswp.clamp) v(vdd)-v(xswp.gate) v(xswp.gate)-v(xswp.clamp) v(xswp.trackb)-v(xswp.clamp) v(xswp.clamp) v(track)-v(xswp.trackb) v(xswp.trackb)-v(vdd) v(track)
+  let term = vecmax(abs($across))
+  if term > max_device_v
+    let max_device_v = term
+  end
+end
+
+foreach across v(xswn.gate)-v(top_n) v(xswn.gate)-v(vinn) v(vinn)-v(top_n) -v(vinp) -v(top_n) v(top_n)-v(vinp) v(xswn.gate)-v(xswn.boost) v(xswn.gate)-v(vdd) v(vdd)-v(xswn.boost) v(xswn.trackb) v(xswn.trackb)-v(xswn.bottom) v(xswn.bottom) v(xswn.gate)-v(xswn.bottom) v(vinn)-v(xswn.bottom) v(xswn.pgate)-v(xswn.boost) v(xswn.pgate)-v(xswn.gate) v(track)-v(xswn.pgate) v(xswn.pgate)-v(vdd) v(track)-v(xswn.bottom) v(xswn.pgate)-v(xswn.bottom) v(xswn.gate)-v(xswn.pgate) v(vdd)-v(xswn.clamp) v(vdd)-v(xswn.gate) v(xswn.gate)-v(xswn.clamp) v(xswn.trackb)-v(xswn.clamp) v(xswn.clamp) v(track)-v(xswn.trackb) v(xswn.trackb)-v(vdd)
   let term = vecmax(abs($across))
   if term > max_device_v
     let max_device_v = term
