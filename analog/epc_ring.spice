@@ -1,11 +1,11 @@
 .subckt epc_ring vinp vinm arm start tap_x tap_y vdd vss
 
 * CONTROL
-Xarmb armb arm vdd vss sg13g2_inv_1
-Xarmi arm_i armb vdd vss sg13g2_inv_1
-Xrunb runb arm start vdd vss sg13g2_nand2_1
+Xarmb armb arm vdd vss sg13g2_inv_1         ; drives one inverter
+Xarmi arm_i armb vdd vss sg13g2_inv_1         ; foot and eight gates, slow is fine
+Xrunb runb arm start vdd vss sg13g2_nand2_1         ; drives one inverter
 Xrun run runb vdd vss sg13g2_inv_2               ; both NAND start pins and ten reset gates
-Xhold hold armb start vdd vss sg13g2_nor2_1
+Xhold hold armb start vdd vss sg13g2_nor2_1         ; eight minimum gates
 
 * FOOT
 XMF foot arm_i vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u         ; about 10 mV drop with two cells pulling
@@ -34,35 +34,35 @@ Xc15 s14 s15 vinm foot vdd vss epc_cell
 
 * RESET DEVICES
 XMRy1 y1 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
-XMRy2 y2 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs1 s1 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs3 s3 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs5 s5 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs7 s7 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs9 s9 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs11 s11 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs13 s13 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs15 s15 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMDs0 s0 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; pulls high while disarmed
-XMRs0 s0 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; pulls low while armed and waiting
-XMDs2 s2 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs2 s2 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMDs4 s4 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs4 s4 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMDs6 s6 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs6 s6 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMDs8 s8 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs8 s8 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMDs10 s10 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs10 s10 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMDs12 s12 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs12 s12 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMDs14 s14 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMRs14 s14 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMRy2 y2 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs1 s1 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs3 s3 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs5 s5 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs7 s7 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs9 s9 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs11 s11 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs13 s13 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs15 s15 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMDs0 s0 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, pulls high while disarmed
+XMRs0 s0 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, pulls low while armed and waiting
+XMDs2 s2 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs2 s2 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMDs4 s4 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs4 s4 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMDs6 s6 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs6 s6 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMDs8 s8 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs8 s8 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMDs10 s10 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs10 s10 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMDs12 s12 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs12 s12 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMDs14 s14 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
+XMRs14 s14 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
 
 * TAPS
-Xtapy tap_y s3 vdd vss sg13g2_buf_1
-Xtapx tap_x s11 vdd vss sg13g2_buf_1
+Xtapy tap_y s3 vdd vss sg13g2_buf_1          ; same load on both mirror nodes
+Xtapx tap_x s11 vdd vss sg13g2_buf_1          ; same load on both mirror nodes
 
 * WIRE LOADS
 Cwy1 y1 vss 1f                                 ; wire estimate

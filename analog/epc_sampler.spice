@@ -1,20 +1,13 @@
 .subckt epc_sampler tap_x tap_y start phase level lap vdd vss
 
 * OUTPUT BUFFERS
-Xlevel level tap_x vdd vss sg13g2_buf_1
-Xlap lap tap_y vdd vss sg13g2_buf_1
-
-* PRESET PULSE
-* The flop is cleared by a short pulse when start rises, not held in reset while start is
-* low, because the logic reads phase during the reset half-cycle.
-Xd1 start_d1 start vdd vss sg13g2_inv_1
-Xd2 start_d2 start_d1 vdd vss sg13g2_inv_1
-Xd3 start_d3 start_d2 vdd vss sg13g2_inv_1
-Xd4 start_d4 start_d3 vdd vss sg13g2_inv_1
-Xd5 start_late_b start_d4 vdd vss sg13g2_inv_1
-Xpreset preset_b start start_late_b vdd vss sg13g2_nand2_1
+Xlevel level tap_x vdd vss sg13g2_buf_1               ; drives the logic input only
+Xlap lap tap_y vdd vss sg13g2_buf_1                   ; drives the lap counter only
 
 * PHASE FLOP
-Xgate clock tap_y start vdd vss sg13g2_and2_1
-Xflop phase phase_b clock tap_x preset_b vdd vss sg13g2_dfrbp_1
+* Both taps sit high in the reset pattern, so the gated clock edge that start itself makes
+* loads phase with 1. That edge is the preset, and the flop needs no reset pulse that
+* would cost charge on every comparison.
+Xgate clock tap_y start vdd vss sg13g2_and2_1         ; smallest gate, one flop clock
+Xflop phase clock tap_x vdd vdd vss sg13g2_dfrbpq_1   ; reset tied off
 .ends epc_sampler
