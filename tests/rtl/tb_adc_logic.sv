@@ -76,9 +76,9 @@ module tb_adc_logic;
     end
 
   // COMPARATOR MODEL
-  // A ring that collapses gives the right level and a wrong phase (a missed fast collapse), a
-  // ring still running gives the right phase and a wrong level, so a wrongly chosen source
-  // shows up in the code.
+  // A ring that collapses within two laps gives the right level and a wrong phase (a missed
+  // fast collapse), and a ring still running gives the right phase and a wrong level, so a
+  // wrongly chosen source shows up in the code.
   int slot_in_frame = 0;
   bit halted_slot[10];
 
@@ -108,7 +108,7 @@ module tb_adc_logic;
       if (laps == needed) begin
         collapsed = 1'b1;
         level = sign;
-        phase = ~sign;
+        phase = needed <= 2 ? ~sign : sign;
       end else phase = sign;
       #(lap_period / 2);
       lap = 1'b0;
