@@ -8,18 +8,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from adcmeas.converter import endpoint_error, ideal_code, ideal_error, read_codes  # noqa: E402
 
-RAMP_POINTS = 10  # 8 code centres and the two codes beside mid-scale
-END_POINTS = 2
+RAMP_POINTS = 8
 
 
 def figures(inputs, codes):
-    if inputs.size != RAMP_POINTS + END_POINTS:
-        raise ValueError(f"{inputs.size} conversions, expected {RAMP_POINTS + END_POINTS}")
-    ramp_inputs, ramp_codes = inputs[:RAMP_POINTS], codes[:RAMP_POINTS]
+    if inputs.size != RAMP_POINTS:
+        raise ValueError(f"{inputs.size} conversions, expected {RAMP_POINTS}")
     return {
-        "ramp_error_lsb": endpoint_error(ramp_inputs, ramp_codes),
-        "ramp_ideal_error_lsb": ideal_error(ramp_inputs, ramp_codes),
-        "range_end_error_lsb": ideal_error(inputs[RAMP_POINTS:], codes[RAMP_POINTS:]),
+        "ramp_error_lsb": endpoint_error(inputs, codes),
+        "ramp_ideal_error_lsb": ideal_error(inputs, codes),
     }
 
 
@@ -33,4 +30,4 @@ def main(path):
 
 if __name__ == "__main__":
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    main(os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else "ramp.txt"))
+    main(os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else "codes.txt"))

@@ -8,7 +8,9 @@ import pytest
 from adcmeas.converter import code_centre, ideal_code
 
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
-RAMP_CODES = [64, 960, 192, 832, 320, 704, 448, 576, 511, 512, 1, 1022]
+RAMP_CODES = [64, 960, 192, 832, 320, 704, 448, 576]
+LSB = 1.0 / 512
+ENDS_INPUTS = [0.5 * LSB, -0.5 * LSB, float(code_centre(2)), float(code_centre(1021))]
 
 
 def run(script, path):
@@ -27,42 +29,87 @@ def write_pairs(path, first, second):
     path.write_text("".join(f"{a:.9g} {b}\n" for a, b in zip(first, second)))
 
 
-def test_sinad_script_on_ideal_tone(tmp_path):
-    n = np.arange(32)
-    codes = ideal_code(0.891 * np.sin(2 * np.pi * 15 * n / 32 + 0.3))
-    write_pairs(tmp_path / "codes.txt", n * 1e-6, codes)
-    result = run("adc_sinad.py", tmp_path / "codes.txt")
+def tone_inputs(phase=0.0):
+    return 0.8913 * np.sin(2 * np.pi * 4 * np.arange(9) / 9 + phase)
+
+
+def test_power_script_on_ideal_tone(tmp_path):
+    inputs = tone_inputs()
+    write_pairs(tmp_path / "codes.txt", inputs, ideal_code(inputs))
+    result = run("adc_power.py", tmp_path / "codes.txt")
     assert result.returncode == 0, result.stderr
-    assert 55 < figure(result.stdout, "sinad_db") < 66
+    assert 58 < figure(result.stdout, "sinad_db") < 68
+    assert figure(result.stdout, "fit_code_error_lsb") <= 1
+    assert figure(result.stdout, "midscale_sample_lsb") == pytest.approx(0, abs=1e-6)
 
 
-def test_sinad_script_fails_on_short_record(tmp_path):
-    write_pairs(tmp_path / "codes.txt", range(31), [512] * 31)
-    assert run("adc_sinad.py", tmp_path / "codes.txt").returncode != 0
+def test_power_script_sees_a_code_off_by_four(tmp_path):
+    inputs = tone_inputs(0.01)
+    codes = ideal_code(inputs)
+    codes[3] += 4
+    write_pairs(tmp_path / "codes.txt", inputs, codes)
+    result = run("adc_power.py", tmp_path / "codes.txt")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "fit_code_error_lsb") >= 2
+    assert figure(result.stdout, "sinad_db") < 55
+    # 0.01 rad from the zero crossing is 4.6 LSB
+    assert figure(result.stdout, "midscale_sample_lsb") == pytest.approx(4.56, abs=0.01)
 
 
-def test_sinad_script_fails_on_missing_file(tmp_path):
-    assert run("adc_sinad.py", tmp_path / "absent.txt").returncode != 0
+def test_power_script_fails_on_short_record(tmp_path):
+    inputs = tone_inputs()[:8]
+    write_pairs(tmp_path / "codes.txt", inputs, ideal_code(inputs))
+    assert run("adc_power.py", tmp_path / "codes.txt").returncode != 0
 
 
-def test_ramp_script_ideal_and_shifted(tmp_path):
+def test_power_script_fails_on_missing_file(tmp_path):
+    assert run("adc_power.py", tmp_path / "absent.txt").returncode != 0
+
+
+def test_ramp_script_ideal_and_bowed(tmp_path):
     inputs = code_centre(RAMP_CODES)
-    write_pairs(tmp_path / "ramp.txt", inputs, RAMP_CODES)
-    result = run("adc_ramp.py", tmp_path / "ramp.txt")
+    write_pairs(tmp_path / "codes.txt", inputs, RAMP_CODES)
+    result = run("adc_ramp.py", tmp_path / "codes.txt")
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "ramp_error_lsb") == 0
-    assert figure(result.stdout, "range_end_error_lsb") == 0
+    assert figure(result.stdout, "ramp_ideal_error_lsb") == 0
 
-    # a bow of 3 codes at the middle point, and a top end 13 codes short
+    # a bow of 3 codes at the middle point
     codes = list(RAMP_CODES)
     codes[7] += 3
-    codes[11] -= 13
-    write_pairs(tmp_path / "ramp.txt", inputs, codes)
-    result = run("adc_ramp.py", tmp_path / "ramp.txt")
+    write_pairs(tmp_path / "codes.txt", inputs, codes)
+    result = run("adc_ramp.py", tmp_path / "codes.txt")
     assert figure(result.stdout, "ramp_error_lsb") == pytest.approx(3, abs=0.01)
-    assert figure(result.stdout, "range_end_error_lsb") == 13
 
 
 def test_ramp_script_fails_on_garbled_line(tmp_path):
-    (tmp_path / "ramp.txt").write_text("0.1 512\n0.2 five\n")
-    assert run("adc_ramp.py", tmp_path / "ramp.txt").returncode != 0
+    (tmp_path / "codes.txt").write_text("0.1 512\n0.2 five\n")
+    assert run("adc_ramp.py", tmp_path / "codes.txt").returncode != 0
+
+
+def test_ends_script_ideal(tmp_path):
+    write_pairs(tmp_path / "codes.txt", ENDS_INPUTS, [512, 511, 2, 1021])
+    result = run("adc_ends.py", tmp_path / "codes.txt")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "midscale_error_lsb") == 0
+    assert figure(result.stdout, "end_error_lsb") == 0
+    assert figure(result.stdout, "end_codes_at_rail") == 0
+
+
+@pytest.mark.parametrize("codes, midscale, ends, rail", [
+    ([511, 511, 2, 1023], 1, 2, 1),
+    ([512, 512, 0, 1016], 1, 5, 1),
+    ([513, 511, 7, 1021], 1, 5, 0),
+])
+def test_ends_script_errors(tmp_path, codes, midscale, ends, rail):
+    write_pairs(tmp_path / "codes.txt", ENDS_INPUTS, codes)
+    result = run("adc_ends.py", tmp_path / "codes.txt")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "midscale_error_lsb") == midscale
+    assert figure(result.stdout, "end_error_lsb") == ends
+    assert figure(result.stdout, "end_codes_at_rail") == rail
+
+
+def test_ends_script_fails_on_extra_conversion(tmp_path):
+    write_pairs(tmp_path / "codes.txt", ENDS_INPUTS + [0.0], [512, 511, 2, 1021, 512])
+    assert run("adc_ends.py", tmp_path / "codes.txt").returncode != 0

@@ -54,6 +54,18 @@ def sinad_db(codes, cycles):
     return float(20 * np.log10(amplitude / np.sqrt(2) / noise))
 
 
+def fit_code_error(codes, cycles):
+    """Largest distance in codes from the ideal quantizer of the fitted sine.
+
+    The fit runs through the centres of the codes, so the ideal quantizer of the fitted
+    sine is the fit rounded to the nearest code.
+    """
+    _, _, _, residual = sine_fit(codes, cycles)
+    codes = np.asarray(codes, dtype=float)
+    fitted = codes - residual
+    return float(np.max(np.abs(codes - np.clip(np.round(fitted), 0, CODES - 1))))
+
+
 def endpoint_error(inputs, codes):
     """Largest code error from the line through the lowest and highest input, in LSB."""
     inputs = np.asarray(inputs, dtype=float)
@@ -93,8 +105,8 @@ def average_power(time, currents, volts):
 
 
 def read_codes(path):
-    """Codes written by the converter benches: lines of 'time_s code', comments with '*' or '#'."""
-    times, codes = [], []
+    """Codes written by the converter benches: lines of 'input_v code', comments with '*' or '#'."""
+    inputs, codes = [], []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             text = line.strip()
@@ -102,12 +114,12 @@ def read_codes(path):
                 continue
             fields = text.split()
             if len(fields) != 2:
-                raise ValueError(f"{path}:{number}: expected 'time code', got {text!r}")
-            times.append(float(fields[0]))
+                raise ValueError(f"{path}:{number}: expected 'input code', got {text!r}")
+            inputs.append(float(fields[0]))
             code = float(fields[1])
             if code != int(code):
                 raise ValueError(f"{path}:{number}: code {fields[1]} is not whole")
             codes.append(int(code))
     if not codes:
         raise ValueError(f"{path}: no codes")
-    return np.array(times), np.array(codes)
+    return np.array(inputs), np.array(codes)

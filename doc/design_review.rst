@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was read twice by reviewers who had no part in it, once before any circuit existed and
+once after the first blocks had been measured. Each finding below was shown on a concrete case.
+The table keeps the case, how much it matters, what the design does about it, and the bench or
+test that covers it. Bench names are those of ``signoff/adc.toml``; logic testbenches are in
+``tests/rtl`` and run under ``make test``.
+
+First reading of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At +7/8 of full scale the slow edge stalls in its first starved cell, tap_y never
+       toggles, and a phase flip-flop alone keeps the previous bit (code 768 for 512).
+     - blocks ramp, SINAD
+     - The bit is the settled level after a collapse and phase only when the lap limit fired.
+     - comparator_energy (+-64 LSB and +-0.88 V, both orders), adc_ramp at +-7/8,
+       tb_adc_logic
+   * - R2
+     - Inputs assigned by cell index give each edge four starved falls on each input, so the
+       drift is zero at any input.
+     - blocks every comparator row
+     - vinp on c1 c3 c5 c7 c8 c10 c12 c14, vinm on the rest, listed in epc_ring.
+     - comparator_energy: +64 and -64 LSB give opposite bits
+   * - R3
+     - Each edge is timed by eight devices of its own input, so sigma_os is sigma_VT/2, and
+       0.24 um2 starving devices give 4.0 mV.
+     - blocks offset_sigma
+     - Starving devices of W·L 0.66 um2 for a 2.5 mV target.
+     - comparator_offset, 30 samples at each corner
+   * - R4
+     - Starving gates on the top plates are depleted below about 0.3 V and inverted above, a
+       75 fF step sampled with the input (1.1 to 1.6 LSB bow).
+     - blocks model agreement, risks SINAD
+     - Channels cut while tracking (foot at vdd, every ring node high), arm released after
+       both switch gates are low.
+     - sampling (charge_nonlinearity_lsb, budget 0.25 LSB), adc_ramp
+   * - R5
+     - With L = 16 the energy ratio at fast_hot is 8.4 to 9.5.
+     - blocks energy_ratio
+     - L = 24, lap time 1.1 to 2.2 ns, starving overdrive below 0.45 V at fast_hot.
+     - comparator_energy at three corners and at ff, 85 C, 1.08 V
+   * - R6
+     - A synchronous 5-bit lap counter needs 1.056 ns against a 1.1 ns lap at the slow
+       library with derate.
+     - risks setup slack
+     - Johnson counter of 12 flops, cleared while the window is closed.
+     - tb_lap_limit at a 1.1 ns lap; flow slack rows once the flow exists
+   * - R7
+     - At fast_hot the top plate of the side at 0 V leaks 2.7 LSB through its switch in hold.
+     - risks ramp at fast_hot
+     - A dummy switch of the same size from each top plate to the other input.
+     - switch (droop_lsb at fast_hot, budget 0.25 LSB)
+   * - R8
+     - After a full-scale decision the reset edge needs 31 to 73 ns at slow_cold to pull down
+       cells whose starving gates sit at 0.25 V.
+     - risks the range ends
+     - A reset device on every ring node, on while start is low.
+     - comparator_energy (+-0.88 V followed by +-64 LSB), adc_ramp and adc_ends at slow_cold
+   * - R9
+     - A frame that opens with track right after reset samples on uncharged boost
+       capacitors.
+     - risks SINAD
+     - Reset holds track, arm and start low, valid stays low for the first frame, and every
+       converter bench drops its first conversion.
+     - tb_adc_logic (valid after reset), adc_power, adc_ramp, adc_ends
+   * - R10
+     - The lift group moving on the sampling edge leaks charge through the switch that opens
+       last (about 1 LSB at the tone peaks).
+     - risks model agreement
+     - The lift moves on track_late, five delay gates after track.
+     - sampling, adc_ramp at +-7/8
+   * - R11
+     - Offset by bisection, a model that repeats it and the power run exceed 400
+       core-minutes.
+     - risks the CI limit
+     - Offset from the drift at +-1 LSB, lumped arrays in comparator benches.
+     - run-time table in the README
+   * - R12
+     - The noise estimate of a ring run to collapse ignores the lap limit.
+     - minor
+     - The estimate integrates L laps.
+     - comparator_noise, with a unit test of the estimate
+   * - R13
+     - A bootstrapped switch puts more than vdd across some devices.
+     - minor
+     - Budget of 1.65 V on gate-source, gate-drain and drain-source at vdd 1.32 V.
+     - switch (max_device_v)
+
+Second reading, after the first measurements
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - At fast_hot with a 1 LSB residue the limit fires at lap 24, start falls, and a counter
+       cleared from start drops halt, so the bit is the reset ring's level.
+     - blocks model agreement
+     - lap_limit is cleared only while the window is closed; halt holds start low until the
+       closing edge has taken phase.
+     - tb_lap_limit, tb_adc_logic, comparator_energy at +-0.5 LSB at every corner,
+       adc_ends at +-0.5 LSB
+   * - R15
+     - A top-plate parasitic of 5% gives a span of +-0.95 V; +0.97 V reads 1023. The first
+       converter was 1.9% short.
+     - blocks the input range
+     - The compensation group of R18.
+     - adc_ends (code centres of 2 and 1021 must not read 0 or 1023), sampling
+       (span_error_pct at each corner)
+   * - R16
+     - Arm released on the sampling edge grounds the feet while the boosted gates still
+       conduct, and cells in the reset pattern pull their starving drains low.
+     - risks ramp and SINAD
+     - Every ring node is high while disarmed, and arm waits for track_late.
+     - sampling (charge_nonlinearity_lsb), adc_ramp
+   * - R17
+     - Cutting the energy a lap alone to 0.15 pJ with 0.38 pJ fixed lowers the ratio to 6.8
+       at ff, 85 C, 1.08 V.
+     - blocks energy_ratio
+     - Both the energy a lap and the fixed energy at most 0.15 pJ at tt.
+     - comparator_energy (energy_lap_fj, energy_fixed_fj) at three corners and the crossing
+   * - R18
+     - A group sized from the conversion-state parasitic overcompensates to +-1.02 V, and one
+       sized exactly at tt is short at another corner.
+     - blocks the range at a corner
+     - The group is sized at the corner where C_track/C_arr is largest.
+     - sampling (span_error_pct, budget 0 to +1%) at three corners, adc_ends
+   * - R19
+     - Arm and the compensation group have no edge of their own in half-cycle 2, and the
+       driver has no third state.
+     - risks ramp
+     - track_late releases arm, the lift and the group together; botc has its own input
+       switch and three-state driver.
+     - sampling, adc_ends
+   * - R20
+     - The bench table sums to about 390 core-minutes, and a model fault aimed at
+       model_agreement cannot fail because the model reads the same weights.
+     - blocks the CI aim and the fault check
+     - Leaner ring, converter runs of at most ten conversions, the CDAC fault aimed at dnl.
+     - README run-time table; the fault entry when the model exists
+   * - R21
+     - A 9-point SINAD falls below 50 dB only at about 3.7 LSB of error.
+     - weak functional row
+     - Each code within 1 LSB of the ideal quantizer of the fitted sine, one sample within
+       0.5 LSB of mid-scale.
+     - adc_power (fit_code_error_lsb, midscale_sample_lsb)
+   * - R22
+     - The first converter drew 36.5 to 39.4 pJ a conversion at tt, 37.7 uW.
+     - blocks power
+     - Energy a lap and fixed energy each at most 0.15 pJ.
+     - adc_power at tt
+   * - R23
+     - One conversion cost 7.5 core-minutes at reltol 1e-4.
+     - blocks CI time
+     - Converter decks at reltol 1e-3 after a recorded comparison, at most ten conversions.
+     - README run-time table
