@@ -4,9 +4,9 @@ adc_power: whole converter on a -1 dBFS tone at 4/9 of the sample rate
 
 * INPUT TONE
 * 444.44 kHz gives 4 cycles in 9 conversions, and 0.4456 V a side is -1 dBFS of the 2 Vpp range.
-* The phase puts the first kept sample (track falls 0.35 ns after 1187.5 ns) on the zero crossing.
-Vinput_p vinp_source 0 sin(0.5 0.4456 444.4444k 0 0 169.944)
-Vinput_n vinn_source 0 sin(0.5 -0.4456 444.4444k 0 0 169.944)
+* The phase puts the first kept sample (track falls at 1188.76 ns) on the zero crossing.
+Vinput_p vinp_source 0 sin(0.5 0.4456 444.4444k 0 0 169.798)
+Vinput_n vinn_source 0 sin(0.5 -0.4456 444.4444k 0 0 169.798)
 
 .control
 set num_threads=1
