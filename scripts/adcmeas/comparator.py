@@ -3,6 +3,18 @@
 import numpy as np
 
 
+def gap_slope(gaps, first=1):
+    """Least-squares change per lap of a gap series, from lap `first` on."""
+    gaps = np.asarray(gaps, dtype=float)
+    if gaps.size - first < 3:
+        raise ValueError(f"need at least {first + 3} laps, got {gaps.size}")
+    gaps = gaps[first:]
+    if not np.all(np.isfinite(gaps)):
+        raise ValueError("edge times are not finite")
+    slope, _ = np.polyfit(np.arange(gaps.size), gaps, 1)
+    return float(slope)
+
+
 def drift_per_lap(rise_times, fall_times, first=1):
     """Change per lap of the gap between the two edges at one tap, in seconds.
 
@@ -14,12 +26,63 @@ def drift_per_lap(rise_times, fall_times, first=1):
     laps = min(rise.size, fall.size)
     if laps - first < 3:
         raise ValueError(f"need at least {first + 3} laps of both edges, got {laps}")
-    gap = (fall[:laps] - rise[:laps])[first:]
-    if not np.all(np.isfinite(gap)):
-        raise ValueError("edge times are not finite")
-    lap = np.arange(gap.size)
-    slope, _ = np.polyfit(lap, gap, 1)
-    return float(slope)
+    return gap_slope(fall[:laps] - rise[:laps], first)
+
+
+def crossings(time, value, level):
+    """Rising and falling times at which `value` passes `level`, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise ValueError("time and value must be matching vectors")
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(value)):
+        raise ValueError("time must not decrease and values must be finite")
+    below = value < level
+    up = np.flatnonzero(below[:-1] & ~below[1:])
+    down = np.flatnonzero(~below[:-1] & below[1:])
+
+    def place(index):
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        return time[index] + share * (time[index + 1] - time[index])
+
+    return place(up), place(down)
+
+
+def tap_gaps(rise_times, fall_times):
+    """Time from each fall of a tap to the next rise, lap by lap."""
+    rise = np.asarray(rise_times, dtype=float)
+    fall = np.asarray(fall_times, dtype=float)
+    gaps = []
+    for fall_time in fall:
+        later = rise[rise > fall_time]
+        if later.size == 0:
+            break
+        gaps.append(later[0] - fall_time)
+    return np.array(gaps)
+
+
+def early_laps(gaps, lap_time, share=0.125):
+    """Gaps of the laps before the edges have moved `share` of a lap from where lap 1 left them.
+
+    Near a collapse the trailing edge meets cells that have not recovered, so the drift grows.
+    Only the laps close to the starting gap give the drift of the input alone.
+    """
+    gaps = np.asarray(gaps, dtype=float)
+    if gaps.size < 2 or lap_time <= 0:
+        raise ValueError("need at least two laps and a positive lap time")
+    moved = np.abs(gaps - gaps[1]) > share * lap_time
+    end = int(np.argmax(moved)) if moved.any() else gaps.size
+    return gaps[:end]
+
+
+def mirror_drift(gaps_x, gaps_y, first=1):
+    """Drift per lap from the two mirror taps, as half the difference of their gap slopes.
+
+    The gap at one tap grows by as much as the other shrinks, while a change in lap time moves
+    both the same way, so the difference keeps the input's part alone.
+    """
+    laps = min(len(gaps_x), len(gaps_y))
+    return 0.5 * (gap_slope(gaps_y[:laps], first) - gap_slope(gaps_x[:laps], first))
 
 
 def trip_point(input_low, drift_low, input_high, drift_high):
@@ -59,3 +122,48 @@ def lap_limited_noise(cell_variance, cells_per_edge, laps):
     if cell_variance < 0 or cells_per_edge < 1 or laps < 1:
         raise ValueError("variance must be non-negative and counts positive")
     return float(np.sqrt(2.0 * cell_variance / (cells_per_edge * laps)))
+
+
+def lap_averaged_variance(frequency, density, fall_time, lap_time, laps):
+    """Variance of a noise voltage seen by one starving device over `laps` of its falls.
+
+    The device is heard for `fall_time` once a lap, so its noise is averaged by a window of
+    that length (sinc^2) repeated `laps` times at `lap_time` (a comb). White noise S gives
+    S / (2 fall_time laps), while noise far below 1 / (laps lap_time) is not averaged at all.
+    The density is interpolated in log-log onto a grid fine enough for the comb's teeth.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise ValueError("frequency and density must be matching vectors")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("frequency must be positive and increase")
+    if np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise ValueError("density must be finite and positive")
+    if not 0 < fall_time < lap_time or laps < 1:
+        raise ValueError("need 0 < fall_time < lap_time and at least one lap")
+
+    tooth = 1.0 / (laps * lap_time)
+    low = np.geomspace(frequency[0], min(tooth, frequency[-1]), 400)
+    high = np.arange(tooth, frequency[-1], tooth / 16) if frequency[-1] > tooth else np.empty(0)
+    grid = np.concatenate([low, high[1:]])
+    spectrum = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+
+    phase = np.pi * grid * lap_time
+    numerator = np.sin(laps * phase)
+    denominator = laps * np.sin(phase)
+    near_tooth = np.abs(denominator) < 1e-9 * laps
+    comb = np.where(near_tooth, 1.0, numerator / np.where(near_tooth, 1.0, denominator)) ** 2
+    weight = np.sinc(grid * fall_time) ** 2 * comb
+    return float(np.trapezoid(spectrum * weight, grid))
+
+
+def decision_noise(device_variance, cells_per_edge):
+    """Input-referred rms noise of a decision from the variance that each starving device adds.
+
+    As in lap_limited_noise, 2N devices add in power while the input moves the gap by N
+    device sensitivities, so the input sees 2 var / N.
+    """
+    if device_variance < 0 or cells_per_edge < 1:
+        raise ValueError("variance must be non-negative and the count positive")
+    return float(np.sqrt(2.0 * device_variance / cells_per_edge))
