@@ -46,16 +46,18 @@ def slot_drift(waves, slot, vdd):
     closed = start_down[start_down > opened[0]]
     end = closed[0] if closed.size else time[-1]
 
-    gaps, rises = {}, []
+    gaps, periods = {}, []
     for tap in ("v(tap_x)", "v(tap_y)"):
         rise, fall = crossings(time, waves[tap], vdd / 2)
         rise = rise[(rise > opened[0]) & (rise < end)]
         fall = fall[(fall > opened[0]) & (fall < end)]
+        if min(rise.size, fall.size) < 3:
+            raise ValueError(f"slot {slot['slot']:.0f}: the ring ran fewer than three laps")
         gaps[tap] = tap_gaps(rise, fall)
-        rises.append(rise)
-    if min(r.size for r in rises) < 3:
-        raise ValueError(f"slot {slot['slot']:.0f}: the ring ran fewer than three laps")
-    lap_time = float(np.median(np.diff(rises[1])))
+        periods += [np.median(np.diff(rise)), np.median(np.diff(fall))]
+
+    # One edge laps faster than the other by the drift, so the lap time is their mean.
+    lap_time = float(np.mean(periods))
     gaps_x = early_laps(gaps["v(tap_x)"], lap_time)
     gaps_y = early_laps(gaps["v(tap_y)"], lap_time)
     laps = min(gaps_x.size, gaps_y.size)

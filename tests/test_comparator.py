@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from adcmeas.comparator import (averaged_variance, drift_per_lap, lap_limited_noise,
-                                trip_point)
+from adcmeas.comparator import (averaged_variance, crossings, decision_noise, drift_per_lap,
+                                early_laps, lap_averaged_variance, lap_limited_noise,
+                                mirror_drift, tap_gaps, trip_point)
 
 
 def test_drift_recovers_slope_and_sign():
@@ -54,3 +55,73 @@ def test_garbled_spectrum_fails():
         averaged_variance([1, 2, 3], [1e-15, float("nan"), 1e-15], 1e-10)
     with pytest.raises(ValueError):
         averaged_variance([3, 2, 1], [1e-15] * 3, 1e-10)
+
+
+def test_crossings_of_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.2, 1.2, 0.0, 0.0])
+    rise, fall = crossings(time, value, 0.3)
+    assert rise == pytest.approx([0.25])
+    assert fall == pytest.approx([2.75])
+
+
+def test_crossings_reject_garbled_wave():
+    with pytest.raises(ValueError):
+        crossings([0, 1, 2], [0, float("nan"), 1], 0.5)
+    with pytest.raises(ValueError):
+        crossings([0, 2, 1], [0, 1, 0], 0.5)
+
+
+def test_tap_gaps_pair_each_fall_with_next_rise():
+    fall = [1.0, 3.0, 5.0]
+    rise = [0.5, 1.7, 3.8, 5.9]
+    assert tap_gaps(rise, fall) == pytest.approx([0.7, 0.8, 0.9])
+    assert tap_gaps([0.5, 1.7], fall) == pytest.approx([0.7])
+
+
+def test_early_laps_stop_where_the_gap_has_moved():
+    gaps = 780e-12 + 20e-12 * np.arange(20)
+    assert early_laps(gaps, 1.56e-9).size == 11
+    assert early_laps(780e-12 - 20e-12 * np.arange(20), 1.56e-9).size == 11
+    assert early_laps(np.full(20, 780e-12), 1.56e-9).size == 20
+
+
+def test_mirror_drift_cancels_lap_time_change():
+    laps = np.arange(16)
+    lap_time = 1.56e-9 + 2e-12 * laps
+    gaps_y = 0.5 * lap_time - 5e-12 * laps
+    gaps_x = lap_time - gaps_y
+    assert mirror_drift(gaps_x, gaps_y) == pytest.approx(-5e-12, rel=1e-6)
+    assert mirror_drift(gaps_y, gaps_x) == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_lap_averaged_white_noise_known_case():
+    # 1e-16 V2/Hz over 50 ps falls and 24 laps: 1e-16 / (2 * 50e-12 * 24)
+    frequency = np.geomspace(1e3, 1e12, 181)
+    density = np.full_like(frequency, 1e-16)
+    variance = lap_averaged_variance(frequency, density, 50e-12, 1.56e-9, 24)
+    assert variance == pytest.approx(1e-16 / (2 * 50e-12 * 24), rel=0.01)
+    assert lap_averaged_variance(frequency, density, 50e-12, 1.56e-9, 6) == pytest.approx(4 * variance, rel=0.01)
+
+    # sqrt(2 var / 8) is the lap-limited estimate of the same white noise
+    expected = lap_limited_noise(averaged_variance(frequency, density, 50e-12), 8, 24)
+    assert decision_noise(variance, 8) == pytest.approx(expected, rel=0.01)
+    assert decision_noise(4.0e-8, 8) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_slow_noise_is_not_averaged_by_laps():
+    # 1e-16 V2/Hz up to 1 MHz, far below one tooth of the comb, and almost nothing above
+    frequency = np.geomspace(1e3, 1e12, 181)
+    density = np.where(frequency < 1.05e6, 1e-16, 1e-30)
+    variance = lap_averaged_variance(frequency, density, 50e-12, 1.56e-9, 24)
+    assert variance == pytest.approx(1e-16 * 1e6, rel=0.1)
+
+
+def test_lap_averaged_variance_rejects_garbled_input():
+    frequency = np.geomspace(1e3, 1e12, 10)
+    with pytest.raises(ValueError):
+        lap_averaged_variance(frequency, np.full(9, 1e-16), 50e-12, 1.56e-9, 24)
+    with pytest.raises(ValueError):
+        lap_averaged_variance(frequency, np.full(10, -1e-16), 50e-12, 1.56e-9, 24)
+    with pytest.raises(ValueError):
+        lap_averaged_variance(frequency, np.full(10, 1e-16), 2e-9, 1.56e-9, 24)
