@@ -97,6 +97,7 @@ Cout out 0 1f
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 dc Vin 0 {vdd} 1m
 meas dc switch_level when v(out)=v(in)
 print switch_level
@@ -128,6 +129,7 @@ Hsense sense 0 Vhold 1
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 noise v(sense) Vgate dec 20 {start} {stop}
 setplot noise1
 set wr_singlescale
@@ -145,7 +147,7 @@ def run_deck(folder, name, text):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     log.write_text(output)
-    trouble = re.search(r"(?im)^.*(error|failed|timestep too small|aborted).*$", output)
+    trouble = re.search(r"(?im)^.*(error|failed|timestep too small|aborted|warning|not available).*$", output)
     if done.returncode != 0 or trouble:
         reason = trouble[0].strip() if trouble else f"exit {done.returncode}"
         raise RuntimeError(f"{name}: {reason} (see {log})")

@@ -1,0 +1,48 @@
+import numpy as np
+import pytest
+
+from comparator_noise import printed, read_spectrum, run_deck
+
+HEADER = " frequency         inoise_spectrum   onoise_spectrum\n"
+
+
+def write_spectrum(path, frequency, referred, output):
+    rows = "".join(f" {f:.6e} {i:.6e} {o:.6e}\n" for f, i, o in zip(frequency, referred, output))
+    path.write_text(HEADER + rows)
+    return path
+
+
+def test_spectrum_referred_by_static_transconductance(tmp_path):
+    # 100 uS up to 1 GHz, then the gate capacitance doubles the gain
+    frequency = np.geomspace(1e3, 1e12, 181)
+    gain = np.where(frequency < 1e9, 100e-6, 200e-6)
+    output = np.full_like(frequency, 1e-12)
+    path = write_spectrum(tmp_path / "noise.data", frequency, output / gain, output)
+    read_frequency, density, transconductance = read_spectrum(path)
+    assert transconductance == pytest.approx(100e-6, rel=1e-5)
+    assert read_frequency == pytest.approx(frequency)
+    assert density == pytest.approx(np.full_like(frequency, 1e-16), rel=1e-5)
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    frequency = np.geomspace(1e3, 1e12, 181)
+    path = write_spectrum(tmp_path / "noise.data", frequency, np.full(181, 1e-8), np.full(181, -1e-12))
+    with pytest.raises(ValueError):
+        read_spectrum(path)
+    path.write_text(" frequency onoise_spectrum\n1 1\n2 1\n")
+    with pytest.raises(ValueError):
+        read_spectrum(path)
+    with pytest.raises(OSError):
+        read_spectrum(tmp_path / "absent.data")
+
+
+def test_missing_figure_fails():
+    assert printed("lap_time = 1.56e-09\n", "lap_time") == pytest.approx(1.56e-9)
+    with pytest.raises(RuntimeError):
+        printed("lap_time = 1.56e-09\n", "fall_time")
+
+
+def test_failed_simulation_raises(tmp_path):
+    deck = "broken deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+    with pytest.raises(RuntimeError):
+        run_deck(tmp_path, "broken", deck)
