@@ -52,7 +52,7 @@ Clap lap 0 5f                                         ; wire estimate
 
 .control
 set num_threads=1
-* reltol 1e-3 halves the run time. On two tt samples the offset moved by 0.07 and 0.28 mV
+* reltol 1e-3 halves the run time. On two tt samples the offset moved by 0.06 and 0.28 mV
 * against reltol 1e-4, far below the spread between samples.
 option method=gear reltol=1e-3
 save v(tap_x) v(tap_y) v(start) v(halt)
