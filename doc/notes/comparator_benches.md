@@ -20,7 +20,15 @@ The deck sets reltol to 1e-3, which halves its run time. We ran samples 1 and 2 
 
 ### Offset results
 
-RESULTS_OFFSET
+Run by `signoff sim signoff/adc.toml comparator_offset --corner CORNER -j 1` with the row's 30 fixed-seed samples, one corner after the other. The run time is the wall time of the 30 samples over 30, with one ngspice process of ours at a time.
+
+| corner | sigma (mV) | mean (mV) | range (mV) | drift per LSB (ps a lap) | fewest laps in a fit | lap time (ns) | run time per sample (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.06 | 0.43 | -10.12 to 9.44 | 6.3 | 7 | 1.57 | 21.4 |
+| slow_cold | 6.24 | 0.64 | -11.72 to 13.27 | 8.8 | 6 | 2.19 | 19.3 |
+| fast_hot | 5.00 | 0.33 | -10.17 to 8.93 | 6.6 | 6 | 1.29 | 19.1 |
+
+The row misses its limit of 4 mV at every corner, by 25% at fast_hot to 56% at slow_cold, so it stays on the pending list. The plan's budget of 2.5 mV counts the starving devices alone (sigma = A_VT / (2 sqrt(W L)) with eight devices an edge). The measured sigma is about twice that, so the other devices on each edge's path (the switching NMOS, the pull-up PMOS and the NAND gates) must add about 4.4 mV in quadrature at tt. We have not split the contributions, because the ring's device sizes are under revision. The bench measures the next sizes without change, since it touches only the ring's ports.
 
 ## Noise
 
