@@ -56,7 +56,7 @@ The estimate leaves out the following:
 
 ### Noise results
 
-Run by `signoff sim signoff/adc.toml comparator_noise --corner CORNER`, one corner at a time, about 8 s each.
+Run by `signoff sim signoff/adc.toml comparator_noise --corner CORNER -j 1`, one corner at a time, about 8 s each.
 
 | corner | lap time (ns) | fall time (ps) | switching level (V) | gm (uS) | density at 1 GHz (nV/rtHz) | one lap (uV) | noise_uv, 24 laps |
 |---|---|---|---|---|---|---|---|
