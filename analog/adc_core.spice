@@ -6,12 +6,13 @@ Xswitch_p vinp top_p vinn track vdd vss bootstrap_switch
 Xswitch_n vinn top_n vinp track vdd vss bootstrap_switch
 
 * ARRAYS
-Xarray_p top_p bot_p0 bot_p1 bot_p2 bot_p3 bot_p4 bot_p5 bot_p6 bot_p7 bot_p8 bot_p9 bot_p10 bot_p11 bot_p12 bot_p13 bot_p14 bot_p15 bot_p16 vss cdac
-Xarray_n top_n bot_n0 bot_n1 bot_n2 bot_n3 bot_n4 bot_n5 bot_n6 bot_n7 bot_n8 bot_n9 bot_n10 bot_n11 bot_n12 bot_n13 bot_n14 bot_n15 bot_n16 vss cdac
+Xarray_p top_p bot_p0 bot_p1 bot_p2 bot_p3 bot_p4 bot_p5 bot_p6 bot_p7 bot_p8 bot_p9 bot_p10 bot_p11 bot_p12 bot_p13 bot_p14 bot_p15 bot_p16 botc_p vss cdac
+Xarray_n top_n bot_n0 bot_n1 bot_n2 bot_n3 bot_n4 bot_n5 bot_n6 bot_n7 bot_n8 bot_n9 bot_n10 bot_n11 bot_n12 bot_n13 bot_n14 bot_n15 bot_n16 botc_n vss cdac
 
 * SAMPLING-EDGE DELAY
-* Arm and the lift wait for track_late, at least 1.25 ns after track falls even at fast_hot,
-* so both switch gates are low before the starving channels form or the top plates move.
+* Arm, the lift and the compensation group wait for track_late, at least 1.25 ns after track
+* falls even at fast_hot, so both switch gates are low before the starving channels form or
+* the top plates move.
 Xdelay1 track_d1 track vdd vss sg13g2_dlygate4sd3_1
 Xdelay2 track_d2 track_d1 vdd vss sg13g2_dlygate4sd3_1
 Xdelay3 track_d3 track_d2 vdd vss sg13g2_dlygate4sd3_1
@@ -23,7 +24,7 @@ Xlift_n lift_n ctl_n0 track_late vdd vss sg13g2_or2_1
 
 * BOTTOM-PLATE DRIVERS
 Xdriver_p0 lift_p bot_p0 vref vdd vss cdac_driver units=128
-Xdriver_p1 ctl_p1 bot_p1 vref vdd vss cdac_driver units=128
+Xdriver_p1 ctl_p1 bot_p1 vref vdd vss cdac_driver units=118
 Xdriver_p2 ctl_p2 bot_p2 vref vdd vss cdac_driver units=64
 Xdriver_p3 ctl_p3 bot_p3 vref vdd vss cdac_driver units=64
 Xdriver_p4 ctl_p4 bot_p4 vref vdd vss cdac_driver units=32
@@ -40,7 +41,7 @@ Xdriver_p14 ctl_p14 bot_p14 vref vdd vss cdac_driver units=1
 Xdriver_p15 ctl_p15 bot_p15 vref vdd vss cdac_driver units=1
 Xdriver_p16 ctl_p16 bot_p16 vref vdd vss cdac_driver units=1
 Xdriver_n0 lift_n bot_n0 vref vdd vss cdac_driver units=128
-Xdriver_n1 ctl_n1 bot_n1 vref vdd vss cdac_driver units=128
+Xdriver_n1 ctl_n1 bot_n1 vref vdd vss cdac_driver units=118
 Xdriver_n2 ctl_n2 bot_n2 vref vdd vss cdac_driver units=64
 Xdriver_n3 ctl_n3 bot_n3 vref vdd vss cdac_driver units=64
 Xdriver_n4 ctl_n4 bot_n4 vref vdd vss cdac_driver units=32
@@ -56,6 +57,11 @@ Xdriver_n13 ctl_n13 bot_n13 vref vdd vss cdac_driver units=2
 Xdriver_n14 ctl_n14 bot_n14 vref vdd vss cdac_driver units=1
 Xdriver_n15 ctl_n15 bot_n15 vref vdd vss cdac_driver units=1
 Xdriver_n16 ctl_n16 bot_n16 vref vdd vss cdac_driver units=1
+
+* COMPENSATION GROUPS
+* Each tracks on its own input, then joins the rest of its bot1 half.
+Xcompensation_p ctl_p1 botc_p vinp track_late vref vdd vss cdac_comp
+Xcompensation_n ctl_n1 botc_n vinn track_late vref vdd vss cdac_comp
 
 * REFERENCE DECOUPLING
 * 13.5 pF holds vref within a few mV through the largest step; the bench's 10 ohm recharges it.

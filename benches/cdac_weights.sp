@@ -1,8 +1,8 @@
 CDAC weights from the top plate, both sides
 
 * ARRAYS
-xcdacp top_p bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 0 cdac
-xcdacn top_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 0 cdac
+xcdacp top_p bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bp1 0 cdac
+xcdacn top_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bn1 0 cdac
 
 * TOP-PLATE BIAS
 * A 1 Tohm path gives the floating top plates a DC level; its 2.8 s time constant is far beyond the 36 ns run.
@@ -11,6 +11,7 @@ rbias_n top_n 0 1e12
 
 * BOTTOM-PLATE STEPS
 * Group g moves from 0 to vref at (2g+2) ns on both sides, every other group is held.
+* botc switches with bot1 in a conversion, so it shares bot1's source here and its weight.
 .param tedge = 100p
 vp0 bp0 0 pwl(0 0 2n 0 {2n+tedge} {vref})
 vp1 bp1 0 pwl(0 0 4n 0 {4n+tedge} {vref})
