@@ -1,0 +1,141 @@
+Sampled charge and span on the analog top, DC inputs and one MSB step
+.include "$ROOT/analog/adc_core.spice"
+
+* SUPPLIES
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd 1
+Vsupply_dig vdd_dig_source 0 {vdd}
+Rsupply_dig vdd_dig_source vdd_dig 1
+Vreference vref_source 0 {vref}
+Rreference vref_source vref 10
+
+* INPUTS
+* Frames of 162.5 ns open with 62.5 ns of track. The first is dropped, then -0.9, 0.9, -0.45,
+* 0.45 and 0 V differential about 0.5 V, then 0 V again with the MSB decided high mid-hold.
+Vinput_p vinp_source 0 pwl(0 0.5 202.5n 0.5 202.6n 0.05 365n 0.05 365.1n 0.95 527.5n 0.95 527.6n 0.275 690n 0.275 690.1n 0.725 852.5n 0.725 852.6n 0.5)
+Vinput_n vinn_source 0 pwl(0 0.5 202.5n 0.5 202.6n 0.95 365n 0.95 365.1n 0.05 527.5n 0.05 527.6n 0.725 690n 0.725 690.1n 0.275 852.5n 0.275 852.6n 0.5)
+Rinput_p vinp_source vinp 50
+Rinput_n vinn_source vinn 50
+
+* FRAME CONTROLS
+* Arm and ctl_p0/ctl_n0 switch on the sampling edge, as the logic does; adc_core holds them back
+* until track_late.
+Vtrack track_source 0 pwl(0 0 40n 0 40.1n {vdd} 102.5n {vdd} 102.6n 0 202.5n 0 202.6n {vdd} 265n {vdd} 265.1n 0 365n 0 365.1n {vdd} 427.5n {vdd} 427.6n 0 527.5n 0 527.6n {vdd} 590n {vdd} 590.1n 0 690n 0 690.1n {vdd} 752.5n {vdd} 752.6n 0 852.5n 0 852.6n {vdd} 915n {vdd} 915.1n 0 1015n 0 1015.1n {vdd} 1077.5n {vdd} 1077.6n 0)
+Varm arm_source 0 pwl(0 0 102.5n 0 102.6n {vdd} 202.5n {vdd} 202.6n 0 265n 0 265.1n {vdd} 365n {vdd} 365.1n 0 427.5n 0 427.6n {vdd} 527.5n {vdd} 527.6n 0 590n 0 590.1n {vdd} 690n {vdd} 690.1n 0 752.5n 0 752.6n {vdd} 852.5n {vdd} 852.6n 0 915n 0 915.1n {vdd} 1015n {vdd} 1015.1n 0 1077.5n 0 1077.6n {vdd})
+Vplate_p0 plate_p0_source 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0 202.5n 0 202.6n {vdd} 265n {vdd} 265.1n 0 365n 0 365.1n {vdd} 427.5n {vdd} 427.6n 0 527.5n 0 527.6n {vdd} 590n {vdd} 590.1n 0 690n 0 690.1n {vdd} 752.5n {vdd} 752.6n 0 852.5n 0 852.6n {vdd} 915n {vdd} 915.1n 0 1015n 0 1015.1n {vdd} 1077.5n {vdd} 1077.6n 0 1108.75n 0 1108.85n {vdd})
+Vplate_n0 plate_n0_source 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0 202.5n 0 202.6n {vdd} 265n {vdd} 265.1n 0 365n 0 365.1n {vdd} 427.5n {vdd} 427.6n 0 527.5n 0 527.6n {vdd} 590n {vdd} 590.1n 0 690n 0 690.1n {vdd} 752.5n {vdd} 752.6n 0 852.5n 0 852.6n {vdd} 915n {vdd} 915.1n 0 1015n 0 1015.1n {vdd} 1077.5n {vdd} 1077.6n 0)
+Vplate_n1 plate_n1_source 0 pwl(0 {vdd} 1108.75n {vdd} 1108.85n 0)
+Vhigh high_source 0 {vdd}
+Vlow low_source 0 0
+
+* CONTROL BUFFERS
+* Gnd halves, bot16 and bot0 sit at vss while tracking (control high), ref halves at vref.
+Xbuffer_track track track_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_arm arm arm_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_start start low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p0 ctl_p0 plate_p0_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p1 ctl_p1 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p2 ctl_p2 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p3 ctl_p3 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p4 ctl_p4 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p5 ctl_p5 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p6 ctl_p6 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p7 ctl_p7 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p8 ctl_p8 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p9 ctl_p9 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p10 ctl_p10 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p11 ctl_p11 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p12 ctl_p12 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p13 ctl_p13 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p14 ctl_p14 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p15 ctl_p15 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p16 ctl_p16 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n0 ctl_n0 plate_n0_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n1 ctl_n1 plate_n1_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n2 ctl_n2 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n3 ctl_n3 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n4 ctl_n4 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n5 ctl_n5 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n6 ctl_n6 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n7 ctl_n7 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n8 ctl_n8 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n9 ctl_n9 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n10 ctl_n10 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n11 ctl_n11 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n12 ctl_n12 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n13 ctl_n13 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n14 ctl_n14 low_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n15 ctl_n15 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n16 ctl_n16 high_source vdd_dig 0 sg13g2_buf_1
+
+* CONVERTER
+Xcore vinp vinn vref track arm start ctl_p0 ctl_p1 ctl_p2 ctl_p3 ctl_p4 ctl_p5 ctl_p6 ctl_p7 ctl_p8 ctl_p9 ctl_p10 ctl_p11 ctl_p12 ctl_p13 ctl_p14 ctl_p15 ctl_p16 ctl_n0 ctl_n1 ctl_n2 ctl_n3 ctl_n4 ctl_n5 ctl_n6 ctl_n7 ctl_n8 ctl_n9 ctl_n10 ctl_n11 ctl_n12 ctl_n13 ctl_n14 ctl_n15 ctl_n16 phase level lap vdd 0 adc_core
+Xphase_load phase_load phase vdd_dig 0 sg13g2_buf_1
+Xlevel_load level_load level vdd_dig 0 sg13g2_buf_1
+Xlap_load lap_load lap vdd_dig 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4 vntol=1e-7
+save v(xcore.top_p) v(xcore.top_n) v(vinp_source) v(vinn_source) v(xcore.track_late) v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) v(xcore.xcompensation_p.lateb) v(xcore.xcompensation_p.enable) v(xcore.xcompensation_n.lateb) v(xcore.xcompensation_n.enable) v(vdd)
+tran 50p 1178n
+
+* HELD LEVELS
+* Each hold is read 30 ns after the sampling edge, at the end of the reset half-cycle.
+let held = v(xcore.top_p) - v(xcore.top_n)
+let input = v(vinp_source) - v(vinn_source)
+let frame = 1
+while frame < 6
+  let sampling_time = 102.55e-9 + 162.5e-9*frame
+  let read_time = sampling_time + 30e-9
+  meas tran sampled_input find input at=$&sampling_time
+  meas tran held_level find held at=$&read_time
+  echo "hold $&frame $&sampled_input $&held_level" >> sampling.txt
+  let frame = frame + 1
+end
+
+* MSB STEP
+* The step lands at 1108.75 ns. It is read at the end of its half-cycle and again 37 ns later.
+meas tran step_base find held at=1107.55n
+meas tran step_settled find held at=1139.8n
+meas tran step_final find held at=1176.5n
+echo "step $&step_base $&step_settled $&step_final" >> sampling.txt
+
+* RELEASE TIMING
+* Margin from both switch gates below 0.2 V to track_late at half supply, and the gap from the
+* input switch off (lateb 0.3 V below the supply) to the driver enable at 0.3 V, least of all frames.
+let supply = mean(v(vdd))
+let half_supply = supply/2
+let switch_off_level = supply - 0.3
+let release_margin_ns = 1e9
+let compensation_gap_ns = 1e9
+let frame = 1
+while frame < 8
+  meas tran gate_p_low when v(xcore.xswitch_p.gate)=0.2 fall=$&frame
+  meas tran gate_n_low when v(xcore.xswitch_n.gate)=0.2 fall=$&frame
+  meas tran late_low when v(xcore.track_late)=$&half_supply fall=$&frame
+  let margin = (late_low - gate_p_low)*1e9
+  if (late_low - gate_n_low)*1e9 < margin
+    let margin = (late_low - gate_n_low)*1e9
+  end
+  if margin < release_margin_ns
+    let release_margin_ns = margin
+  end
+  meas tran switch_p_off when v(xcore.xcompensation_p.lateb)=$&switch_off_level rise=$&frame
+  meas tran driver_p_on when v(xcore.xcompensation_p.enable)=0.3 rise=$&frame
+  meas tran switch_n_off when v(xcore.xcompensation_n.lateb)=$&switch_off_level rise=$&frame
+  meas tran driver_n_on when v(xcore.xcompensation_n.enable)=0.3 rise=$&frame
+  let gap = (driver_p_on - switch_p_off)*1e9
+  if (driver_n_on - switch_n_off)*1e9 < gap
+    let gap = (driver_n_on - switch_n_off)*1e9
+  end
+  if gap < compensation_gap_ns
+    let compensation_gap_ns = gap
+  end
+  let frame = frame + 1
+end
+echo "release_margin_ns = $&release_margin_ns"
+echo "compensation_gap_ns = $&compensation_gap_ns"
+.endc
+
+.end
