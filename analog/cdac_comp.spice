@@ -13,10 +13,10 @@ Xenable_delay enable lateb vdd vss sg13g2_dlygate4sd3_1
 Xenable_inverter enableb enable vdd vss sg13g2_inv_1
 
 * THREE-STATE DRIVER
-XMup_in up in vref vref sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; two in series, each twice a 10-unit plain driver
-XMup_enable out enableb up vref sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; two in series, each twice a 10-unit plain driver
-XMdown_enable out enable down vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1218p as=0.1218p pd=1.42u ps=1.42u ; two in series, each twice a 10-unit plain driver
-XMdown_in down in vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1218p as=0.1218p pd=1.42u ps=1.42u ; two in series, each twice a 10-unit plain driver
+XMup_in up in vref vref sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; two in series, each about twice a plain driver for 12 units
+XMup_enable out enableb up vref sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; two in series, each about twice a plain driver for 12 units
+XMdown_enable out enable down vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1218p as=0.1218p pd=1.42u ps=1.42u ; two in series, each about twice a plain driver for 12 units
+XMdown_in down in vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1218p as=0.1218p pd=1.42u ps=1.42u ; two in series, each about twice a plain driver for 12 units
 
 * WIRES
 Cup up vss 0.5f ; wire estimate

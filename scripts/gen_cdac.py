@@ -10,8 +10,8 @@ TOP_WIRE_FF = 40.0
 BOTTOM_WIRE_FF_PER_UNIT = 0.5
 BOTTOM_WIRE_FF_FIXED = 5.0
 
-# Units of the bot1 half moved onto botc, sized at slow_cold where the tracking parasitic is largest
-COMPENSATION_UNITS = 10
+# Units of the bot1 half moved onto botc, sized at fast_hot, where the tracking parasitic is largest
+COMPENSATION_UNITS = 12
 COMPENSATED_GROUP = 1
 
 
