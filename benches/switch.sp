@@ -43,7 +43,7 @@ ctopn top_n 0 40f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(top_n) v(top_p) v(track) v(vdd) v(vinn) v(vinp) v(xswn.boost) v(xswn.bottom) v(xswn.clamp) v(xswn.gate) v(xswn.pgate) v(xswn.trackb) v(xswp.boost) v(xswp.bottom) v(xswp.clamp) v(xswp.gate) v(xswp.pgate) v(xswp.trackb) v(vinp_source) v(vinn_source)
+save v(top_n) v(top_p) v(track) v(vdd) v(vinn) v(vinp) v(xswn.boost) v(xswn.bottom) v(xswn.clamp) v(xswn.gate) v(xswn.pgate) v(xswn.trackb) v(xswp.boost) v(xswp.bottom) v(xswp.clamp) v(xswp.gate) v(xswp.pgate) v(xswp.trackb) v(xswp.release) v(xswn.release) v(vinp_source) v(vinn_source)
 tran 50p 1110n
 
 * SETTLING AND DROOP
@@ -60,14 +60,14 @@ echo "settling_lsb = $&settling_lsb"
 
 * DEVICE VOLTAGES
 let max_device_v = 0
-foreach across v(xswp.gate)-v(top_p) v(xswp.gate)-v(vinp) v(vinp)-v(top_p) -v(vinn) -v(top_p) v(top_p)-v(vinn) v(xswp.gate)-v(xswp.boost) v(xswp.gate)-v(vdd) v(vdd)-v(xswp.boost) v(xswp.trackb) v(xswp.trackb)-v(xswp.bottom) v(xswp.bottom) v(xswp.gate)-v(xswp.bottom) v(vinp)-v(xswp.bottom) v(xswp.pgate)-v(xswp.boost) v(xswp.pgate)-v(xswp.gate) v(track)-v(vdd) v(track)-v(xswp.pgate) v(xswp.pgate)-v(vdd) v(track)-v(xswp.bottom) v(xswp.pgate)-v(xswp.bottom) v(xswp.gate)-v(xswp.pgate) v(vdd)-v(xswp.clamp) v(vdd)-v(xswp.gate) v(xswp.gate)-v(xswp.clamp) v(xswp.trackb)-v(xswp.clamp) v(xswp.clamp) v(track)-v(xswp.trackb) v(xswp.trackb)-v(vdd) v(track)
+foreach across v(xswp.gate)-v(top_p) v(xswp.gate)-v(vinp) v(vinp)-v(top_p) -v(vinn) -v(top_p) v(top_p)-v(vinn) v(xswp.gate)-v(xswp.boost) v(xswp.gate)-v(vdd) v(vdd)-v(xswp.boost) v(xswp.trackb) v(xswp.trackb)-v(xswp.bottom) v(xswp.bottom) v(xswp.gate)-v(xswp.bottom) v(vinp)-v(xswp.bottom) v(xswp.pgate)-v(xswp.boost) v(xswp.pgate)-v(xswp.gate) v(track)-v(vdd) v(track)-v(xswp.pgate) v(xswp.pgate)-v(vdd) v(track)-v(xswp.bottom) v(xswp.pgate)-v(xswp.bottom) v(xswp.gate)-v(xswp.pgate) v(vdd)-v(xswp.clamp) v(vdd)-v(xswp.gate) v(xswp.gate)-v(xswp.clamp) v(xswp.trackb)-v(xswp.clamp) v(xswp.clamp) v(track)-v(xswp.trackb) v(xswp.trackb)-v(vdd) v(track) v(xswp.release) v(xswp.release)-v(xswp.bottom) v(xswp.release)-v(vdd) v(track)-v(xswp.release)
   let term = vecmax(abs($across))
   if term > max_device_v
     let max_device_v = term
   end
 end
 
-foreach across v(xswn.gate)-v(top_n) v(xswn.gate)-v(vinn) v(vinn)-v(top_n) -v(vinp) -v(top_n) v(top_n)-v(vinp) v(xswn.gate)-v(xswn.boost) v(xswn.gate)-v(vdd) v(vdd)-v(xswn.boost) v(xswn.trackb) v(xswn.trackb)-v(xswn.bottom) v(xswn.bottom) v(xswn.gate)-v(xswn.bottom) v(vinn)-v(xswn.bottom) v(xswn.pgate)-v(xswn.boost) v(xswn.pgate)-v(xswn.gate) v(track)-v(xswn.pgate) v(xswn.pgate)-v(vdd) v(track)-v(xswn.bottom) v(xswn.pgate)-v(xswn.bottom) v(xswn.gate)-v(xswn.pgate) v(vdd)-v(xswn.clamp) v(vdd)-v(xswn.gate) v(xswn.gate)-v(xswn.clamp) v(xswn.trackb)-v(xswn.clamp) v(xswn.clamp) v(track)-v(xswn.trackb) v(xswn.trackb)-v(vdd)
+foreach across v(xswn.gate)-v(top_n) v(xswn.gate)-v(vinn) v(vinn)-v(top_n) -v(vinp) -v(top_n) v(top_n)-v(vinp) v(xswn.gate)-v(xswn.boost) v(xswn.gate)-v(vdd) v(vdd)-v(xswn.boost) v(xswn.trackb) v(xswn.trackb)-v(xswn.bottom) v(xswn.bottom) v(xswn.gate)-v(xswn.bottom) v(vinn)-v(xswn.bottom) v(xswn.pgate)-v(xswn.boost) v(xswn.pgate)-v(xswn.gate) v(track)-v(xswn.pgate) v(xswn.pgate)-v(vdd) v(track)-v(xswn.bottom) v(xswn.pgate)-v(xswn.bottom) v(xswn.gate)-v(xswn.pgate) v(vdd)-v(xswn.clamp) v(vdd)-v(xswn.gate) v(xswn.gate)-v(xswn.clamp) v(xswn.trackb)-v(xswn.clamp) v(xswn.clamp) v(track)-v(xswn.trackb) v(xswn.trackb)-v(vdd) v(xswn.release) v(xswn.release)-v(xswn.bottom) v(xswn.release)-v(vdd) v(track)-v(xswn.release)
   let term = vecmax(abs($across))
   if term > max_device_v
     let max_device_v = term

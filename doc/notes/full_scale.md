@@ -1,0 +1,53 @@
+# Full-scale compensation group
+
+## Design
+
+Each array moves 12 of the 128 units of its bot1 half (the MSB's ground half) onto a net of their own, botc. While tracking, botc sits on that side's own input through a transmission gate, so the 12 units hold no signal charge. One delay gate after track_late opens the gate, a three-state driver on vref and vss takes botc to vss, the level that bot1 holds, and from then on it follows ctl_p1 (ctl_n1) with the rest of bot1. The binary weights are unchanged, and the cdac_weights bench steps botc together with bot1.
+
+| block | ports | content |
+|---|---|---|
+| cdac | top bot0 … bot16 botc vss | bot1 has 116 units, botc 12 |
+| cdac_comp | in out vin late vref vdd vss | transmission gate from vin to out while late is high, three-state driver from in, enabled one sg13g2_dlygate4sd3_1 after late falls |
+
+In adc_core, the same track_late that releases arm and the common-mode lift drives both cdac_comp blocks, and bot1's drivers are sized for 116 units.
+
+## Why the group is part of the array
+
+At the trip point the charge balance on each top plate gives a span of vref·C_arr/(C_arr + C_track − C_comp), where C_arr is the switched array and C_track the top-plate parasitic while tracking. C_comp lowers the signal charge only if the group is part of C_arr, that is, if it switches with the DAC. A group added beside the array on its own input, returned to a fixed level and never switched, also holds no signal charge, but it adds nothing to the DAC and only attenuates input and DAC alike, so the span stays vref·C_arr/(C_arr + C_track). For that reason the group is taken out of an existing half rather than added. We did not simulate the added variant.
+
+The input switch's charge injection lands on botc alone, and the driver overwrites botc before the conversion needs it, so the injection never reaches the top plate.
+
+## Sizing
+
+The sampling bench reads the held differential top-plate level for DC inputs of −0.9, −0.45, 0, 0.45 and 0.9 V (0.5 V common mode), after arm, the lift and botc have been released, and the MSB step in one more frame. The span is twice the MSB step over the slope of the held level, so top-plate attenuation cancels.
+
+With a first group of 10 units (first switch), the span errors were −0.085% at tt, +0.039% at slow_cold and −0.282% at fast_hot (`signoff sim signoff/dev_switch.toml sampling --corner C`). One unit is 1/512 of the array (0.195%), so C_track/C_arr was 2.04% at tt, 1.92% at slow_cold and 2.24% at fast_hot. Fast_hot is largest, because the switch junctions and the starving gates grow there while the cap_cmim units shrink by 10% at bcs. It needs 11.5 units, so the group has 12.
+
+## Results
+
+Group of 12 units, final switch (see the note on switch stress), schematic, no mismatch:
+
+| corner | span_error_pct (budget 0 to +1) | charge_nonlinearity_lsb (budget 0.25) | dac_settling_lsb (budget 0.1) | release_margin_ns | compensation_gap_ns |
+|---|---|---|---|---|---|
+| tt | +0.350 | 0.156 | 0.005 | 1.71 | 0.32 |
+| slow_cold | +0.474 | 0.282 | 0.0005 | 2.21 | 0.41 |
+| fast_hot | +0.153 | 0.101 | 0.032 | 1.46 | 0.28 |
+
+tt and slow_cold were run with `signoff sim signoff/dev_switch.toml sampling --corner tt` (and `--corner slow_cold`). Fast_hot was run at the same time from an identical copy of that configuration under another name, so the two runs had their own folders.
+
+The span is within its budget at every corner, with 0.15% (about 0.8 LSB at each end) to spare at fast_hot. Mismatch and the extracted top-plate wiring will move it, and neither was run.
+
+The sampled-charge nonlinearity is over its budget at slow_cold. Its residue is close to odd in the input, like a cubic: +0.28 and −0.25 LSB at −0.45 and +0.45 V, −0.17 and +0.10 LSB at −0.9 and +0.9 V. It was 0.262 LSB with the first switch and the 10-unit group, so the new switch added a little and neither change caused it. Its source is not yet found.
+
+## Bottom-plate drivers
+
+cdac_driver takes a units parameter. The NMOS is 0.15 um plus 6 nm a unit, the PMOS 0.3 um plus 18 nm a unit (0.92 and 2.6 um for 128 units), so every group settles in about the same time. The PMOS is three times the NMOS because it switches to vref with only 1 V of drive. The MSB step at the end of its 31 ns half-cycle is within 0.0005 LSB of its final level at slow_cold, 0.032 LSB at fast_hot, where the vref source and decoupling ring longest, and 0.005 LSB at tt (dac_settling_lsb above). Only the MSB step was measured.
+
+## Timing
+
+track_late falls at least 1.46 ns after both switch gates are below 0.2 V (fast_hot), and each driver enable rises at least 0.28 ns after its input switch is off, counting the transmission gate as off once its PMOS gate is within 0.3 V of vdd (release_margin_ns and compensation_gap_ns above).
+
+## Not run
+
+- The cdac_weights bench with mismatch samples, and at slow_cold and fast_hot. At tt without mismatch it read dnl_max_lsb = 0.0002 with botc stepped with bot1 (10-unit group).
+- The whole-converter benches (adc_ramp, adc_ends, adc_power) with the group in place.
