@@ -30,20 +30,20 @@ Every attempt was run with the switch bench at fast_hot (stress and droop) and, 
 | D | B, input device 0.15/2 um | 1.68 | 0.21 | | |
 | E | D, 12 um boost capacitor | 1.73 | 0.21 | | |
 | F | C, 12 um boost capacitor | 1.80 | 0.21 | | |
-| G | D, 2 um lower-plate pull-down | 1.65 | 0.21 | | |
+| G | D, 2 um lower-plate pull-down | 1.654 | 0.21 | | |
 | H | D, lower plate released late | 1.56 | 0.21 | 0.042 | 1.51 |
 | I | H, input device 0.15/1.5 um | | | 0.035 | 1.56 |
 | J | H, input device 0.15/1 um | | | 0.028 | 1.62 |
 | K | J, 12 um boost capacitor | | | 0.0020 | 1.70 |
 | L | K, 1.2 um switch | | | 0.00016 | 1.66 |
-| M | H, 12 um boost capacitor | 1.65 | 0.21 | 0.0025 | 1.59 |
-| N | M, 1.1 um switch | 1.62 | 0.24 | 0.00072 | 1.58 |
+| M | H, 12 um boost capacitor | 1.655 | 0.21 | 0.0025 | 1.59 |
+| N | M, 1.1 um switch | 1.62 | 0.235 | 0.00072 | 1.58 |
 
 A weak input device lets the lower plate, and with it the gate, rise no faster than the top plate follows, which removes most of the gate-drain excess (A, C, D). The 1 um switch halves the droop but charges the top plate more slowly, so the gate-drain voltage returns (B).
 
 With the weak input device a second stress appeared in D: at the track edge the gate takes its charge from the boost capacitor while the lower plate already floats, and the plate is pushed 0.37 V below ground, so the pass-gate PMOS of the loop sees 1.68 V. A larger boost capacitor made it worse (E, F). In H the pull-down of the lower plate is driven by its own inverter, which has a strong pull-up and a weak pull-down, so the plate is grounded at once when track falls and let go a few hundred picoseconds late when track rises. The dip fell to 0.10 V.
 
-H lost tracking at slow_cold, because the gate reached only about 0.9·vdd above the input. A 12 um boost capacitor (216 fF) restores the gate drive (K, M). A stronger input device (J, K) or a wider switch (L) raise the stress again. N keeps the weak 0.15/2 um input device, the 12 um capacitor and a 1.1 um switch, and meets the droop, the stress and the tracking at both corners. Its margins are small (0.235 against 0.25 LSB of droop, 1.62 against 1.65 V).
+H lost tracking at slow_cold. A 12 um boost capacitor (216 fF), which leaves more of vdd on the gate after it has shared its charge, restores it (K, M). A stronger input device (J, K) or a wider switch (L) raise the stress again. N keeps the weak 0.15/2 um input device, the 12 um capacitor and a 1.1 um switch, and meets the droop, the stress and the tracking at both corners. Its margins are small (0.235 against 0.25 LSB of droop, 1.62 against 1.65 V).
 
 ## Result
 
@@ -55,4 +55,4 @@ N is the switch in the design. The runs of the design as committed:
 | slow_cold | 0.0010 | 1.58 | 0.00072 |
 | fast_hot | 0.235 | 1.62 | 0.00062 |
 
-Each row was run with `signoff sim signoff/dev_switch.toml switch --corner C`. The device list of the bench now includes the release inverter's node. The gate-drain voltage of the main switch at the start of track is still the largest term at every corner. The switch change also moves the top-plate parasitic, and the sampling bench was rerun with it (see the note on full-scale compensation).
+Each row was run with `signoff sim signoff/dev_switch.toml switch --corner C`. The device list of the bench now includes the release inverter's node. The switch change also moves the top-plate parasitic, and the sampling bench was rerun with it (see the note on full-scale compensation).
