@@ -37,7 +37,9 @@ tt and slow_cold were run with `signoff sim signoff/dev_switch.toml sampling --c
 
 The span is within its budget at every corner, with 0.15% (about 0.8 LSB at each end) to spare at fast_hot. Mismatch and the extracted top-plate wiring will move it, and neither was run.
 
-The sampled-charge nonlinearity is over its budget at slow_cold. Its residue is close to odd in the input, like a cubic: +0.28 and −0.25 LSB at −0.45 and +0.45 V, −0.17 and +0.10 LSB at −0.9 and +0.9 V. It was 0.262 LSB with the first switch and the 10-unit group, so the new switch added a little and neither change caused it. Its source is not yet found.
+The sampled-charge nonlinearity is over its budget at slow_cold. Its residue is close to odd in the input, like a cubic: +0.28 and −0.25 LSB at −0.45 and +0.45 V, −0.17 and +0.10 LSB at −0.9 and +0.9 V. It was 0.262 LSB with the first switch and the 10-unit group, so the new switch added a little and neither change caused it.
+
+To locate it we ran a copy of the sampling bench at slow_cold that also read the held level 1 ns after the sampling edge, before track_late. There the held level was linear within 0.01 LSB, so the switch and the tracking add no bow. The bow appears when arm, the lift and botc are released. While the input is far from the trip point, the starving gates and the plates then sit at different voltages on the two sides, so a charge that is nonlinear in the conversion-state voltage shows in the held level. At the trip point both top plates are at the same voltage, and such a charge cancels. The figure, as defined, may therefore overstate what the converter sees. A reading near balance, with the DAC set to each input's leading bits so that the residue is a few tens of LSB, would separate the sampled charge from the conversion-state charge. It has not been built, and until it has, the row stays missed at slow_cold.
 
 ## Bottom-plate drivers
 
@@ -49,5 +51,5 @@ track_late falls at least 1.46 ns after both switch gates are below 0.2 V (fast_
 
 ## Not run
 
-- The cdac_weights bench with mismatch samples, and at slow_cold and fast_hot. At tt without mismatch it read dnl_max_lsb = 0.0002 with botc stepped with bot1 (10-unit group).
+- The cdac_weights bench with mismatch samples. Without mismatch, with the 12-unit group stepped together with bot1, it read dnl_max_lsb = 0.0002 at tt and slow_cold and 0.0004 at fast_hot, and bot1's weight equalled bot0's at each corner (`signoff sim signoff/dev_switch.toml cdac_weights --corner C`).
 - The whole-converter benches (adc_ramp, adc_ends, adc_power) with the group in place.
