@@ -60,7 +60,8 @@ save i(Vcmp) v(phase) v(level) v(lap) v(halt) v(start)
 tran 100p 780n
 
 * SLOTS
-echo "slot,diff_lsb,charge_c,level,phase,halt" > comparator_energy.csv
+let half = vecmax(v(lap))/2
+echo "slot,diff_lsb,charge_c,level,phase,halt,laps,lap_charge_c" > comparator_energy.csv
 let diffs = vector(8)
 let diffs[0] = 64
 let diffs[1] = -64
@@ -82,16 +83,36 @@ while k < 8
   meas tran halt_slot find v(halt) at=$&t_shut
   let diff = diffs[k]
   let charge = q_slot
-  echo "$&k,$&diff,$&charge,$&level_slot,$&phase_slot,$&halt_slot" >> comparator_energy.csv
+
+  * Supply charge over ten whole laps, rising lap edges 4 to 14, while the limit
+  * keeps a 0.5 LSB comparison running. A lost edge leaves laps at 0.
+  let laps = 0
+  let lap_charge = 0
+  if abs(diff) < 1
+    meas tran lap_begin when v(lap)=$&half rise=4 td=$&t_open
+    meas tran lap_end when v(lap)=$&half rise=14 td=$&t_open
+    meas tran q_laps integ i(Vcmp) from=$&lap_begin to=$&lap_end
+    if lap_end < t_shut
+      let laps = 10
+      let lap_charge = q_laps
+    end
+    unlet lap_begin lap_end q_laps
+  end
+  echo "$&k,$&diff,$&charge,$&level_slot,$&phase_slot,$&halt_slot,$&laps,$&lap_charge" >> comparator_energy.csv
   let k = k + 1
 end
 
 * LAP TIME
+* Edges that run past the window belong to the next slot, so no lap time is given.
 let t_open = 30n + 3*93.75n
-let half = vecmax(v(lap))/2
+let t_shut = t_open + 62.4n
 meas tran lap_first when v(lap)=$&half rise=2 td=$&t_open
 meas tran lap_last when v(lap)=$&half rise=12 td=$&t_open
-let lap_time_ns = (lap_last - lap_first)/10*1e9
-print lap_time_ns
+if lap_last < t_shut
+  let lap_time_ns = (lap_last - lap_first)/10*1e9
+  print lap_time_ns
+else
+  echo "lap edges of slot 3 run past its window"
+end
 .endc
 .end

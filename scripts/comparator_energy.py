@@ -5,9 +5,10 @@ import os
 import sys
 from pathlib import Path
 
-COLUMNS = ("slot", "diff_lsb", "charge_c", "level", "phase", "halt")
+COLUMNS = ("slot", "diff_lsb", "charge_c", "level", "phase", "halt", "laps", "lap_charge_c")
 FINE_LSB = 0.5
 COARSE_LSB = 64.0
+LAP_LIMIT = 24
 
 
 def read_slots(path):
@@ -43,12 +44,27 @@ def summarize(rows, vdd):
     if min(fine + coarse) <= 0:
         raise ValueError("a comparison drew no charge from the supply")
 
+    # Energy a lap from whole laps of each fine slot, and what the slot spent beyond
+    # its limited laps. The larger of the two signs is kept for each.
+    lap_energy = []
+    fixed_energy = []
+    for row in rows:
+        if abs(row["diff_lsb"]) != FINE_LSB:
+            continue
+        if row["laps"] < 1 or row["lap_charge_c"] <= 0:
+            raise ValueError(f"slot {int(row['slot'])}: no whole laps measured")
+        per_lap = row["lap_charge_c"] * vdd / row["laps"]
+        lap_energy.append(per_lap)
+        fixed_energy.append(row["charge_c"] * vdd - LAP_LIMIT * per_lap)
+
     bits = [decide(row, vdd) for row in rows]
     expected = [int(row["diff_lsb"] > 0) for row in rows]
     return {
         "energy_ratio": min(fine) / max(coarse),
         "energy_fine_fj": min(fine) * 1e15,
         "energy_coarse_fj": max(coarse) * 1e15,
+        "energy_lap_fj": max(lap_energy) * 1e15,
+        "energy_fixed_fj": max(fixed_energy) * 1e15,
         "bits": bits,
         "bit_errors": sum(bit != want for bit, want in zip(bits, expected)),
     }
@@ -64,6 +80,8 @@ def main(argv):
     print(f"energy_ratio = {result['energy_ratio']:.4g}")
     print(f"energy_fine_fj = {result['energy_fine_fj']:.4g}")
     print(f"energy_coarse_fj = {result['energy_coarse_fj']:.4g}")
+    print(f"energy_lap_fj = {result['energy_lap_fj']:.4g}")
+    print(f"energy_fixed_fj = {result['energy_fixed_fj']:.4g}")
     for row, bit in zip(rows, result["bits"]):
         print(f"bit_slot{int(row['slot'])} = {bit}")
     print(f"bit_errors = {result['bit_errors']}")

@@ -3,7 +3,7 @@ import pytest
 from comparator_energy import read_slots, summarize
 
 VDD = 1.2
-HEADER = "slot,diff_lsb,charge_c,level,phase,halt\n"
+HEADER = "slot,diff_lsb,charge_c,level,phase,halt,laps,lap_charge_c\n"
 
 
 def write(tmp_path, rows):
@@ -15,11 +15,11 @@ def write(tmp_path, rows):
 def good_rows():
     # coarse charges differ by order; fine cases halted and read from phase
     return [
-        (0, 64, 4.0e-13, 1.2, 0, 0),
-        (1, -64, 5.0e-13, 0, 1.2, 0),
-        (2, 0.5, 6.0e-12, 0, 1.2, 1.2),
-        (3, -0.5, 5.5e-12, 1.2, 0, 1.2),
-        (4, 450, 2.0e-13, 1.2, 0, 0),
+        (0, 64, 4.0e-13, 1.2, 0, 0, 0, 0),
+        (1, -64, 5.0e-13, 0, 1.2, 0, 0, 0),
+        (2, 0.5, 6.0e-12, 0, 1.2, 1.2, 10, 2.4e-12),
+        (3, -0.5, 5.5e-12, 1.2, 0, 1.2, 10, 2.0e-12),
+        (4, 450, 2.0e-13, 1.2, 0, 0, 0, 0),
     ]
 
 
@@ -33,16 +33,16 @@ def test_known_ratio_takes_worst_of_each(tmp_path):
 
 def test_worst_found_in_either_order(tmp_path):
     rows = good_rows()
-    rows[0], rows[1] = (0, 64, 5.0e-13, 1.2, 0, 0), (1, -64, 4.0e-13, 0, 1.2, 0)
-    rows[2], rows[3] = (2, 0.5, 5.5e-12, 0, 1.2, 1.2), (3, -0.5, 6.0e-12, 1.2, 0, 1.2)
+    rows[0], rows[1] = (0, 64, 5.0e-13, 1.2, 0, 0, 0, 0), (1, -64, 4.0e-13, 0, 1.2, 0, 0, 0)
+    rows[2], rows[3] = (2, 0.5, 5.5e-12, 0, 1.2, 1.2, 10, 2.0e-12), (3, -0.5, 6.0e-12, 1.2, 0, 1.2, 10, 2.4e-12)
     result = summarize(read_slots(write(tmp_path, rows)), VDD)
     assert result["energy_ratio"] == pytest.approx(5.5e-12 / 5.0e-13)
 
 
 def test_swapped_sign_counts_as_error(tmp_path):
     rows = good_rows()
-    rows[2] = (2, 0.5, 6.0e-12, 1.2, 0, 1.2)    # halted, phase low for a positive input
-    rows[4] = (4, 450, 2.0e-13, 0, 1.2, 0)      # collapsed low for a positive input
+    rows[2] = (2, 0.5, 6.0e-12, 1.2, 0, 1.2, 10, 2.4e-12)    # halted, phase low for a positive input
+    rows[4] = (4, 450, 2.0e-13, 0, 1.2, 0, 0, 0)             # collapsed low for a positive input
     assert summarize(read_slots(write(tmp_path, rows)), VDD)["bit_errors"] == 2
 
 
@@ -58,7 +58,7 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("slot,charge\n0,1e-13\n")
     with pytest.raises(ValueError):
         read_slots(path)
-    path.write_text(HEADER + "0,64,abc,1.2,0,0\n")
+    path.write_text(HEADER + "0,64,abc,1.2,0,0,0,0\n")
     with pytest.raises(ValueError):
         read_slots(path)
 
@@ -66,3 +66,26 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_slots(tmp_path / "absent.csv")
+
+
+def test_lap_and_fixed_energy(tmp_path):
+    # 2.4 pC over 10 laps is 288 fJ a lap; the other sign leaves the larger fixed part
+    result = summarize(read_slots(write(tmp_path, good_rows())), VDD)
+    assert result["energy_lap_fj"] == pytest.approx(288.0)
+    assert result["energy_fixed_fj"] == pytest.approx((5.5e-12 - 24 * 2.0e-13) * VDD * 1e15)
+
+
+def test_lap_energy_worst_in_either_order(tmp_path):
+    rows = good_rows()
+    rows[2] = (2, 0.5, 5.5e-12, 0, 1.2, 1.2, 10, 2.0e-12)
+    rows[3] = (3, -0.5, 6.0e-12, 1.2, 0, 1.2, 10, 2.4e-12)
+    result = summarize(read_slots(write(tmp_path, rows)), VDD)
+    assert result["energy_lap_fj"] == pytest.approx(2.4e-13 * VDD * 1e15)
+    assert result["energy_fixed_fj"] == pytest.approx((5.5e-12 - 24 * 2.0e-13) * VDD * 1e15)
+
+
+def test_fine_slot_without_laps_fails(tmp_path):
+    rows = good_rows()
+    rows[3] = (3, -0.5, 5.5e-12, 1.2, 0, 1.2, 0, 0)
+    with pytest.raises(ValueError):
+        summarize(read_slots(write(tmp_path, rows)), VDD)
