@@ -3,14 +3,27 @@
 * CONTROL
 Xarmb armb arm vdd vss sg13g2_inv_1         ; drives one inverter
 Xarmi arm_i armb vdd vss sg13g2_inv_1         ; foot and eight gates, slow is fine
-Xrunb runb arm start vdd vss sg13g2_nand2_1         ; drives one inverter
-Xrun run runb vdd vss sg13g2_inv_2               ; both NAND start pins and ten reset gates
-Xhold hold armb start vdd vss sg13g2_nor2_1         ; eight minimum gates
+* Run and hold switch on every comparison, so they are minimum gates of our own
+* rather than kit cells, whose larger devices draw more charge per edge.
+XMBpa runb arm vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u           ; minimum
+XMBps runb start vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u         ; minimum
+XMBna runb arm bmid vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u          ; minimum, stack merged
+XMBns bmid start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u         ; minimum, stack merged
+XMRp run runb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u               ; two NAND start pins and ten reset gates
+XMRn run runb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u            ; two NAND start pins and ten reset gates
+XMHpa hmid armb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.063p pd=1.18u ps=0.72u             ; doubled for the series stack, merged
+XMHps hold start hmid vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.063p pd=1.18u ps=0.72u           ; doubled for the series stack, merged
+XMHna hold armb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u          ; minimum
+XMHns hold start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u         ; minimum
 
 * FOOT
-XMF foot arm_i vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u         ; about 10 mV drop with two cells pulling
+* The foot device is a shared source resistance of a few kohm. Both racing edges pull
+* through it at once, so it lowers the common overdrive (foot near 0.14 V at tt and
+* 0.20 V at fast_hot) but leaves the difference between the two edges' currents
+* undamped, like the tail of a pair. It also narrows the lap time across corners.
+XMF foot arm_i vss vss sg13_lv_nmos w=0.15u l=0.2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; weak on purpose, see above
 XMFP foot arm_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u     ; holds the starving sources high while disarmed
-Cfoot foot vss 5f                                  ; wire estimate
+Cfoot foot vss 3f                                  ; wire estimate
 
 * RING
 Xnand1 s15 run y1 vdd vss epc_nand
@@ -61,26 +74,36 @@ XMDs14 s14 arm_i vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0
 XMRs14 s14 hold vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; minimum size, least load on the ring
 
 * TAPS
-Xtapy tap_y s3 vdd vss sg13g2_buf_1          ; same load on both mirror nodes
-Xtapx tap_x s11 vdd vss sg13g2_buf_1          ; same load on both mirror nodes
+* Both taps are minimum inverter pairs, so the slow starved fall on s3 and s11 draws
+* little crowbar current and both mirror nodes see the same load.
+XMTy1p ty s3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u       ; minimum, least crowbar
+XMTy1n ty s3 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u       ; minimum, least crowbar
+XMTy2p tap_y ty vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u       ; drives the sampler inputs
+XMTy2n tap_y ty vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; drives the sampler inputs
+XMTx1p tx s11 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum, least crowbar
+XMTx1n tx s11 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum, least crowbar
+XMTx2p tap_x tx vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u       ; drives the sampler inputs
+XMTx2n tap_x tx vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; drives the sampler inputs
+Cwty ty vss 0.5f                               ; wire estimate
+Cwtx tx vss 0.5f                               ; wire estimate
 
 * WIRE LOADS
-Cwy1 y1 vss 1f                                 ; wire estimate
-Cws0 s0 vss 1f                                 ; wire estimate
-Cws1 s1 vss 1f                                 ; wire estimate
-Cws2 s2 vss 1f                                 ; wire estimate
-Cws3 s3 vss 1f                                 ; wire estimate
-Cws4 s4 vss 1f                                 ; wire estimate
-Cws5 s5 vss 1f                                 ; wire estimate
-Cws6 s6 vss 1f                                 ; wire estimate
-Cws7 s7 vss 1f                                 ; wire estimate
-Cwy2 y2 vss 1f                                 ; wire estimate
-Cws8 s8 vss 1f                                 ; wire estimate
-Cws9 s9 vss 1f                                 ; wire estimate
-Cws10 s10 vss 1f                                 ; wire estimate
-Cws11 s11 vss 1f                                 ; wire estimate
-Cws12 s12 vss 1f                                 ; wire estimate
-Cws13 s13 vss 1f                                 ; wire estimate
-Cws14 s14 vss 1f                                 ; wire estimate
-Cws15 s15 vss 1f                                 ; wire estimate
+Cwy1 y1 vss 0.5f                                 ; wire estimate
+Cws0 s0 vss 0.5f                                 ; wire estimate
+Cws1 s1 vss 0.5f                                 ; wire estimate
+Cws2 s2 vss 0.5f                                 ; wire estimate
+Cws3 s3 vss 0.5f                                 ; wire estimate
+Cws4 s4 vss 0.5f                                 ; wire estimate
+Cws5 s5 vss 0.5f                                 ; wire estimate
+Cws6 s6 vss 0.5f                                 ; wire estimate
+Cws7 s7 vss 0.5f                                 ; wire estimate
+Cwy2 y2 vss 0.5f                                 ; wire estimate
+Cws8 s8 vss 0.5f                                 ; wire estimate
+Cws9 s9 vss 0.5f                                 ; wire estimate
+Cws10 s10 vss 0.5f                                 ; wire estimate
+Cws11 s11 vss 0.5f                                 ; wire estimate
+Cws12 s12 vss 0.5f                                 ; wire estimate
+Cws13 s13 vss 0.5f                                 ; wire estimate
+Cws14 s14 vss 0.5f                                 ; wire estimate
+Cws15 s15 vss 0.5f                                 ; wire estimate
 .ends epc_ring
