@@ -50,7 +50,7 @@ Schematic, comparator_energy bench, run by `signoff sim signoff/dev_ring.toml co
 
 e is the supply charge over ten whole laps of a 0.5 LSB slot times vdd over ten, and F is the energy of that slot less 24 e, the larger of both signs for each.
 
-Met: e and F below 0.15 pJ at tt, the lap time window (2.16 ns at slow_cold, 1.13 ns at fast_hot), the starving W·L, the overdrive at fast_hot and the bits at the three corners. Not met: at the ff, 85 C, 1.08 V crossing the -0.5 LSB slot halted with phase high, so its bit was 1. We have not found whether this is an offset above 0.5 LSB at that crossing or a sampling fault. The same design with a 0.15/0.3 um foot (G1) read every bit right there. Also not met: the energy ratio is below the limit of 10 at every corner and well below it at the crossing, and the target of 13 is out of reach with this cell. The 64 LSB comparison still costs about 1.3 laps beyond F, against 0.8 in the first cut. The stronger pull-up of the first cut gave a faster collapse (M1 reached 12.4 at fast_hot with a 0.5 um pull-up and e = 154 fJ there), but the lap at slow_cold then exceeded 2.2 ns.
+Met: e and F below 0.15 pJ at tt, the lap time window (2.16 ns at slow_cold, 1.13 ns at fast_hot), the starving W·L, the overdrive at fast_hot and the bits at the three corners. Not met: at the ff, 85 C, 1.08 V crossing the -0.5 LSB slot halted with phase high, so its bit was 1. The flop samples tap_x a few tens of picoseconds late, which at that crossing outweighs the drift of 0.5 LSB over 24 laps (see the note Phase read wrong at the ff, 85 C, 1.08 V crossing). The same design with a 0.15/0.3 um foot (G1) read every bit right there. Also not met: the energy ratio is below the limit of 10 at every corner and well below it at the crossing, and the target of 13 is out of reach with this cell. The 64 LSB comparison still costs about 1.3 laps beyond F, against 0.8 in the first cut. The stronger pull-up of the first cut gave a faster collapse (M1 reached 12.4 at fast_hot with a 0.5 um pull-up and e = 154 fJ there), but the lap at slow_cold then exceeded 2.2 ns.
 
 ## Attempts on a leaner ring
 
@@ -59,12 +59,12 @@ The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each at
 | attempt | change | corner | lap (ns) | e (fJ) | F (fJ) | ratio | result |
 |---|---|---|---|---|---|---|---|
 | A1 | cell pull-up 0.3 um, switch 0.22 um, starving 0.5/1.32 um, wire 0.5 fF, foot 1.5 um, own minimum tap inverters and output buffers, kit clock gate and flop kept | tt | 1.44 | 158 | 191 | 9.71 | the sampler drew 65 fC of the 132 fC a lap |
-| A2 | pull-up 0.2 um, switch 0.15 um with its source merged into the starving drain, own clock gate and static flop of minimum devices | tt | 1.21 | 94 | 106 | 8.75 | sampler 26 fC a lap; 64 LSB now costs 1.7 laps beyond full scale, not 1.1 |
+| A2 | pull-up 0.2 um, switch 0.15 um with its source merged into the starving drain, own clock gate and static flop of minimum devices | tt | 1.21 | 94 | 106 | 8.75 | sampler 26 fC a lap, and 64 LSB now costs 1.7 laps beyond full scale, not 1.1 |
 | A3 | switch moved below the starving device, starving 0.42/1.6 um, pull-up 0.2 or 0.15 um | tt | 3.40, 3.60 | 163, 167 | - | - | rejected: the limit did not fire within the window and e rose |
 | A4 | A2 with a weak shared foot, 0.15/0.3 or 0.15/0.6 um | tt | 1.82, 2.38 | 87, 89 | 120, 114 | 9.68, 10.50 | the shared foot speeds the 64 LSB collapse |
 | A5 | starving 0.66/1.0 um, foot 0.15/1.0 or 0.15/0.6 um | tt | 2.78, 2.11 | 85, 86 | -, 117 | 8.59, 9.08 | early with the longer foot |
 | A6 | starving 0.5/1.32 um, foot 0.15/0.45 um, pull-up 0.15 or 0.2 um | tt | 1.89, 2.10 | 85, 88 | 116, 118 | 10.21, 10.57 | |
-| A7 | starving 0.4/1.65 um, pull-up 0.15 um, foot 0.15/0.3 um; and 0.35/1.9 um with foot 0.15/0.2 um | tt | 1.83, 1.77 | 87, 88 | 113, - | 11.04, 9.33 | early with 0.35/1.9 um |
+| A7 | starving 0.4/1.65 um, pull-up 0.15 um, foot 0.15/0.3 um, or 0.35/1.9 um with foot 0.15/0.2 um | tt | 1.83, 1.77 | 87, 88 | 113, - | 11.04, 9.33 | early with 0.35/1.9 um |
 | A7 in signoff | A7 with the NAND pull-ups at 0.15 um, `signoff sim signoff/dev_ring.toml comparator_energy --corner tt` | tt | 1.81 | 86.3 | 76.6 | 10.87 | bits right |
 | A7 in signoff | same, `--corner slow_cold` | slow_cold | 2.71 | 69.5 | - | 10.9 | failed: 24 laps do not fit in the window, the limit never fired, slot 3 read 0 |
 | A7 | same | fast_hot | - | - | - | 4.77 | failed: early in both fine slots |
@@ -95,3 +95,4 @@ The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each at
 | G1 | same, `--corner fast_hot --at vdd=1.08` | ff, 85 C, 1.08 V | 1.52 | 77.7 | 100.9 | 7.11 | bits right |
 | G2 | G1 with foot 0.15/0.25 um | slow_cold | 2.27 | 77 | 89 | 9.88 | lap too long |
 | G3 | G1 with foot 0.15/0.2 um, the design above | all | | | | | see Results |
+| P1 | G3 with the flop sampling level instead of tap_x | fast_hot, ff, 85 C, 1.08 V | - | 118, 73 | 221, 109 | 9.50, 6.29 | fast_hot bits right, at the crossing +0.5 LSB read 0, not kept |
