@@ -6,4 +6,6 @@ A scratch run of the same netlist under the crossing's header, with the taps and
 
 We tried sampling level (tap_x after two inverters) instead of tap_x. fast_hot then read every bit right, but at the crossing the +0.5 LSB slot read 0, because level drives the 5 fF output wire and now lags the clock. That change was not kept.
 
-The fix still open is a phase detector whose data and clock paths are matched in delay and load, for example both taps through identical inverter pairs into the clock gate and the master pass gate, checked at the crossing and at every corner.
+We then fed tap_x through a copy of the clock gate and clock inverter, with dummy gates giving it the loads of clock and clockb. fast_hot read every bit right, and at the crossing the +0.5 LSB slot again read 0 (scratch runs of the netlist under the headers that signoff writes). The drift left by 0.5 LSB at the crossing is within about 10 ps of the skew that remains, so matching the paths by copying gates is not enough. That change was not kept either.
+
+Still open: a phase decision with more timing margin at the end of a lap-limited slot, for example sampling the taps further from balance, or a symmetric phase detector whose skew is checked at every corner and the crossing.

@@ -96,3 +96,4 @@ The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each at
 | G2 | G1 with foot 0.15/0.25 um | slow_cold | 2.27 | 77 | 89 | 9.88 | lap too long |
 | G3 | G1 with foot 0.15/0.2 um, the design above | all | | | | | see Results |
 | P1 | G3 with the flop sampling level instead of tap_x | fast_hot, ff, 85 C, 1.08 V | - | 118, 73 | 221, 109 | 9.50, 6.29 | fast_hot bits right, at the crossing +0.5 LSB read 0, not kept |
+| P2 | G3 with tap_x into the flop through a copy of the clock gate, inverter and their loads | fast_hot, ff, 85 C, 1.08 V | - | 127, 79 | 244, 115 | 9.64, 6.40 | fast_hot bits right, at the crossing +0.5 LSB read 0, not kept |
