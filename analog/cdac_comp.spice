@@ -1,22 +1,25 @@
 .subckt cdac_comp in out vin late vref vdd vss
 
 * INPUT SWITCH
-* A transmission gate, because the group follows inputs from 0 to 1 V. Its charge injection lands
-* on botc alone, which the driver then overwrites, so it never reaches the top plate.
-XMpass_n vin late out vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; 10 units settle to 0 V across in well under 1 ns
-XMpass_p vin lateb out vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries the upper half of the input range
-Xlate_inverter lateb late vdd vss sg13g2_inv_1
+* Bootstrapped like the sampling switches, because a transmission gate has a dead band near
+* mid-rail at slow_cold (vtn + |vtp| above 1.08 V) and would lag a fast input there. Its dummy
+* sits across its own channel, always off. Its charge injection lands on botc alone, which the
+* driver then overwrites, so it never reaches the top plate.
+Xswitch vin out vin late vdd vss bootstrap_switch
 
 * ENABLE
-* The driver waits one delay gate after the switch opens, so the two never conduct together.
-Xenable_delay enable lateb vdd vss sg13g2_dlygate4sd3_1
+* The driver is enabled only while late and its delayed copy are both low, so it lets go of
+* botc at once when tracking starts and drives it one delay gate after the switch has opened.
+Xlate_inverter lateb late vdd vss sg13g2_inv_1
+Xenable_delay lateb_delayed lateb vdd vss sg13g2_dlygate4sd3_1
+Xenable_gate enable lateb lateb_delayed vdd vss sg13g2_and2_1
 Xenable_inverter enableb enable vdd vss sg13g2_inv_1
 
 * THREE-STATE DRIVER
-XMup_in up in vref vref sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; two in series, each about twice a plain driver for 12 units
-XMup_enable out enableb up vref sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; two in series, each about twice a plain driver for 12 units
-XMdown_enable out enable down vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1218p as=0.1218p pd=1.42u ps=1.42u ; two in series, each about twice a plain driver for 12 units
-XMdown_in down in vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1218p as=0.1218p pd=1.42u ps=1.42u ; two in series, each about twice a plain driver for 12 units
+XMup_in up in vref vref sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; two in series, each about twice a plain driver for 13 units
+XMup_enable out enableb up vref sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; two in series, each about twice a plain driver for 13 units
+XMdown_enable out enable down vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1218p as=0.1218p pd=1.42u ps=1.42u ; two in series, each about twice a plain driver for 13 units
+XMdown_in down in vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1218p as=0.1218p pd=1.42u ps=1.42u ; two in series, each about twice a plain driver for 13 units
 
 * WIRES
 Cup up vss 0.5f ; wire estimate

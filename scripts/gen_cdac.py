@@ -11,7 +11,7 @@ BOTTOM_WIRE_FF_PER_UNIT = 0.5
 BOTTOM_WIRE_FF_FIXED = 5.0
 
 # Units of the bot1 half moved onto botc, sized at fast_hot, where the tracking parasitic is largest
-COMPENSATION_UNITS = 12
+COMPENSATION_UNITS = 13
 COMPENSATED_GROUP = 1
 
 
