@@ -171,3 +171,66 @@ Second reading, after the first measurements
      - blocks CI time
      - Converter decks at reltol 1e-3 after a recorded comparison, at most ten conversions.
      - README run-time table
+
+Review of the compensation group as built
+-----------------------------------------
+
+The plan's group returned to a fixed level after tracking. A group that never switches with the
+DAC attenuates input and DAC alike, so its term cancels from the span. The group was therefore
+built from 12 (now 13) of the units of bot1, the MSB's ground half, on their own net botc: it
+follows its own input while tracking, is driven to vss after track_late, and from then on
+switches with bot1. One reviewer, given the specification and the changed plan only, worked the
+following cases by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - At slow_cold (1.08 V) the group's transmission gate has vtn + |vtp| near 1.29 V, so
+       between about 0.42 and 0.60 V neither device conducts. botc lags a -1 dBFS tone by
+       about 40 mV near each zero crossing, about 1 LSB differential, and no CI bench sees it.
+     - risks SNDR at slow_cold
+     - The input switch of the group is a bootstrap_switch, as the sampling switches are.
+     - sampling at slow_cold (span and held levels); a tone at slow_cold is not run (listed)
+   * - R25
+     - botc's units are part of bot1's measured weight but hold no input charge, so a model
+       that takes its gain from the weights alone is off by the span error (1.6 LSB at
+       +-7/8 at tt, 2.1 at slow_cold).
+     - blocks model agreement
+     - The model takes the sampling gain (span) from the same-corner sampling bench.
+     - model_agreement, once the model exists (pending)
+   * - R26
+     - The worst sizing corner is slow transistors with bcs capacitors, not fast_hot: with 12
+       units the span is +0.05% to -0.002% there.
+     - risks the span at a crossing
+     - 13 units (bot1 keeps 115), about +0.2% at that crossing and +0.5 to +0.8% elsewhere by
+       hand.
+     - sampling (span_error_pct) at three corners; the crossings are run outside CI (listed)
+   * - R27
+     - When track_late rises the gate conducts while the driver still holds botc for an
+       inverter and a delay gate, drawing about 0.2 mA from the input.
+     - minor
+     - The driver's enable is the AND of lateb and its delayed copy, so it lets go at once.
+     - sampling (compensation_gap_ns)
+   * - R28
+     - If ctl_p0 and ctl_n0 were low while tracking, bot0 would rise to vref for five gate
+       delays before track_late.
+     - minor
+     - Already so: the track state holds both high.
+     - tb_adc_logic (plates in the track state while tracking)
+   * - R29
+     - The plan's text still says the group returns to a fixed level.
+     - minor
+     - The project's notes describe the group as built.
+     - none needed
+
+Cases worked and found to hold: the charge balance with the group inside bot1 at every code;
+the gate's charge and the driver's kick, which land on botc after the sampling instant;
+driver settling of botc; DNL with bot1 split into two nets, as long as the weights bench steps
+botc with bot1; the first frame after reset; and kT/C at every corner.
