@@ -19,12 +19,28 @@ Rinput_n vinn_source vinn 50
 
 * FRAME CONTROLS
 * Arm and ctl_p0/ctl_n0 switch on the sampling edge, as the logic does; adc_core holds them back
-* until track_late.
+* until track_late. 31.25 ns after the edge, bits 0 to 3 of the ideal code (0000, 1111, 0100, 1011
+* and 1000) go onto ctl_p0..7 and ctl_n0..7 as sar_ctrl sets them, so the residue is 32 LSB or less.
+* The bits are taken off again 8.75 ns before track, so every frame starts tracking from the same
+* plate state as without them and the span and settling frames are not moved.
 Vtrack track_source 0 pwl(0 0 40n 0 40.1n {vdd} 102.5n {vdd} 102.6n 0 202.5n 0 202.6n {vdd} 265n {vdd} 265.1n 0 365n 0 365.1n {vdd} 427.5n {vdd} 427.6n 0 527.5n 0 527.6n {vdd} 590n {vdd} 590.1n 0 690n 0 690.1n {vdd} 752.5n {vdd} 752.6n 0 852.5n 0 852.6n {vdd} 915n {vdd} 915.1n 0 1015n 0 1015.1n {vdd} 1077.5n {vdd} 1077.6n 0)
 Varm arm_source 0 pwl(0 0 102.5n 0 102.6n {vdd} 202.5n {vdd} 202.6n 0 265n 0 265.1n {vdd} 365n {vdd} 365.1n 0 427.5n 0 427.6n {vdd} 527.5n {vdd} 527.6n 0 590n 0 590.1n {vdd} 690n {vdd} 690.1n 0 752.5n 0 752.6n {vdd} 852.5n {vdd} 852.6n 0 915n 0 915.1n {vdd} 1015n {vdd} 1015.1n 0 1077.5n 0 1077.6n {vdd})
-Vplate_p0 plate_p0_source 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0 202.5n 0 202.6n {vdd} 265n {vdd} 265.1n 0 365n 0 365.1n {vdd} 427.5n {vdd} 427.6n 0 527.5n 0 527.6n {vdd} 590n {vdd} 590.1n 0 690n 0 690.1n {vdd} 752.5n {vdd} 752.6n 0 852.5n 0 852.6n {vdd} 915n {vdd} 915.1n 0 1015n 0 1015.1n {vdd} 1077.5n {vdd} 1077.6n 0 1108.75n 0 1108.85n {vdd})
-Vplate_n0 plate_n0_source 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0 202.5n 0 202.6n {vdd} 265n {vdd} 265.1n 0 365n 0 365.1n {vdd} 427.5n {vdd} 427.6n 0 527.5n 0 527.6n {vdd} 590n {vdd} 590.1n 0 690n 0 690.1n {vdd} 752.5n {vdd} 752.6n 0 852.5n 0 852.6n {vdd} 915n {vdd} 915.1n 0 1015n 0 1015.1n {vdd} 1077.5n {vdd} 1077.6n 0)
-Vplate_n1 plate_n1_source 0 pwl(0 {vdd} 1108.75n {vdd} 1108.85n 0)
+Vplate_p0 plate_p0_source 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0 202.5n 0 202.6n {vdd} 265n {vdd} 265.1n 0 365n 0 365.1n {vdd} 427.5n {vdd} 427.6n 0 458.75n 0 458.85n {vdd} 518.75n {vdd} 518.85n 0 527.5n 0 527.6n {vdd} 590n {vdd} 590.1n 0 690n 0 690.1n {vdd} 752.5n {vdd} 752.6n 0 783.75n 0 783.85n {vdd} 843.75n {vdd} 843.85n 0 852.5n 0 852.6n {vdd} 915n {vdd} 915.1n 0 946.25n 0 946.35n {vdd} 1006.25n {vdd} 1006.35n 0 1015n 0 1015.1n {vdd} 1077.5n {vdd} 1077.6n 0 1108.75n 0 1108.85n {vdd})
+Vplate_p1 plate_p1_source 0 pwl(0 {vdd} 296.25n {vdd} 296.35n 0 356.25n 0 356.35n {vdd} 621.25n {vdd} 621.35n 0 681.25n 0 681.35n {vdd})
+Vplate_p2 plate_p2_source 0 pwl(0 0 458.75n 0 458.85n {vdd} 518.75n {vdd} 518.85n 0 621.25n 0 621.35n {vdd} 681.25n {vdd} 681.35n 0)
+Vplate_p3 plate_p3_source 0 pwl(0 {vdd} 296.25n {vdd} 296.35n 0 356.25n 0 356.35n {vdd} 783.75n {vdd} 783.85n 0 843.75n 0 843.85n {vdd} 946.25n {vdd} 946.35n 0 1006.25n 0 1006.35n {vdd})
+Vplate_p4 plate_p4_source 0 pwl(0 0 458.75n 0 458.85n {vdd} 518.75n {vdd} 518.85n 0 783.75n 0 783.85n {vdd} 843.75n {vdd} 843.85n 0)
+Vplate_p5 plate_p5_source 0 pwl(0 {vdd} 296.25n {vdd} 296.35n 0 356.25n 0 356.35n {vdd} 621.25n {vdd} 621.35n 0 681.25n 0 681.35n {vdd} 946.25n {vdd} 946.35n 0 1006.25n 0 1006.35n {vdd})
+Vplate_p6 plate_p6_source 0 pwl(0 0 458.75n 0 458.85n {vdd} 518.75n {vdd} 518.85n 0 783.75n 0 783.85n {vdd} 843.75n {vdd} 843.85n 0)
+Vplate_p7 plate_p7_source 0 pwl(0 {vdd} 296.25n {vdd} 296.35n 0 356.25n 0 356.35n {vdd} 621.25n {vdd} 621.35n 0 681.25n 0 681.35n {vdd} 946.25n {vdd} 946.35n 0 1006.25n 0 1006.35n {vdd})
+Vplate_n0 plate_n0_source 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0 202.5n 0 202.6n {vdd} 265n {vdd} 265.1n 0 296.25n 0 296.35n {vdd} 356.25n {vdd} 356.35n 0 365n 0 365.1n {vdd} 427.5n {vdd} 427.6n 0 527.5n 0 527.6n {vdd} 590n {vdd} 590.1n 0 621.25n 0 621.35n {vdd} 681.25n {vdd} 681.35n 0 690n 0 690.1n {vdd} 752.5n {vdd} 752.6n 0 852.5n 0 852.6n {vdd} 915n {vdd} 915.1n 0 1015n 0 1015.1n {vdd} 1077.5n {vdd} 1077.6n 0)
+Vplate_n1 plate_n1_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85n {vdd} 783.75n {vdd} 783.85n 0 843.75n 0 843.85n {vdd} 946.25n {vdd} 946.35n 0 1006.25n 0 1006.35n {vdd} 1108.75n {vdd} 1108.85n 0)
+Vplate_n2 plate_n2_source 0 pwl(0 0 296.25n 0 296.35n {vdd} 356.25n {vdd} 356.35n 0 783.75n 0 783.85n {vdd} 843.75n {vdd} 843.85n 0 946.25n 0 946.35n {vdd} 1006.25n {vdd} 1006.35n 0)
+Vplate_n3 plate_n3_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85n {vdd} 621.25n {vdd} 621.35n 0 681.25n 0 681.35n {vdd})
+Vplate_n4 plate_n4_source 0 pwl(0 0 296.25n 0 296.35n {vdd} 356.25n {vdd} 356.35n 0 621.25n 0 621.35n {vdd} 681.25n {vdd} 681.35n 0 946.25n 0 946.35n {vdd} 1006.25n {vdd} 1006.35n 0)
+Vplate_n5 plate_n5_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85n {vdd} 783.75n {vdd} 783.85n 0 843.75n 0 843.85n {vdd})
+Vplate_n6 plate_n6_source 0 pwl(0 0 296.25n 0 296.35n {vdd} 356.25n {vdd} 356.35n 0 621.25n 0 621.35n {vdd} 681.25n {vdd} 681.35n 0 946.25n 0 946.35n {vdd} 1006.25n {vdd} 1006.35n 0)
+Vplate_n7 plate_n7_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85n {vdd} 783.75n {vdd} 783.85n 0 843.75n 0 843.85n {vdd})
 Vhigh high_source 0 {vdd}
 Vlow low_source 0 0
 
@@ -34,13 +50,13 @@ Xbuffer_track track track_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_arm arm arm_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_start start low_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_p0 ctl_p0 plate_p0_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p1 ctl_p1 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p2 ctl_p2 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p3 ctl_p3 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p4 ctl_p4 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p5 ctl_p5 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p6 ctl_p6 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p7 ctl_p7 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p1 ctl_p1 plate_p1_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p2 ctl_p2 plate_p2_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p3 ctl_p3 plate_p3_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p4 ctl_p4 plate_p4_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p5 ctl_p5 plate_p5_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p6 ctl_p6 plate_p6_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_p7 ctl_p7 plate_p7_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_p8 ctl_p8 low_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_p9 ctl_p9 high_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_p10 ctl_p10 low_source vdd_dig 0 sg13g2_buf_1
@@ -52,12 +68,12 @@ Xbuffer_p15 ctl_p15 high_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_p16 ctl_p16 high_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_n0 ctl_n0 plate_n0_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_n1 ctl_n1 plate_n1_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n2 ctl_n2 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n3 ctl_n3 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n4 ctl_n4 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n5 ctl_n5 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n6 ctl_n6 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n7 ctl_n7 high_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n2 ctl_n2 plate_n2_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n3 ctl_n3 plate_n3_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n4 ctl_n4 plate_n4_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n5 ctl_n5 plate_n5_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n6 ctl_n6 plate_n6_source vdd_dig 0 sg13g2_buf_1
+Xbuffer_n7 ctl_n7 plate_n7_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_n8 ctl_n8 low_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_n9 ctl_n9 high_source vdd_dig 0 sg13g2_buf_1
 Xbuffer_n10 ctl_n10 low_source vdd_dig 0 sg13g2_buf_1
@@ -77,20 +93,40 @@ Xlap_load lap_load lap vdd_dig 0 sg13g2_buf_1
 .control
 set num_threads=1
 option method=gear reltol=1e-4 vntol=1e-7
-save v(xcore.top_p) v(xcore.top_n) v(vinp_source) v(vinn_source) v(xcore.track_late) v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) v(xcore.xcompensation_p.lateb) v(xcore.xcompensation_p.enable) v(xcore.xcompensation_n.lateb) v(xcore.xcompensation_n.enable) v(vdd)
+save v(xcore.top_p) v(xcore.top_n) v(vinp_source) v(vinn_source) v(xcore.track_late) v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) v(xcore.xcompensation_p.lateb) v(xcore.xcompensation_p.enable) v(xcore.xcompensation_n.lateb) v(xcore.xcompensation_n.enable) v(vdd) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7)
 tran 50p 1178n
 
 * HELD LEVELS
-* Each hold is read 30 ns after the sampling edge, at the end of the reset half-cycle.
+* Each hold is read 30 ns after the sampling edge, at the end of the reset half-cycle, and again
+* 90 ns after it, near balance, with the four leading bits on the array and the lines as read.
 let held = v(xcore.top_p) - v(xcore.top_n)
 let input = v(vinp_source) - v(vinn_source)
 let frame = 1
 while frame < 6
   let sampling_time = 102.55e-9 + 162.5e-9*frame
   let read_time = sampling_time + 30e-9
+  let balance_time = sampling_time + 90e-9
   meas tran sampled_input find input at=$&sampling_time
   meas tran held_level find held at=$&read_time
+  meas tran balance_level find held at=$&balance_time
+  meas tran line_p0 find v(ctl_p0) at=$&balance_time
+  meas tran line_p1 find v(ctl_p1) at=$&balance_time
+  meas tran line_p2 find v(ctl_p2) at=$&balance_time
+  meas tran line_p3 find v(ctl_p3) at=$&balance_time
+  meas tran line_p4 find v(ctl_p4) at=$&balance_time
+  meas tran line_p5 find v(ctl_p5) at=$&balance_time
+  meas tran line_p6 find v(ctl_p6) at=$&balance_time
+  meas tran line_p7 find v(ctl_p7) at=$&balance_time
+  meas tran line_n0 find v(ctl_n0) at=$&balance_time
+  meas tran line_n1 find v(ctl_n1) at=$&balance_time
+  meas tran line_n2 find v(ctl_n2) at=$&balance_time
+  meas tran line_n3 find v(ctl_n3) at=$&balance_time
+  meas tran line_n4 find v(ctl_n4) at=$&balance_time
+  meas tran line_n5 find v(ctl_n5) at=$&balance_time
+  meas tran line_n6 find v(ctl_n6) at=$&balance_time
+  meas tran line_n7 find v(ctl_n7) at=$&balance_time
   echo "hold $&frame $&sampled_input $&held_level" >> sampling.txt
+  echo "balance $&frame $&balance_level $&line_p0 $&line_p1 $&line_p2 $&line_p3 $&line_p4 $&line_p5 $&line_p6 $&line_p7 $&line_n0 $&line_n1 $&line_n2 $&line_n3 $&line_n4 $&line_n5 $&line_n6 $&line_n7" >> sampling.txt
   let frame = frame + 1
 end
 

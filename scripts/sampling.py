@@ -11,11 +11,15 @@ NOMINAL_SPAN_V = 1.00
 INPUT_LSB_V = 2 * NOMINAL_SPAN_V / 1024
 MSB_LSB = 256
 MIN_HOLDS = 4
+LEADING_BITS = 4
+LINES = 16  # ctl_p0..7, then ctl_n0..7
+LINE_MARGIN = 0.2  # a line level within this fraction of the supply from either rail
+BALANCE_LSB = 33  # residue left by four bits, plus one LSB
 
 
 def read_record(text):
-    """Sampled inputs, held levels and the MSB step (base, settled, final) from the bench's file."""
-    inputs, holds, steps = [], [], []
+    """Inputs, held levels, near-balance levels, line levels and the MSB step from the bench's file."""
+    holds, balances, steps = {}, {}, []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -24,28 +28,63 @@ def read_record(text):
             values = [float(field) for field in fields[1:]]
         except ValueError:
             raise ValueError(f"line {number}: not a number in {line!r}") from None
-        if fields[0] == "hold" and len(values) == 3:
-            inputs.append(values[1])
-            holds.append(values[2])
+        if fields[0] == "hold" and len(values) == 3 and values[0] not in holds:
+            holds[values[0]] = values[1:]
+        elif fields[0] == "balance" and len(values) == 2 + LINES and values[0] not in balances:
+            balances[values[0]] = values[1:]
         elif fields[0] == "step" and len(values) == 3:
             steps.append(values)
         else:
             raise ValueError(f"line {number}: unexpected {line!r}")
-    if len(inputs) < MIN_HOLDS:
-        raise ValueError(f"{len(inputs)} held levels, at least {MIN_HOLDS} needed")
+    if len(holds) < MIN_HOLDS:
+        raise ValueError(f"{len(holds)} held levels, at least {MIN_HOLDS} needed")
+    if sorted(holds) != sorted(balances):
+        raise ValueError("frames with a held level and frames with a near-balance level differ")
     if len(steps) != 1:
         raise ValueError(f"{len(steps)} MSB steps, exactly one expected")
-    values = np.array(inputs + holds + steps[0])
-    if not np.all(np.isfinite(values)):
+
+    frames = sorted(holds)
+    inputs = np.array([holds[frame][0] for frame in frames])
+    held = np.array([holds[frame][1] for frame in frames])
+    balance = np.array([balances[frame][0] for frame in frames])
+    lines = np.array([balances[frame][1:] for frame in frames])
+    if not np.all(np.isfinite(np.concatenate([inputs, held, balance, lines.ravel(), steps[0]]))):
         raise ValueError("record holds a value that is not finite")
     if np.ptp(inputs) < 0.5 * NOMINAL_SPAN_V:
         raise ValueError("inputs cover less than half the span")
-    return np.array(inputs), np.array(holds), tuple(steps[0])
+    return inputs, held, balance, lines, tuple(steps[0])
 
 
-def figures(inputs, holds, step):
-    """Span error (percent), charge nonlinearity (input LSB) and DAC settling (LSB) of one run."""
-    gain, offset = np.polyfit(inputs, holds, 1)
+def leading_bits(lines):
+    """Bits 0 to 3 of each frame from its ctl_p0..7 and ctl_n0..7 levels, as sar_ctrl sets them."""
+    supply = np.max(lines)
+    if supply <= 0:
+        raise ValueError("no control line is high")
+    high = lines > (1 - LINE_MARGIN) * supply
+    low = lines < LINE_MARGIN * supply
+    if not np.all(high | low):
+        raise ValueError("a control line sits between the rails")
+    bits = np.zeros((len(lines), LEADING_BITS), dtype=int)
+    for k in range(LEADING_BITS):
+        # a bit of 1 takes ctl_p(2k) high and ctl_n(2k+1) low; a bit of 0 the mirror
+        pattern = np.stack([high[:, 2 * k], high[:, 2 * k + 1], high[:, 8 + 2 * k], high[:, 9 + 2 * k]], axis=1)
+        one = np.all(pattern == [True, True, False, False], axis=1)
+        zero = np.all(pattern == [False, False, True, True], axis=1)
+        if not np.all(one | zero):
+            raise ValueError(f"bit {k} is not decided in every frame")
+        bits[:, k] = one
+    return bits
+
+
+def dac_steps(bits):
+    """DAC value of the decided bits in MSB steps, with ideal binary weights."""
+    weights = 2.0 ** -np.arange(bits.shape[1])
+    return (2 * bits - 1) @ weights
+
+
+def figures(inputs, held, balance, lines, step):
+    """Span error (percent), nonlinearities (input LSB) and DAC settling (LSB) of one run."""
+    gain, offset = np.polyfit(inputs, held, 1)
     if gain <= 0:
         raise ValueError(f"held level falls with the input (gain {gain:.4g})")
     base, settled, final = step
@@ -53,10 +92,25 @@ def figures(inputs, holds, step):
     if msb <= 0:
         raise ValueError(f"MSB step of {-msb:.4g} V moves the held level the wrong way")
     span = 2 * msb / gain
-    residue = holds - (gain * inputs + offset)
+    release = held - (gain * inputs + offset)
+
+    # NEAR BALANCE
+    # The DAC is counted in measured MSB steps, not in nominal volts, so the span error stays in
+    # the gain. With one gain for input and DAC, a 0.35 % span error reads as about 1.4 LSB.
+    steps = dac_steps(leading_bits(lines))
+    residue_lsb = (inputs - steps * NOMINAL_SPAN_V / 2) / INPUT_LSB_V
+    if np.max(np.abs(residue_lsb)) > BALANCE_LSB:
+        raise ValueError(f"leading bits leave {np.max(np.abs(residue_lsb)):.0f} LSB, not near balance")
+    charge = balance + msb * steps
+    balance_gain, balance_offset = np.polyfit(inputs, charge, 1)
+    if balance_gain <= 0:
+        raise ValueError(f"near-balance level falls with the input (gain {balance_gain:.4g})")
+    sampled = charge - (balance_gain * inputs + balance_offset)
+
     return {
         "span_error_pct": 100 * (span / NOMINAL_SPAN_V - 1),
-        "charge_nonlinearity_lsb": float(np.max(np.abs(residue))) / gain / INPUT_LSB_V,
+        "charge_nonlinearity_lsb": float(np.max(np.abs(sampled))) / balance_gain / INPUT_LSB_V,
+        "release_nonlinearity_lsb": float(np.max(np.abs(release))) / gain / INPUT_LSB_V,
         "dac_settling_lsb": abs(settled - final) / (msb / MSB_LSB),
     }
 
@@ -66,8 +120,7 @@ def main():
         record = Path(sys.argv[1])
     else:
         record = Path(os.environ["SIGNOFF_DIR"]) / "sampling.txt"
-    inputs, holds, step = read_record(record.read_text())
-    for name, value in figures(inputs, holds, step).items():
+    for name, value in figures(*read_record(record.read_text())).items():
         print(f"{name} = {value:.4f}")
 
 

@@ -9,26 +9,62 @@ import sampling
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = np.array([-0.9, 0.9, -0.45, 0.45, 0.0])
+CODES = ["0000", "1111", "0100", "1011", "1000"]
+SUPPLY = 1.2
 
 
-def record(holds, step, inputs=INPUTS):
-    lines = [f"hold {frame} {value:.9g} {held:.9g}" for frame, (value, held) in enumerate(zip(inputs, holds), 1)]
-    lines.append("step " + " ".join(f"{value:.9g}" for value in step))
-    return "\n".join(lines) + "\n"
+def plate_lines(code):
+    """ctl_p0..7 and ctl_n0..7 after the leading bits of a code, as sar_ctrl leaves them."""
+    p = [0, 1, 0, 1, 0, 1, 0, 1]
+    n = [0, 1, 0, 1, 0, 1, 0, 1]
+    for k, bit in enumerate(code):
+        if bit == "1":
+            p[2 * k], n[2 * k + 1] = 1, 0
+        else:
+            n[2 * k], p[2 * k + 1] = 1, 0
+    return SUPPLY * np.array(p + n, dtype=float)
 
 
-def linear_case(gain, span):
-    """Held levels and an MSB step for a top plate of this gain and a converter of this span."""
-    holds = gain * INPUTS + 0.002
+LINE_LEVELS = np.array([plate_lines(code) for code in CODES])
+DAC_VOLTS = np.array([sum((1 if bit == "1" else -1) * 0.5 ** (k + 1) for k, bit in enumerate(code)) for code in CODES])
+
+
+def record(held, balance, step, inputs=INPUTS, lines=LINE_LEVELS):
+    text = []
+    for frame, (value, level, near, levels) in enumerate(zip(inputs, held, balance, lines), 1):
+        text.append(f"hold {frame} {value:.9g} {level:.9g}")
+        text.append(f"balance {frame} {near:.9g} " + " ".join(f"{line:.6g}" for line in levels))
+    text.append("step " + " ".join(f"{value:.9g}" for value in step))
+    return "\n".join(text) + "\n"
+
+
+def linear_case(gain, span, bow=np.zeros(5), release_bow=np.zeros(5)):
+    """Held levels, near-balance levels and an MSB step for a top plate of this gain and span.
+
+    bow is the sampled-charge error and release_bow the error that only the far reading sees,
+    both in input volts."""
+    held = gain * (INPUTS + bow + release_bow) + 0.002
+    balance = gain * (INPUTS + bow - span * DAC_VOLTS) + 0.002
     msb = gain * span / 2
-    return holds, (0.001, 0.001 - msb, 0.001 - msb)
+    return held, balance, LINE_LEVELS, (0.001, 0.001 - msb, 0.001 - msb)
+
+
+def test_codes_sit_near_balance():
+    residue = (INPUTS - DAC_VOLTS) / sampling.INPUT_LSB_V
+    assert np.max(np.abs(residue)) == pytest.approx(32)
+
+
+def test_bits_are_read_from_the_lines():
+    bits = sampling.leading_bits(LINE_LEVELS)
+    assert ["".join(str(bit) for bit in row) for row in bits] == CODES
+    assert np.allclose(sampling.dac_steps(bits), 2 * DAC_VOLTS)
 
 
 def test_exact_span_reads_zero():
-    holds, step = linear_case(0.9, 1.0)
-    result = sampling.figures(INPUTS, holds, step)
+    result = sampling.figures(INPUTS, *linear_case(0.9, 1.0))
     assert result["span_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["charge_nonlinearity_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert result["release_nonlinearity_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_short_and_long_spans_have_their_signs():
@@ -38,67 +74,118 @@ def test_short_and_long_spans_have_their_signs():
     assert long["span_error_pct"] == pytest.approx(2.0, abs=1e-6)
 
 
+def test_span_error_is_not_read_as_nonlinearity():
+    result = sampling.figures(INPUTS, *linear_case(0.9, 1.0035))
+    assert result["charge_nonlinearity_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_span_does_not_depend_on_top_plate_gain():
     first = sampling.figures(INPUTS, *linear_case(0.95, 1.005))
     second = sampling.figures(INPUTS, *linear_case(0.475, 1.005))
     assert first["span_error_pct"] == pytest.approx(second["span_error_pct"], abs=1e-9)
 
 
-def test_bow_is_read_in_input_lsb():
-    gain = 0.8
-    holds, step = linear_case(gain, 1.0)
-    bump = 0.5 * gain * sampling.INPUT_LSB_V
-    holds = holds + np.where(INPUTS == 0.0, bump, 0.0)
-    result = sampling.figures(INPUTS, holds, step)
+def test_sampled_bow_is_read_in_input_lsb():
+    lsb = sampling.INPUT_LSB_V
+    bow = np.where(INPUTS == 0.0, 0.5 * lsb, 0.0)
+    result = sampling.figures(INPUTS, *linear_case(0.8, 1.004, bow=bow))
     # least-squares line through five points moves by a fifth of a lone bump
-    assert result["charge_nonlinearity_lsb"] == pytest.approx(0.4, abs=1e-6)
+    assert result["charge_nonlinearity_lsb"] == pytest.approx(0.4, abs=1e-3)
+    assert result["release_nonlinearity_lsb"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_cubic_sampled_bow_has_its_known_size():
+    lsb = sampling.INPUT_LSB_V
+    bow = lsb * INPUTS**3
+    result = sampling.figures(INPUTS, *linear_case(0.85, 1.0035, bow=bow))
+    # x^3 against its best line over these inputs leaves 0.2187 at 0.45 and 0.1094 at 0.9
+    line = np.polyfit(INPUTS, INPUTS**3, 1)
+    expected = np.max(np.abs(INPUTS**3 - np.polyval(line, INPUTS)))
+    assert expected == pytest.approx(0.2187, abs=1e-4)
+    assert result["charge_nonlinearity_lsb"] == pytest.approx(expected, rel=0.05)
+
+
+def test_release_bow_stays_out_of_the_sampled_figure():
+    lsb = sampling.INPUT_LSB_V
+    release_bow = 2 * lsb * INPUTS**3
+    result = sampling.figures(INPUTS, *linear_case(0.9, 1.0, release_bow=release_bow))
+    assert result["charge_nonlinearity_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert result["release_nonlinearity_lsb"] == pytest.approx(0.437, abs=2e-3)
+
+
+def test_dac_off_by_two_is_caught():
+    held, balance, lines, (base, _, final) = linear_case(0.9, 1.0)
+    msb = base - final
+    halved = sampling.figures(INPUTS, held, balance, lines, (base, base - msb / 2, base - msb / 2))
+    doubled = sampling.figures(INPUTS, held, balance, lines, (base, base - 2 * msb, base - 2 * msb))
+    assert halved["charge_nonlinearity_lsb"] > 5
+    assert doubled["charge_nonlinearity_lsb"] > 5
 
 
 def test_largest_deviation_is_taken_in_either_order():
-    gain = 0.8
-    holds, step = linear_case(gain, 1.0)
-    lsb = gain * sampling.INPUT_LSB_V
-    first = holds + np.array([0.0, 0.0, 0.3 * lsb, -0.1 * lsb, 0.0])
-    second = holds + np.array([0.0, 0.0, -0.1 * lsb, 0.3 * lsb, 0.0])
-    one = sampling.figures(INPUTS, first, step)["charge_nonlinearity_lsb"]
-    other = sampling.figures(INPUTS, second, step)["charge_nonlinearity_lsb"]
-    assert one == pytest.approx(other, rel=1e-3)
+    lsb = sampling.INPUT_LSB_V
+    first = sampling.figures(INPUTS, *linear_case(0.8, 1.0, bow=lsb * np.array([0, 0, 0.3, -0.1, 0])))
+    second = sampling.figures(INPUTS, *linear_case(0.8, 1.0, bow=lsb * np.array([0, 0, -0.1, 0.3, 0])))
+    one = first["charge_nonlinearity_lsb"]
+    assert one == pytest.approx(second["charge_nonlinearity_lsb"], rel=1e-3)
     assert 0.2 < one < 0.3
 
 
 def test_settling_is_read_against_the_msb_lsb():
-    holds, (base, _, final) = linear_case(0.9, 1.0)
+    held, balance, lines, (base, _, final) = linear_case(0.9, 1.0)
     lsb = (base - final) / 256
-    result = sampling.figures(INPUTS, holds, (base, final + 0.05 * lsb, final))
+    result = sampling.figures(INPUTS, held, balance, lines, (base, final + 0.05 * lsb, final))
     assert result["dac_settling_lsb"] == pytest.approx(0.05, abs=1e-6)
 
 
 def test_reversed_msb_step_fails():
-    holds, (base, settled, final) = linear_case(0.9, 1.0)
+    held, balance, lines, (base, settled, final) = linear_case(0.9, 1.0)
     with pytest.raises(ValueError):
-        sampling.figures(INPUTS, holds, (final, settled, base))
+        sampling.figures(INPUTS, held, balance, lines, (final, settled, base))
 
 
 def test_inverted_top_plate_fails():
-    holds, step = linear_case(0.9, 1.0)
+    held, balance, lines, step = linear_case(0.9, 1.0)
     with pytest.raises(ValueError):
-        sampling.figures(INPUTS, -holds, step)
+        sampling.figures(INPUTS, -held, balance, lines, step)
+
+
+def test_bits_far_from_balance_fail():
+    held, balance, lines, step = linear_case(0.9, 1.0)
+    swapped = lines[[1, 0, 2, 3, 4]]
+    with pytest.raises(ValueError):
+        sampling.figures(INPUTS, held, balance, swapped, step)
 
 
 def test_record_round_trip():
-    holds, step = linear_case(0.9, 1.0)
-    inputs, read_holds, read_step = sampling.read_record(record(holds, step))
-    assert np.allclose(inputs, INPUTS) and np.allclose(read_holds, holds)
+    held, balance, lines, step = linear_case(0.9, 1.0)
+    inputs, read_held, read_balance, read_lines, read_step = sampling.read_record(record(held, balance, step))
+    assert np.allclose(inputs, INPUTS) and np.allclose(read_held, held)
+    assert np.allclose(read_balance, balance) and np.allclose(read_lines, lines)
     assert read_step == pytest.approx(step)
+
+
+GOOD = record(*[linear_case(0.9, 1.0)[index] for index in (0, 1, 3)])
+MIDWAY = LINE_LEVELS.copy()
+MIDWAY[2, 5] = SUPPLY / 2
+TRACKING = LINE_LEVELS.copy()
+TRACKING[3] = plate_lines("")
 
 
 @pytest.mark.parametrize("text", [
     "",
     "hold 1 -0.9 -0.8\nhold 2 0.9 0.8\nstep 0 -0.4 -0.4\n",
-    record(*linear_case(0.9, 1.0)).replace("step", "hold 9 0.1 nan\nstep"),
-    record(*linear_case(0.9, 1.0)).replace("hold 3 -0.45", "hold 3 x"),
-    record(*linear_case(0.9, 1.0)) + "step 0 -0.4 -0.4\n",
-    record(*linear_case(0.9, 1.0)).splitlines()[0] * 5,
+    "\n".join(line for line in GOOD.splitlines() if not line.startswith("balance")),
+    "\n".join(line for line in GOOD.splitlines() if not line.startswith("balance 3")),
+    GOOD.replace("step", "hold 9 0.1 nan\nstep"),
+    GOOD.replace("hold 3 -0.45", "hold 3 x"),
+    GOOD.replace("balance 2 ", "balance 2 0.1 "),
+    GOOD.replace("balance 4 ", "balance 4 nan "),
+    GOOD + "step 0 -0.4 -0.4\n",
+    GOOD + GOOD.splitlines()[1] + "\n",
+    GOOD.splitlines()[0] * 5,
+    record(*[linear_case(0.9, 1.0)[index] for index in (0, 1, 3)], lines=MIDWAY),
+    record(*[linear_case(0.9, 1.0)[index] for index in (0, 1, 3)], lines=TRACKING),
 ])
 def test_missing_or_garbled_record_fails(text):
     with pytest.raises(ValueError):
@@ -107,11 +194,13 @@ def test_missing_or_garbled_record_fails(text):
 
 def test_script_prints_figures(tmp_path):
     path = tmp_path / "sampling.txt"
-    path.write_text(record(*linear_case(0.9, 1.004)))
+    held, balance, _, step = linear_case(0.9, 1.004)
+    path.write_text(record(held, balance, step))
     result = subprocess.run([sys.executable, str(ROOT / "scripts/sampling.py"), str(path)],
                             capture_output=True, text=True, check=True)
     assert "span_error_pct = 0.4000" in result.stdout
     assert "charge_nonlinearity_lsb = 0.0000" in result.stdout
+    assert "release_nonlinearity_lsb = 0.0000" in result.stdout
 
 
 def test_script_fails_without_record(tmp_path):
