@@ -27,19 +27,41 @@ With a first group of 10 units (first switch), the span errors were −0.085% at
 
 Group of 12 units, final switch (see the note on switch stress), schematic, no mismatch:
 
-| corner | span_error_pct (budget 0 to +1) | charge_nonlinearity_lsb (budget 0.25) | dac_settling_lsb (budget 0.1) | release_margin_ns | compensation_gap_ns |
-|---|---|---|---|---|---|
-| tt | +0.350 | 0.156 | 0.005 | 1.71 | 0.32 |
-| slow_cold | +0.474 | 0.282 | 0.0005 | 2.21 | 0.41 |
-| fast_hot | +0.153 | 0.101 | 0.032 | 1.46 | 0.28 |
+| corner | span_error_pct (budget 0 to +1) | charge_nonlinearity_lsb (budget 0.25) | release_nonlinearity_lsb | dac_settling_lsb (budget 0.1) | release_margin_ns | compensation_gap_ns |
+|---|---|---|---|---|---|---|
+| tt | +0.350 | 0.034 | 0.156 | 0.005 | 1.71 | 0.32 |
+| slow_cold | +0.474 | 0.045 | 0.282 | 0.0005 | 2.21 | 0.41 |
+| fast_hot | +0.153 | 0.032 | 0.101 | 0.032 | 1.46 | 0.28 |
 
-tt and slow_cold were run with `signoff sim signoff/dev_switch.toml sampling --corner tt` (and `--corner slow_cold`). Fast_hot was run at the same time from an identical copy of that configuration under another name, so the two runs had their own folders.
+tt and slow_cold were run with `signoff sim signoff/adc.toml sampling --corner tt` (and `--corner slow_cold`). Fast_hot was run with `signoff sim signoff/adc_second.toml sampling --corner fast_hot`, where adc_second.toml was an uncommitted identical copy of adc.toml, so that it could run beside tt in its own folder. charge_nonlinearity_lsb is read near balance (next section). release_nonlinearity_lsb is the figure that was reported as charge_nonlinearity_lsb before, read far from balance. It gates nothing and is kept for the record.
+
+The span, the far reading, the settling and the two timing margins equal those of the earlier bench without the near-balance reading, which was run with `signoff sim signoff/dev_switch.toml sampling --corner C` and read 0.156, 0.282 and 0.101 LSB far from balance.
 
 The span is within its budget at every corner, with 0.15% (about 0.8 LSB at each end) to spare at fast_hot. Mismatch and the extracted top-plate wiring will move it, and neither was run.
 
-The sampled-charge nonlinearity is over its budget at slow_cold. Its residue is close to odd in the input, like a cubic: +0.28 and −0.25 LSB at −0.45 and +0.45 V, −0.17 and +0.10 LSB at −0.9 and +0.9 V. It was 0.262 LSB with the first switch and the 10-unit group, so the new switch added a little and neither change caused it.
+## Sampled charge near balance
 
-To locate it we ran a copy of the sampling bench at slow_cold that also read the held level 1 ns after the sampling edge, before track_late. There the held level was linear within 0.01 LSB, so the switch and the tracking add no bow. The bow appears when arm, the lift and botc are released. While the input is far from the trip point, the starving gates and the plates then sit at different voltages on the two sides, so a charge that is nonlinear in the conversion-state voltage shows in the held level. At the trip point both top plates are at the same voltage, and such a charge cancels. The figure, as defined, may therefore overstate what the converter sees. A reading near balance, with the DAC set to each input's leading bits so that the residue is a few tens of LSB, would separate the sampled charge from the conversion-state charge. It has not been built, and until it has, the row stays missed at slow_cold.
+The far reading has a residue that is close to odd in the input, like a cubic: +0.28 and −0.25 LSB at −0.45 and +0.45 V, −0.17 and +0.10 LSB at −0.9 and +0.9 V (slow_cold). It was 0.262 LSB with the first switch and the 10-unit group, so the new switch added a little and neither change caused it.
+
+To locate it we ran a copy of the sampling bench at slow_cold that also read the held level 1 ns after the sampling edge, before track_late. There the held level was linear within 0.01 LSB, so the switch and the tracking add no bow. The bow appears when arm, the lift and botc are released. While the input is far from the trip point, the starving gates and the plates then sit at different voltages on the two sides, so a charge that is nonlinear in the conversion-state voltage shows in the held level. At the trip point both top plates are at the same voltage, and that charge cancels. The far reading therefore measured the conversion state and not the sampled charge, and the row now reads the held level near balance.
+
+In each DC frame, 31.25 ns after the sampling edge, the bench sets bits 0 to 3 of the ideal code on ctl_p0 to ctl_p7 and ctl_n0 to ctl_n7, as sar_ctrl sets them after slots 0 to 3. A bit of 1 takes ctl_p(2k) high and ctl_n(2k+1) low, a bit of 0 takes ctl_n(2k) high and ctl_p(2k+1) low, and the other lines keep their tracking levels. The held level is read 90 ns after the sampling edge.
+
+| input (V) | leading bits | residue (LSB) |
+|---|---|---|
+| −0.9 | 0000 | +19.2 |
+| +0.9 | 1111 | −19.2 |
+| −0.45 | 0100 | −6.4 |
+| +0.45 | 1011 | +6.4 |
+| 0 | 1000 | −32 |
+
+The post script decodes the bits from the line levels at the reading and rejects a frame whose bits are undecided or leave more than 33 LSB. It adds the DAC value back to the held level, with bit k weighing 2^−k MSB steps and the MSB step as measured in the last frame, fits a straight line in the input, and reports the largest residual in input LSB. The binary weights are taken as ideal, which holds without mismatch (the cdac_weights bench reads dnl_max_lsb of 0.0004 or less).
+
+The DAC is counted in measured MSB steps rather than in nominal volts because input and DAC reach the top plate with gains that differ by the span error. With one gain for both and the DAC at its nominal value, the span error of up to 480 LSB of DAC shows as a residual, and the same records then read 1.38 LSB at tt, 1.94 at slow_cold and 0.74 at fast_hot. A change of 0.2% in the MSB step moves the figure by at most 0.052 LSB (slow_cold). The MSB step is itself read 256 LSB from balance, where the far reading puts the conversion-state error at about 0.1% of the step.
+
+The bits come off 8.75 ns before track, so every frame starts tracking from the same plate state as in the bench without them. A first version left them on until the track edge, as the logic does. Because each frame then started from the plate state of the previous code, it moved span_error_pct to +0.353% at tt and +0.476% at slow_cold, and the far reading to 0.165 and 0.289 LSB. That version read 0.042 LSB (tt) and 0.050 LSB (slow_cold) near balance, run with `signoff sim signoff/adc.toml sampling --corner tt` and, beside it, the copy adc_second.toml at `--corner slow_cold`.
+
+Near balance the residuals are at most 0.045 LSB at every corner, against 0.28 LSB far from balance, so the row is met at all three corners. At tt they are −0.034, −0.026, +0.028, +0.013 and +0.018 LSB at −0.9, +0.9, −0.45, +0.45 and 0 V.
 
 ## Bottom-plate drivers
 
@@ -53,3 +75,4 @@ track_late falls at least 1.46 ns after both switch gates are below 0.2 V (fast_
 
 - The cdac_weights bench with mismatch samples. Without mismatch, with the 12-unit group stepped together with bot1, it read dnl_max_lsb = 0.0002 at tt and slow_cold and 0.0004 at fast_hot, and bot1's weight equalled bot0's at each corner (`signoff sim signoff/dev_switch.toml cdac_weights --corner C`).
 - The whole-converter benches (adc_ramp, adc_ends, adc_power) with the group in place.
+- The near-balance reading with mismatch. Its fit takes the binary weights as ideal, so weight errors would add to the figure.
