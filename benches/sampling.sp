@@ -93,7 +93,7 @@ Xlap_load lap_load lap vdd_dig 0 sg13g2_buf_1
 .control
 set num_threads=1
 option method=gear reltol=1e-4 vntol=1e-7
-save v(xcore.top_p) v(xcore.top_n) v(vinp_source) v(vinn_source) v(xcore.track_late) v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) v(xcore.xcompensation_p.lateb) v(xcore.xcompensation_p.enable) v(xcore.xcompensation_n.lateb) v(xcore.xcompensation_n.enable) v(vdd) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7)
+save v(xcore.top_p) v(xcore.top_n) v(vinp_source) v(vinn_source) v(xcore.track_late) v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) v(xcore.xcompensation_p.xswitch.gate) v(xcore.xcompensation_p.enable) v(xcore.xcompensation_n.xswitch.gate) v(xcore.xcompensation_n.enable) v(vdd) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7)
 tran 50p 1178n
 
 * HELD LEVELS
@@ -139,10 +139,9 @@ echo "step $&step_base $&step_settled $&step_final" >> sampling.txt
 
 * RELEASE TIMING
 * Margin from both switch gates below 0.2 V to track_late at half supply, and the gap from the
-* input switch off (lateb 0.3 V below the supply) to the driver enable at 0.3 V, least of all frames.
+* group's switch gate below 0.2 V to the driver enable at 0.3 V, least of all frames.
 let supply = mean(v(vdd))
 let half_supply = supply/2
-let switch_off_level = supply - 0.3
 let release_margin_ns = 1e9
 let compensation_gap_ns = 1e9
 let frame = 1
@@ -157,9 +156,9 @@ while frame < 8
   if margin < release_margin_ns
     let release_margin_ns = margin
   end
-  meas tran switch_p_off when v(xcore.xcompensation_p.lateb)=$&switch_off_level rise=$&frame
+  meas tran switch_p_off when v(xcore.xcompensation_p.xswitch.gate)=0.2 fall=$&frame
   meas tran driver_p_on when v(xcore.xcompensation_p.enable)=0.3 rise=$&frame
-  meas tran switch_n_off when v(xcore.xcompensation_n.lateb)=$&switch_off_level rise=$&frame
+  meas tran switch_n_off when v(xcore.xcompensation_n.xswitch.gate)=0.2 fall=$&frame
   meas tran driver_n_on when v(xcore.xcompensation_n.enable)=0.3 rise=$&frame
   let gap = (driver_p_on - switch_p_off)*1e9
   if (driver_n_on - switch_n_off)*1e9 < gap

@@ -2,20 +2,30 @@
 
 ## Design
 
-Each array moves 12 of the 128 units of its bot1 half (the MSB's ground half) onto a net of their own, botc. While tracking, botc sits on that side's own input through a transmission gate, so the 12 units hold no signal charge. One delay gate after track_late opens the gate, a three-state driver on vref and vss takes botc to vss, the level that bot1 holds, and from then on it follows ctl_p1 (ctl_n1) with the rest of bot1. The binary weights are unchanged, and the cdac_weights bench steps botc together with bot1.
+Each array moves 13 of the 128 units of its bot1 half (the MSB's ground half) onto a net of their own, botc. While tracking, botc sits on that side's own input through a bootstrapped switch, so the 13 units hold no signal charge. One delay gate after track_late opens the switch, a three-state driver on vref and vss takes botc to vss, the level that bot1 holds, and from then on it follows ctl_p1 (ctl_n1) with the rest of bot1. The binary weights are unchanged, and the cdac_weights bench steps botc together with bot1.
 
 | block | ports | content |
 |---|---|---|
-| cdac | top bot0 … bot16 botc vss | bot1 has 116 units, botc 12 |
-| cdac_comp | in out vin late vref vdd vss | transmission gate from vin to out while late is high, three-state driver from in, enabled one sg13g2_dlygate4sd3_1 after late falls |
+| cdac | top bot0 … bot16 botc vss | bot1 has 115 units, botc 13 |
+| cdac_comp | in out vin late vref vdd vss | bootstrap_switch from vin to out while late is high, three-state driver from in, enabled while late and its copy delayed by one sg13g2_dlygate4sd3_1 are both low |
 
-In adc_core, the same track_late that releases arm and the common-mode lift drives both cdac_comp blocks, and bot1's drivers are sized for 116 units.
+In adc_core, the same track_late that releases arm and the common-mode lift drives both cdac_comp blocks, and bot1's drivers are sized for 115 units.
 
 ## Why the group is part of the array
 
 At the trip point the charge balance on each top plate gives a span of vref·C_arr/(C_arr + C_track − C_comp), where C_arr is the switched array and C_track the top-plate parasitic while tracking. C_comp lowers the signal charge only if the group is part of C_arr, that is, if it switches with the DAC. A group added beside the array on its own input, returned to a fixed level and never switched, also holds no signal charge, but it adds nothing to the DAC and only attenuates input and DAC alike, so the span stays vref·C_arr/(C_arr + C_track). For that reason the group is taken out of an existing half rather than added. We did not simulate the added variant.
 
 The input switch's charge injection lands on botc alone, and the driver overwrites botc before the conversion needs it, so the injection never reaches the top plate.
+
+## Changes after the review of the group
+
+The figures below the Sizing heading were measured with a 12-unit group behind a transmission gate. The review of the group as built (design review, R24 to R27) then showed three faults, and the design was changed:
+
+- The transmission gate has a dead band near mid-rail at slow_cold, where vtn + |vtp| is about 1.29 V against a 1.08 V supply, so botc would lag a fast input near its zero crossing by about 1 LSB. The group's input switch is now a bootstrap_switch, like the sampling switches.
+- The worst sizing corner is slow transistors with bcs capacitors, where 12 units leave the span between +0.05% and -0.002%. The group now has 13 units, which gives about +0.2% there by hand and about +0.5 to +0.8% at the corners.
+- The driver held botc for an inverter and a delay gate after the gate turned on at the start of tracking. Its enable is now the AND of lateb and its delayed copy, so it lets go at once.
+
+The sampling bench was rerun on the changed group at slow_cold (`signoff sim signoff/adc.toml sampling --corner slow_cold`): span_error_pct +0.698, charge_nonlinearity_lsb 0.068 near balance (release_nonlinearity_lsb 0.317 far from it), dac_settling_lsb 0.0005, release_margin_ns 2.25 and compensation_gap_ns 0.42, the gap now counted from the group's bootstrapped gate below 0.2 V. The other corners come from the sign-off run named in the README.
 
 ## Sizing
 
