@@ -8,27 +8,38 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adcmeas.converter import fit_code_error, read_codes, sinad_db  # noqa: E402
+from adcmeas.converter import fit_code_error, read_codes, sine_fit, sinad_db  # noqa: E402
 
 CONVERSIONS = 9
 CYCLES = 4
-LSB = 1.0 / 512
+MIDSCALE = 511.5  # the 511 to 512 transition on the fitted code scale
 
 
-def figures(inputs, codes):
+def midscale_distance(codes):
+    """Distance of the sample nearest mid-scale from it, on the fitted sine.
+
+    The fit places each sample where the converter took it, tracking lag and offset included,
+    which the input recorded at the track edge does not.
+    """
+    _, _, _, residual = sine_fit(codes, CYCLES)
+    fitted = np.asarray(codes, dtype=float) - residual
+    return float(np.min(np.abs(fitted - MIDSCALE)))
+
+
+def figures(codes):
     if codes.size != CONVERSIONS:
         raise ValueError(f"{codes.size} codes, expected {CONVERSIONS}")
     return {
         "sinad_db": sinad_db(codes, CYCLES),
         "fit_code_error_lsb": fit_code_error(codes, CYCLES),
-        "midscale_sample_lsb": float(np.min(np.abs(inputs)) / LSB),
+        "midscale_sample_lsb": midscale_distance(codes),
     }
 
 
 def main(path):
-    inputs, codes = read_codes(path)
+    _, codes = read_codes(path)
     print("codes: " + " ".join(str(code) for code in codes))
-    for name, value in figures(inputs, codes).items():
+    for name, value in figures(codes).items():
         print(f"{name} = {value:.3f}")
 
 

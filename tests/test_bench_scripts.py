@@ -40,7 +40,7 @@ def test_power_script_on_ideal_tone(tmp_path):
     assert result.returncode == 0, result.stderr
     assert 58 < figure(result.stdout, "sinad_db") < 68
     assert figure(result.stdout, "fit_code_error_lsb") <= 1
-    assert figure(result.stdout, "midscale_sample_lsb") == pytest.approx(0, abs=1e-6)
+    assert figure(result.stdout, "midscale_sample_lsb") == pytest.approx(0, abs=0.2)
 
 
 def test_power_script_sees_a_code_off_by_four(tmp_path):
@@ -53,7 +53,16 @@ def test_power_script_sees_a_code_off_by_four(tmp_path):
     assert figure(result.stdout, "fit_code_error_lsb") >= 2
     assert figure(result.stdout, "sinad_db") < 55
     # 0.01 rad from the zero crossing is 4.6 LSB
-    assert figure(result.stdout, "midscale_sample_lsb") == pytest.approx(4.56, abs=0.01)
+    assert figure(result.stdout, "midscale_sample_lsb") == pytest.approx(4.56, abs=0.3)
+
+
+def test_power_script_midscale_follows_the_codes_not_the_inputs(tmp_path):
+    # codes of a tone taken 0.02 rad late, recorded against the nominal instants
+    inputs = tone_inputs()
+    write_pairs(tmp_path / "codes.txt", inputs, ideal_code(tone_inputs(-0.02)))
+    result = run("adc_power.py", tmp_path / "codes.txt")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "midscale_sample_lsb") == pytest.approx(9.1, abs=0.3)
 
 
 def test_power_script_fails_on_short_record(tmp_path):
