@@ -12,36 +12,32 @@ XMLp2n lap yb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88
 Cwlb lb vss 0.5f                                      ; wire estimate
 Cwyb yb vss 0.5f                                      ; wire estimate
 
-* CLOCK GATE
-* Both taps sit high in the reset pattern, so the clock edge that start itself makes
-* loads phase with 1. That edge is the preset, and the flop needs no reset pulse that
-* would cost charge on every comparison.
-XMGpa clockb tap_y vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u       ; minimum, clocked every lap
-XMGps clockb start vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u       ; minimum
-XMGna clockb tap_y gmid vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
-XMGns gmid start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u         ; minimum, stack merged
-XMGip clock clockb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u       ; four pass gates
-XMGin clock clockb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u       ; four pass gates
+* ARBITER
+* Two cross-coupled NANDs take the rising taps. Whichever tap rises first pulls its
+* own output low and locks out the other, and both outputs return high only once both
+* taps are low again. The halves are identical and each tap also drives one output
+* buffer, so the decision has no built-in skew. Both taps stay high through the reset
+* pattern, so the last decision of a lap-limited race is held until the next start.
+XMAxp wonx tap_x vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
+XMAxq wonx wony vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u       ; minimum
+XMAxn wonx tap_x amx vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.063p pd=1.18u ps=0.72u         ; doubled for the series stack, merged
+XMAxm amx wony vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.063p as=0.087p pd=0.72u ps=1.18u           ; doubled for the series stack, merged
+XMAyp wony tap_y vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
+XMAyq wony wonx vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u       ; minimum
+XMAyn wony tap_y amy vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.063p pd=1.18u ps=0.72u         ; doubled for the series stack, merged
+XMAym amy wonx vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.063p as=0.087p pd=0.72u ps=1.18u           ; doubled for the series stack, merged
 
-* PHASE FLOP
-* Static master-slave pair of minimum devices. The kit gate and flop drew about a third
-* of the charge of a lap, most of it in their clock buffers.
-XMM1n tap_x clockb master vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u     ; master pass gate, open while clock low
-XMM1p tap_x clock master vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; master pass gate, open while clock low
-XMM2p masterb master vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; master inverter
-XMM2n masterb master vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; master inverter
-XMM3p masterf masterb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; weak master feedback
-XMM3n masterf masterb vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; weak master feedback
-XMM4n masterf clock master vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; master hold gate
-XMM4p masterf clockb master vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   ; master hold gate
-XMS1n masterb clock slave vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u     ; slave pass gate, open while clock high
-XMS1p masterb clockb slave vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; slave pass gate, open while clock high
-XMS2p phase slave vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u            ; drives the wire and one logic input
-XMS2n phase slave vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u         ; drives the wire and one logic input
-XMS3p slavef phase vdd vdd sg13_lv_pmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u         ; weak slave feedback
-XMS3n slavef phase vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u         ; weak slave feedback
-XMS4n slavef clockb slave vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u     ; slave hold gate
-XMS4p slavef clock slave vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; slave hold gate
-Cwck clock vss 0.5f                                   ; wire estimate
-Cwckb clockb vss 0.5f                                 ; wire estimate
+* PHASE LATCH
+* Set by wonx, cleared by wony, and held while both are high, so phase moves only
+* when the decision changes rather than on every lap.
+XMPsp setq wonx vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
+XMPsq setq clrq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
+XMPsn setq wonx psm vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
+XMPsm psm clrq vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u       ; minimum, stack merged
+XMPcp clrq wony vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
+XMPcq clrq setq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
+XMPcn clrq wony pcm vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
+XMPcm pcm setq vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u       ; minimum, stack merged
+XMPop phase clrq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u        ; drives the wire and one logic input
+XMPon phase clrq vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u     ; drives the wire and one logic input
 .ends epc_sampler
