@@ -6,20 +6,20 @@ The ring is nand1, c0 to c7, nand2 and c8 to c15, closed from c15 back to nand1.
 
 | device | W/L (um) | reason |
 |---|---|---|
-| pull-up PMOS | 0.3/0.13 | fast rise, so more of the lap depends on the input |
+| pull-up PMOS | 0.6/0.13 | fast rise, so more of the lap depends on the input |
 | switching NMOS | 0.15/0.13 | minimum, its source diffusion merged with the starving drain |
 | starving NMOS | 0.76/0.87 | W·L = 0.66 um2 for a 2.5 mV offset sigma |
-| NAND | 0.3/0.13 pull-ups, 0.3/0.13 stack | matches the cell |
+| NAND | 0.4/0.13 pull-ups, 0.2/0.13 stack | unstarved stage, lighter than the cell to hold F within budget |
 | reset devices | 0.15/0.13 | every ring node, least load |
-| foot NMOS | 0.15/0.2 | shared source resistance, see below |
+| foot NMOS | 0.3/0.2 | shared source resistance, see below |
 | tap inverters | PMOS/NMOS widths 0.15/0.15, then 0.3/0.15, L 0.13 | least crowbar on the slow starved fall |
 | wire estimate | 0.5 fF a node | |
 
-The switching devices are a third of the first cut's widths or less, and the starving current was lowered with the node capacitance to keep the lap time. The starving device is no longer than 0.87 um, because longer devices (1.32 um and more, A7 and D1 to D3 below) made both 0.5 LSB comparisons collapse well before the lap limit at fast_hot, which cut the energy ratio there to 4.8.
+The switch is a third of the first cut's width and the pull-up is 0.6 um against 1 um. The pull-up was raised from 0.3 um (H1 to H15 below) because a stronger rise leaves more of each lap to the starved fall, so the 64 LSB comparison collapses in fewer laps. The slower lap that the larger node gives is taken back by the 0.3 um foot, not by a wider starving device, because every wider starving device we tried (H4, H6, H7, H8) lowered the energy ratio. The starving device is no longer than 0.87 um, because longer devices (1.32 um and more, A7 and D1 to D3 below) made both 0.5 LSB comparisons collapse well before the lap limit at fast_hot, which cut the energy ratio there to 4.8.
 
 ## Foot
 
-All sixteen starving sources meet at one foot, and the foot device is weak on purpose. Both racing edges pull through it at the same time, so the foot rises with their sum (0.14 V at tt, 0.20 V at fast_hot, from scratch runs of the bench with the foot voltage saved). This lowers the common overdrive while the difference of the two currents sees no source resistance, as in the tail of a differential pair, so the 64 LSB collapse is faster. The foot also damps the lap time at fast_hot. With the foot at 0.20 V and Vt = 0.19 V at that source bias (PSP operating point, ff, 85 C, L = 0.87 um), the overdrive at fast_hot is 0.36 V. The first cut's foot sat about 10 mV above vss, which left 0.57 V of overdrive by the same measure.
+All sixteen starving sources meet at one foot, and the foot device is weak on purpose. Both racing edges pull through it at the same time, so the foot rises with their sum (0.12 V at tt, 0.17 V at fast_hot, mean over 314 to 330 ns of the fine slot in scratch runs of the bench with the foot voltage saved, attempt H15). This lowers the common overdrive while the difference of the two currents sees no source resistance, as in the tail of a differential pair, so the 64 LSB collapse is faster. The foot also damps the lap time at fast_hot. With the foot at 0.174 V the starving device has Vgs = 0.576 V and Vt = 0.189 V (scratch operating point of one 0.76/0.87 um device under the fast_hot header), so the overdrive at fast_hot is 0.39 V. The first cut's foot sat about 10 mV above vss, which left 0.57 V of overdrive by the same measure.
 
 While arm is low, XMFP holds the foot at vdd and every node is high, so no starving channel forms during sampling.
 
@@ -35,7 +35,9 @@ Both NANDs take `arm & start` (run) as their start input, and the same net turns
 
 ## Sampler
 
-The sampler clocks phase on tap_y gated by start, samples tap_x, and gives level and lap through inverter pairs. Because both taps are high in reset, the clock edge made by start itself loads phase with 1. The clock gate and the static master-slave flop are minimum devices of our own. The kit AND and flop drew about 40 fC a lap through their clock buffers, and the whole sampler drew 65 fC of the 132 fC a lap in attempt A1. With its own devices it drew about 26 fC a lap in attempt A2, much of it into the 5 fF wire estimates that the bench puts on level and lap.
+The phase decision is an arbiter of two cross-coupled NANDs on tap_x and tap_y. Near balance both taps rise within a few tens of picoseconds of each other once a lap, and the tap that rises first pulls its own NAND output low and locks out the other. The outputs return high only when both taps are low again. An SR latch of two more NANDs is set by the tap_x side and cleared by the tap_y side and holds while both are high, so phase moves only when the decision changes. Both taps stay high in the reset pattern and while disarmed, so the decision of the last lap before the limit fired is held until the next start.
+
+The two halves of the arbiter are identical and each tap also drives one minimum output inverter (level on tap_x, lap on tap_y), so the decision has no skew built in. This replaces the flop clocked through a gate on tap_y, which sampled tap_x a few tens of picoseconds late (see the note Phase read wrong at the ff, 85 C, 1.08 V crossing). The start pin of the sampler is no longer used inside it and is kept in the port list. level and lap are tap_x and tap_y through inverter pairs, as before. Every sampler device is a minimum device of our own.
 
 ## Results
 
@@ -43,18 +45,18 @@ Schematic, comparator_energy bench, run by `signoff sim signoff/dev_ring.toml co
 
 | corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | wrong bits |
 |---|---|---|---|---|---|---|---|
-| tt | 1.41 | 95.9 | 113.6 | 9.79 | 2342 | 239 | 0 |
-| slow_cold | 2.16 | 77.9 | 89.9 | 9.83 | 1886 | 192 | 0 |
-| fast_hot | 1.13 | 123.7 | 141.2 | 9.71 | 2989 | 308 | 0 |
-| ff, 85 C, 1.08 V | 1.33 | 78.8 | 107.1 | 7.02 | 1989 | 283 | 1 |
+| tt | 1.44 | 106.8 | 145.3 | 10.82 | 2688 | 249 | 0 |
+| slow_cold | 2.14 | 86.8 | 117.7 | 10.60 | 2187 | 206 | 0 |
+| fast_hot | 1.18 | 138.1 | 198.8 | 11.78 | 3472 | 295 | 0 |
+| ff, 85 C, 1.08 V | 1.37 | 87.8 | 117.3 | 7.93 | 2215 | 279 | 0 |
 
-e is the supply charge over ten whole laps of a 0.5 LSB slot times vdd over ten, and F is the energy of that slot less 24 e, the larger of both signs for each.
+e is the supply charge over ten whole laps of a 0.5 LSB slot times vdd over ten, and F is the energy of that slot less 24 e, the larger of both signs for each. Both 0.5 LSB slots ran to the lap limit in all four runs.
 
-Met: e and F below 0.15 pJ at tt, the lap time window (2.16 ns at slow_cold, 1.13 ns at fast_hot), the starving W·L, the overdrive at fast_hot and the bits at the three corners. Not met: at the ff, 85 C, 1.08 V crossing the -0.5 LSB slot halted with phase high, so its bit was 1. The flop samples tap_x a few tens of picoseconds late, which at that crossing outweighs the drift of 0.5 LSB over 24 laps (see the note Phase read wrong at the ff, 85 C, 1.08 V crossing). The same design with a 0.15/0.3 um foot (G1) read every bit right there. Also not met: the energy ratio is below the limit of 10 at every corner and well below it at the crossing, and the target of 13 is out of reach with this cell. The 64 LSB comparison still costs about 1.3 laps beyond F, against 0.8 in the first cut. The stronger pull-up of the first cut gave a faster collapse (M1 reached 12.4 at fast_hot with a 0.5 um pull-up and e = 154 fJ there), but the lap at slow_cold then exceeded 2.2 ns.
+Met: the energy ratio of 10 at tt, slow_cold and fast_hot, e and F below 150 fJ at tt, the lap time window (2.14 ns at slow_cold, 1.18 ns at fast_hot), the starving W·L, the overdrive at fast_hot (0.39 V) and every bit at all four runs, the crossing included. Not met: the energy ratio at the ff, 85 C, 1.08 V crossing is 7.93, and the target of 13 is reached at no corner. At the crossing the 64 LSB comparison takes about two laps more than the 450 LSB one, against 1.3 at tt. The low supply slows the rise while the starved current, set by the 0.75 V input common mode, stays the same, so less of each lap depends on the input. A larger pull-up helps there (9.35 with 0.8 um in H3), but F at tt then exceeds its budget, and a weaker foot helps there too but lengthens the slow_cold lap beyond 2.2 ns.
 
 ## Attempts on a leaner ring
 
-The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each attempt below changes the one before it unless it says otherwise. Unless a row names signoff, it was run with `ngspice -b` on a copy of the comparator_energy deck, under the header that `signoff sim` writes for the corner, with the sampler on a second ammeter inside the ring's supply. In those rows e is the larger of the two fine slots' ten-lap charge times vdd over ten, and F is the larger fine-slot energy less 24 e. "Early" means a 0.5 LSB comparison collapsed before the lap limit fired.
+The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each attempt below changes the one before it unless it says otherwise. Unless a row names signoff, it was run with `ngspice -b` on a copy of the comparator_energy deck, under the header that `signoff sim` writes for the corner, with the sampler on a second ammeter inside the ring's supply. In those rows e is the larger of the two fine slots' ten-lap charge times vdd over ten, and F is the larger fine-slot energy less 24 e. "Early" means a 0.5 LSB comparison collapsed before the lap limit fired. Rows H1 to H15 were run in the same way, with the foot voltage saved in place of the second ammeter, and scored by the bench's own script, so their e and F are those of the Results table.
 
 | attempt | change | corner | lap (ns) | e (fJ) | F (fJ) | ratio | result |
 |---|---|---|---|---|---|---|---|
@@ -97,3 +99,37 @@ The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each at
 | G3 | G1 with foot 0.15/0.2 um, the design above | all | | | | | see Results |
 | P1 | G3 with the flop sampling level instead of tap_x | fast_hot, ff, 85 C, 1.08 V | - | 118, 73 | 221, 109 | 9.50, 6.29 | fast_hot bits right, at the crossing +0.5 LSB read 0, not kept |
 | P2 | G3 with tap_x into the flop through a copy of the clock gate, inverter and their loads | fast_hot, ff, 85 C, 1.08 V | - | 127, 79 | 244, 115 | 9.64, 6.40 | fast_hot bits right, at the crossing +0.5 LSB read 0, not kept |
+| H1 | G3 with the arbiter sampler | tt | 1.41 | 87.7 | 121.1 | 9.98 | bits right |
+| H1 | same | fast_hot | 1.13 | 112.9 | 165.1 | 9.996 | bits right |
+| H1 | same | ff, 85 C, 1.08 V | 1.33 | 72.3 | 98.5 | 6.99 | bits right, the -0.5 LSB slot now reads 0 |
+| H2 | H1 with cell pull-up 0.5 um, NAND 0.5/0.3 um | ff, 85 C, 1.08 V | 1.51 | 82.8 | 118.0 | 8.43 | bits right |
+| H2 | same | slow_cold | 2.41 | 81.8 | 106.4 | 10.92 | lap too long |
+| H2 | same | fast_hot | 1.35 | 132.8 | 191.6 | 11.86 | bits right |
+| H3 | H1 with cell pull-up 0.8 um, NAND 0.8/0.3 um | ff, 85 C, 1.08 V | 1.84 | 98.9 | 154.5 | 9.35 | F at tt would exceed 150 fJ, not kept |
+| H4 | H2 with starving 1.0/0.66 um | slow_cold | 2.21 | 81.4 | 113.0 | 10.10 | lap too long |
+| H5 | H2 with starving 0.85/0.87 um, foot 0.17/0.2 um | tt | 1.53 | 100.4 | 146.3 | 10.23 | bits right |
+| H5 | same | slow_cold | 2.31 | 81.8 | 110.6 | 10.33 | lap too long |
+| H6 | H2 with starving 0.95/0.87 um, foot 0.19/0.2 um | slow_cold | 2.20 | 82.0 | 114.4 | 9.98 | ratio below 10 |
+| H7 | pull-up and NAND pull-ups 0.6 um, starving 1.05/0.87 um, foot 0.21/0.2 um | slow_cold | 2.22 | 87.4 | 122.3 | 9.85 | lap too long |
+| H7 | same | fast_hot | 1.18 | 138.4 | 202.5 | 9.78 | ratio below 10 |
+| H7 | same | ff, 85 C, 1.08 V | 1.40 | 87.7 | 123.5 | 6.83 | a wider starving device lowers the ratio everywhere |
+| H8 | H2 with starving 1.3/0.87 um, foot 0.15/0.3 um | slow_cold | 2.38 | 80.2 | 110.0 | 8.66 | failed |
+| H9 | H2 with starving 0.85/0.87 um, foot 0.3/0.2 um | slow_cold | 1.98 | 83.5 | 117.6 | 10.05 | |
+| H10 | H2 with foot 0.4/0.2 um | slow_cold | 1.90 | 84.5 | 117.9 | 10.17 | |
+| H10 | same | fast_hot | 1.01 | 133.9 | 188.3 | 10.99 | lap too short |
+| H10 | same | ff, 85 C, 1.08 V | 1.22 | 86.0 | 109.7 | 7.13 | a stronger foot lowers the ratio at the crossing |
+| H11 | pull-up and NAND pull-ups 0.6 um, starving 0.85/0.87 um, foot 0.3/0.2 um | slow_cold | 2.09 | 89.0 | 126.0 | 10.26 | |
+| H11 | same | ff, 85 C, 1.08 V | 1.34 | 89.9 | 119.4 | 7.22 | |
+| H12 | H2 with foot 0.2/0.2 um | slow_cold | 2.29 | 82.3 | 110.5 | 10.67 | lap too long |
+| H13 | H2 with foot 0.25/0.2 um | slow_cold | 2.15 | 83.0 | 114.9 | 10.53 | bits right |
+| H13 | same | fast_hot | 1.18 | 132.8 | 197.1 | 11.59 | bits right |
+| H13 | same | tt | 1.45 | 102.1 | 141.3 | 10.51 | bits right |
+| H13 | same | ff, 85 C, 1.08 V | 1.38 | 84.0 | 114.1 | 7.82 | bits right |
+| H14 | pull-up and NAND pull-ups 0.6 um, starving 0.76/0.87 um, foot 0.3/0.2 um | tt | 1.46 | 109.7 | 152.2 | 11.22 | F above 150 fJ |
+| H14 | same | slow_cold | 2.16 | 89.1 | 123.4 | 10.64 | |
+| H14 | same | ff, 85 C, 1.08 V | 1.39 | 90.3 | 121.8 | 8.16 | |
+| H15 | H14 with NAND 0.4/0.2 um | tt | 1.44 | 106.8 | 145.6 | 10.83 | bits right |
+| H15 | same | slow_cold | 2.14 | 86.8 | 118.1 | 10.59 | bits right |
+| H15 | same | fast_hot | 1.18 | 138.1 | 199.1 | 11.79 | bits right, foot at 0.17 V |
+| H15 | same | ff, 85 C, 1.08 V | 1.37 | 87.8 | 117.3 | 7.94 | bits right |
+| H15 in signoff | the design above, `signoff sim signoff/dev_ring.toml comparator_energy --corner CORNER` and `--corner fast_hot --at vdd=1.08` | all | | | | | see Results |
