@@ -8,4 +8,6 @@ We tried sampling level (tap_x after two inverters) instead of tap_x. fast_hot t
 
 We then fed tap_x through a copy of the clock gate and clock inverter, with dummy gates giving it the loads of clock and clockb. fast_hot read every bit right, and at the crossing the +0.5 LSB slot again read 0 (scratch runs of the netlist under the headers that signoff writes). The drift left by 0.5 LSB at the crossing is within about 10 ps of the skew that remains, so matching the paths by copying gates is not enough. That change was not kept either.
 
-Still open: a phase decision with more timing margin at the end of a lap-limited slot, for example sampling the taps further from balance, or a symmetric phase detector whose skew is checked at every corner and the crossing.
+The flop has since been replaced by an arbiter of two cross-coupled NANDs on the taps, followed by an SR latch (see the Sampler section of the note Edge-pursuit comparator ring). Both taps enter identical gates with identical loads, so no path is longer than the other by construction. With the ring of that time (G3), both 0.5 LSB slots read right at the crossing, at tt and at fast_hot in scratch runs of the netlist under the headers that signoff writes (attempt H1). With the present ring, every bit read right at tt, slow_cold, fast_hot and the crossing in `signoff sim signoff/dev_ring.toml comparator_energy`.
+
+The arbiter also draws less than the flop, because no clock node switches each lap. At the crossing e fell from 78.8 fJ to 72.3 fJ with the same ring.
