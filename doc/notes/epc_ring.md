@@ -132,4 +132,6 @@ The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each at
 | H15 | same | slow_cold | 2.14 | 86.8 | 118.1 | 10.59 | bits right |
 | H15 | same | fast_hot | 1.18 | 138.1 | 199.1 | 11.79 | bits right, foot at 0.17 V |
 | H15 | same | ff, 85 C, 1.08 V | 1.37 | 87.8 | 117.3 | 7.94 | bits right |
+| H16 | H14 with pull-up 0.7 um, NAND 0.3/0.15 um, foot 0.35/0.2 um | tt | 1.44 | 111.9 | 151.3 | 11.08 | F above 150 fJ, not kept |
+| H16 | same | ff, 85 C, 1.08 V | 1.37 | 92.1 | 121.8 | 8.22 | bits right |
 | H15 in signoff | the design above, `signoff sim signoff/dev_ring.toml comparator_energy --corner CORNER` and `--corner fast_hot --at vdd=1.08` | all | | | | | see Results |
