@@ -134,4 +134,8 @@ The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each at
 | H15 | same | ff, 85 C, 1.08 V | 1.37 | 87.8 | 117.3 | 7.94 | bits right |
 | H16 | H14 with pull-up 0.7 um, NAND 0.3/0.15 um, foot 0.35/0.2 um | tt | 1.44 | 111.9 | 151.3 | 11.08 | F above 150 fJ, not kept |
 | H16 | same | ff, 85 C, 1.08 V | 1.37 | 92.1 | 121.8 | 8.22 | bits right |
+| H17 | H15 with switch 0.25 um | tt | 1.62 | 114.2 | 160.1 | 11.81 | F above 150 fJ, lap longer, not kept |
+| H17 | same | ff, 85 C, 1.08 V | 1.56 | 93.9 | 130.2 | 8.44 | bits right |
+| H18 | H15 with pull-up 0.45 um, switch 0.25 um, foot 0.35/0.2 um | tt | 1.45 | 106.5 | 141.1 | 10.39 | bits right |
+| H18 | same | ff, 85 C, 1.08 V | 1.40 | 87.6 | 115.9 | 7.28 | the pull-up matters more than the switch, not kept |
 | H15 in signoff | the design above, `signoff sim signoff/dev_ring.toml comparator_energy --corner CORNER` and `--corner fast_hot --at vdd=1.08` | all | | | | | see Results |
