@@ -1,0 +1,20 @@
+# Mid-scale sample of the power run missed by the tracking lag
+
+The adc_power tone is phased so that one of its nine samples lands on mid-scale, which makes the
+record exercise the comparator at its trip point. The first phasing put the zero crossing at the
+track edge (1188.76 ns, read from an adc_ends run), and the bench judged the sample from the input
+recorded at that edge.
+
+`signoff sim signoff/adc.toml adc_power --corner tt` at commit 885f72b read codes
+508 671 217 908 64 959 121 801 360, with SINAD 61.7 dB, every code within 0 LSB of the ideal
+quantizer of the fitted sine, 14.57 uW and 117.4 laps a conversion. The recorded input of the
+first sample was 0.009 LSB from mid-scale, yet its code was 508. The errors of all nine codes
+followed the slope of the tone, about -4 LSB at the steepest point, and the fit placed the
+samples 0.50 degree (3.1 ns) before the track edge. The top plates follow the input through the
+switch and the 50 ohm source with a lag of that size, which is well inside the tracking budget
+but moves the effective sampling instant.
+
+The bench now judges the mid-scale sample on the fitted sine at each sample (the 511 to 512
+transition is 511.5 on the fitted code scale), so tracking lag and offset are included. The
+tone's phase was moved by 0.448 degree, taken from the same fit, which puts the first kept
+sample within about 0.2 LSB of mid-scale.
