@@ -234,3 +234,55 @@ Cases worked and found to hold: the charge balance with the group inside bot1 at
 the gate's charge and the driver's kick, which land on botc after the sampling instant;
 driver settling of botc; DNL with bot1 split into two nets, as long as the weights bench steps
 botc with bot1; the first frame after reset; and kT/C at every corner.
+
+Review of the phase arbiter
+---------------------------
+
+At ff, 85 C, 1.08 V the phase flip-flop, clocked through a gate on tap_y and fed straight from
+tap_x, read the -0.5 LSB slot wrong, because its skew was as large as the drift that 0.5 LSB
+builds over 24 laps. It was replaced by an arbiter of two cross-coupled NANDs on the taps and an
+SR latch, and the preset on start was dropped. One reviewer, given the specification and the
+changed plan only, worked the following cases by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R30
+     - Halt comes from the 24th rise of tap_y, and start reaches the NANDs only after the lap
+       buffers, the counter's flop, the AND gate and the start buffer (about 0.8 ns at
+       slow_cold against 0.6 ns for the five stages the edges need to pass the NANDs). The
+       edges in flight then meet the reset devices and can dip one tap, so a latch that keeps
+       listening takes a race set by the reset.
+     - risks ramp and model agreement
+     - The latch holds while start is low. The energy bench delays start by a kit delay gate
+       standing for the counter, since the counter runs as RTL with no delay.
+     - comparator_energy at three corners (every bit right); the listening latch also read
+       every bit right at slow_cold and fast_hot with the delay, so the case was not shown
+       by simulation
+   * - R31
+     - The energy ratio at ff, 85 C, 1.08 V is 7.98 against the limit of 10, because the low
+       supply slows the rise while the starved current stays, so the 64 LSB comparison takes
+       about two laps.
+     - blocks energy_ratio at a crossing
+     - Not fixed. Stronger pull-ups raise F at tt above its budget, and a weaker foot makes
+       the slow_cold lap longer than 2.2 ns (attempts H1 to H18 in the ring's notes).
+     - comparator_energy at the crossing, run outside CI; listed as unmet
+   * - R32
+     - The text of the change gave phase as the set-side output through an inverter, which
+       would invert every lap-limited bit.
+     - minor
+     - The netlist takes phase from the clear side (phase is high when tap_x wins).
+     - comparator_energy at +-0.5 LSB reads phase directly
+
+Cases worked and found to hold: the arbiter compares the edge of nand1 at c11 with that of
+nand2 at c3 in every lap, so the race of lap 24 carries the drift at the limit; both signs give
+opposite latch states; an early collapse, including a tap that never falls, forces the right
+winner; the next slot needs no preset, because phase is read only after 24 races; arming never
+moves the taps; an exact tie has about 10 ns to resolve at slow_cold; the first conversion
+after power-up is dropped; and the two taps carry equal loads.
