@@ -25,6 +25,7 @@ WHITE_HZ = 1e9
 TIMING_DECK = """comparator noise, lap time and starved fall time
 .include "{header}"
 .include "{netlist}"
+.include "{kit}"
 
 * SUPPLIES
 Vsup vdd_src 0 {{vdd}}
@@ -88,6 +89,7 @@ print lap_time fall_time
 LEVEL_DECK = """comparator noise, switching level of a cell
 .include "{header}"
 .include "{netlist}"
+.include "{kit}"
 
 Vsup vdd_a 0 {{vdd}}
 Vcm cm 0 {vcm}
@@ -108,6 +110,7 @@ print switch_level
 NOISE_DECK = """comparator noise, starved fall held at the switching level
 .include "{header}"
 .include "{netlist}"
+.include "{kit}"
 
 Vsup vdd_a 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd}}
@@ -138,6 +141,24 @@ wrdata comparator_noise.data inoise_spectrum onoise_spectrum
 .endc
 .end
 """
+
+
+KIT_CELLS = ("sg13g2_buf_1",)
+KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def kit_cells(library_text, netlist_text, names=KIT_CELLS):
+    """Subcircuits of the kit cells that the decks use and the cell netlist does not define."""
+    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text))
+    blocks = []
+    for name in names:
+        if name.lower() in {cell.lower() for cell in defined}:
+            continue
+        match = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*", library_text)
+        if not match:
+            raise ValueError(f"{name} is not in the kit's cell library")
+        blocks.append(match[0])
+    return "\n".join(blocks) + "\n"
 
 
 def run_deck(folder, name, text):
@@ -188,7 +209,11 @@ def read_spectrum(path):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    files = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "vcm": VCM}
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
+    kit = folder / "kit_cells.spice"
+    kit.write_text(kit_cells(library.read_text(), Path(netlist).read_text()))
+    files = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "kit": kit, "vcm": VCM}
 
     level = printed(run_deck(folder, "noise_level", LEVEL_DECK.format(vdd=vdd, **files)), "switch_level")
     timing = run_deck(folder, "noise_timing", TIMING_DECK.format(switch_level=level, half=vdd / 2, **files))

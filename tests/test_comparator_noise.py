@@ -46,3 +46,28 @@ def test_failed_simulation_raises(tmp_path):
     deck = "broken deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
     with pytest.raises(RuntimeError):
         run_deck(tmp_path, "broken", deck)
+
+
+LIBRARY = """* kit
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+.ends
+.subckt sg13g2_buf_1 X A VDD VSS
+XN0 X net1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+.ends
+"""
+
+
+def test_kit_cells_adds_only_the_missing_cell():
+    from comparator_noise import kit_cells
+
+    text = kit_cells(LIBRARY, ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n", ("sg13g2_buf_1", "sg13g2_inv_1"))
+    assert ".subckt sg13g2_buf_1" in text and "sg13g2_inv_1" not in text
+    assert kit_cells(LIBRARY, ".SUBCKT sg13g2_buf_1 X A VDD VSS\n.ends\n", ("sg13g2_buf_1",)).strip() == ""
+
+
+def test_kit_cells_fails_on_a_missing_cell():
+    from comparator_noise import kit_cells
+
+    with pytest.raises(ValueError):
+        kit_cells(LIBRARY, "", ("sg13g2_nand9_1",))
