@@ -29,15 +29,24 @@ XMAym amy wonx vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.063p as=0.087p pd=0.72u 
 
 * PHASE LATCH
 * Set by wonx, cleared by wony, and held while both are high, so phase moves only
-* when the decision changes rather than on every lap.
-XMPsp setq wonx vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
+* when the decision changes rather than on every lap. The latch also holds while start
+* is low. Start falls a few gate delays after the lap edge that fires the limit, and the
+* edges still in flight can then reach the taps again before the reset devices stop them,
+* so a blind latch keeps the race that fired the limit.
+XMSBp startb start vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   ; minimum, switches once a comparison
+XMSBn startb start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   ; minimum, switches once a comparison
+XMPsp setq wonx psu vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
+XMPse psu startb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u     ; minimum, stack merged
 XMPsq setq clrq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
-XMPsn setq wonx psm vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
-XMPsm psm clrq vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u       ; minimum, stack merged
-XMPcp clrq wony vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
+XMPsn setq clrq psm vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
+XMPsm psm wonx vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u       ; minimum
+XMPsh psm startb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u     ; minimum, holds while start is low
+XMPcp clrq wony pcu vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
+XMPce pcu startb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u     ; minimum, stack merged
 XMPcq clrq setq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum
-XMPcn clrq wony pcm vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
-XMPcm pcm setq vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u       ; minimum, stack merged
+XMPcn clrq setq pcm vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0315p pd=0.88u ps=0.57u      ; minimum, stack merged
+XMPcm pcm wony vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u       ; minimum
+XMPch pcm startb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0315p as=0.0435p pd=0.57u ps=0.88u     ; minimum, holds while start is low
 XMPop phase clrq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u        ; drives the wire and one logic input
 XMPon phase clrq vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u     ; drives the wire and one logic input
 .ends epc_sampler

@@ -41,9 +41,14 @@ Xwin window win_in vdd_dig 0 sg13g2_buf_1
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model lap_limit d_cosim simulation="ivlng" sim_args=["$ROOT/build/lap_limit.vvp"]
-Abridge_in [lap window] [lap_d window_d] to_digital
+* The counter runs as RTL with no delay of its own, so a delay gate stands in for its flop and
+* AND gate. Start then falls about a lap of stages after the edge that fires the limit, and the
+* edges still in flight reach the taps again before the reset stops them.
+Xlap_buffer lap_logic lap vdd_dig 0 sg13g2_buf_1
+Abridge_in [lap_logic window] [lap_d window_d] to_digital
 Alimit [lap_d window_d] [halt_d start_d] lap_limit
-Abridge_out [halt_d start_d] [halt start_pre] to_analog
+Abridge_out [halt_d start_d] [halt start_raw] to_analog
+Xstart_delay start_pre start_raw vdd_dig 0 sg13g2_dlygate4sd3_1
 Xstart start start_pre vdd_dig 0 sg13g2_buf_1
 
 * DUT

@@ -37,18 +37,20 @@ Both NANDs take `arm & start` (run) as their start input, and the same net turns
 
 The phase decision is an arbiter of two cross-coupled NANDs on tap_x and tap_y. Near balance both taps rise within a few tens of picoseconds of each other once a lap, and the tap that rises first pulls its own NAND output low and locks out the other. The outputs return high only when both taps are low again. An SR latch of two more NANDs is set by the tap_x side and cleared by the tap_y side and holds while both are high, so phase moves only when the decision changes. Both taps stay high in the reset pattern and while disarmed, so the decision of the last lap before the limit fired is held until the next start.
 
-The two halves of the arbiter are identical and each tap also drives one minimum output inverter (level on tap_x, lap on tap_y), so the decision has no skew built in. This replaces the flop clocked through a gate on tap_y, which sampled tap_x a few tens of picoseconds late (see the note Phase read wrong at the ff, 85 C, 1.08 V crossing). The start pin of the sampler is no longer used inside it and is kept in the port list. level and lap are tap_x and tap_y through inverter pairs, as before. Every sampler device is a minimum device of our own.
+The two halves of the arbiter are identical and each tap also drives one minimum output inverter (level on tap_x, lap on tap_y), so the decision has no skew built in. This replaces the flop clocked through a gate on tap_y, which sampled tap_x a few tens of picoseconds late (see the note Phase read wrong at the ff, 85 C, 1.08 V crossing). The latch holds while start is low (its set and clear paths each have a device in series and one in parallel driven by an inverted start). The lap limit's start falls a few gate delays after the lap edge that fires the limit, and until the reset devices stop them the edges in flight can reach the taps once more, so a latch that kept listening could take a partial race set by the reset rather than by the input. level and lap are tap_x and tap_y through inverter pairs, as before. Every sampler device is a minimum device of our own.
 
 ## Results
 
-Schematic, comparator_energy bench, run by `signoff sim signoff/dev_ring.toml comparator_energy --corner CORNER` (the crossing with `--corner fast_hot --at vdd=1.08`).
+Schematic, comparator_energy bench, run by `signoff sim signoff/dev_ring.toml comparator_energy --corner CORNER` (the crossing with `--corner fast_hot --at vdd=1.08`), with the latch held while start is low and a delay gate in the bench's start path standing for the lap counter's flop and AND gate. The development configuration held the comparator_energy bench alone and was then merged into signoff/adc.toml unchanged.
 
 | corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | wrong bits |
 |---|---|---|---|---|---|---|---|
-| tt | 1.44 | 106.8 | 145.3 | 10.82 | 2688 | 249 | 0 |
-| slow_cold | 2.14 | 86.8 | 117.7 | 10.60 | 2187 | 206 | 0 |
-| fast_hot | 1.18 | 138.1 | 198.8 | 11.78 | 3472 | 295 | 0 |
-| ff, 85 C, 1.08 V | 1.37 | 87.8 | 117.3 | 7.93 | 2215 | 279 | 0 |
+| tt | 1.44 | 111.1 | 141.0 | 10.79 | 2794 | 259 | 0 |
+| slow_cold | 2.14 | 90.0 | 119.1 | 10.55 | 2260 | 214 | 0 |
+| fast_hot | 1.18 | 143.4 | 244.9 | 11.79 | 3633 | 308 | 0 |
+| ff, 85 C, 1.08 V | 1.37 | 91.4 | 133.3 | 7.98 | 2324 | 291 | 0 |
+
+Before the latch was held and the delay gate added, the same ring read 10.82, 10.60, 11.78 and 7.93, with every bit right. With the delay gate and the latch still listening, slow_cold and fast_hot also read every bit right (10.60 and 11.90), so the bench did not show the partial race that the held latch guards against.
 
 e is the supply charge over ten whole laps of a 0.5 LSB slot times vdd over ten, and F is the energy of that slot less 24 e, the larger of both signs for each. Both 0.5 LSB slots ran to the lap limit in all four runs.
 
