@@ -30,6 +30,18 @@ Run by `signoff sim signoff/adc.toml comparator_offset --corner CORNER -j 1` wit
 
 The row misses its limit of 4 mV at every corner, by 25% at fast_hot to 56% at slow_cold, so it stays on the pending list. The plan's budget of 2.5 mV counts the starving devices alone (sigma = A_VT / (2 sqrt(W L)) with eight devices an edge). The measured sigma is about twice that, so the other devices on each edge's path (the switching NMOS, the pull-up PMOS and the NAND gates) must add about 4.4 mV in quadrature at tt. We have not split the contributions, because the ring's device sizes are under revision. The bench measures the next sizes without change, since it touches only the ring's ports.
 
+### Offset of the leaner ring
+
+The ring was then made leaner (see the note Edge-pursuit comparator ring): minimum switching devices, 0.6 um pull-ups and one weak foot device shared by all sixteen starving sources. `signoff run signoff/adc.toml` at commit 208574f gave these figures for the same 30 samples:
+
+| corner | sigma (mV) | mean (mV) | range (mV) |
+|---|---|---|---|
+| tt | 10.0 | 1.8 | -25.4 to 22.2 |
+| slow_cold | 17.4 | 3.0 | -32.3 to 50.7 |
+| fast_hot | 5.6 | 0.9 | -8.1 to 13.2 |
+
+The row is missed by far more than with the first ring. The tt values also cluster: 12 of the 30 lie between 1.2 and 2.1 mV in size, where a sigma of 10 mV would put about 5. In those samples the drift at one of the two inputs is near zero while the other is about 8 to 12 ps a lap, so the interpolated trip point lands near one of the inputs. We read this as the two edges pulling on each other near balance, which holds their gap constant over a band of inputs, and the shared foot is the first suspect, because both racing edges draw their current through it. Two points either side of the trip are then not enough to place it. We have not yet confirmed the cause, split the contributions of the devices, or checked how wide the band is. Until then the row stays on the pending list with these figures.
+
 ## Noise
 
 ngspice has no periodic noise analysis, so comparator_noise gives an estimate from .noise. It is a command bench (scripts/comparator_noise.py) that writes three decks with the corner's header and the cell netlist and runs them in the run folder:
