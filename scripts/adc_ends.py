@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adcmeas.converter import CODES, ideal_code, ideal_error, read_codes  # noqa: E402
+from adcmeas.records import record_path  # noqa: E402
+from adcmeas.converter import CODES, ideal_error, report  # noqa: E402
 
 MIDSCALE_POINTS = 2  # +0.5 LSB and -0.5 LSB
 END_POINTS = 2  # code centres of 2 and 1021
@@ -25,14 +26,5 @@ def figures(inputs, codes):
     }
 
 
-def main(path):
-    inputs, codes = read_codes(path)
-    for value, code in zip(inputs, codes):
-        print(f"input {value:+.6f} V  code {code}  ideal {int(ideal_code(value))}")
-    for name, value in figures(inputs, codes).items():
-        print(f"{name} = {value:g}")
-
-
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    main(os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else "codes.txt"))
+    report(record_path(sys.argv, "codes.txt"), figures, "g")

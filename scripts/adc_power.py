@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from adcmeas.records import record_path  # noqa: E402
 from adcmeas.converter import fit_code_error, read_codes, sine_fit, sinad_db  # noqa: E402
 
 CONVERSIONS = 9
@@ -44,5 +45,4 @@ def main(path):
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    main(os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else "codes.txt"))
+    main(record_path(sys.argv, "codes.txt"))

@@ -6,7 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adcmeas.converter import endpoint_error, ideal_code, ideal_error, read_codes  # noqa: E402
+from adcmeas.records import record_path  # noqa: E402
+from adcmeas.converter import endpoint_error, ideal_error, report  # noqa: E402
 
 RAMP_POINTS = 8
 
@@ -20,14 +21,5 @@ def figures(inputs, codes):
     }
 
 
-def main(path):
-    inputs, codes = read_codes(path)
-    for value, code in zip(inputs, codes):
-        print(f"input {value:+.6f} V  code {code}  ideal {int(ideal_code(value))}")
-    for name, value in figures(inputs, codes).items():
-        print(f"{name} = {value:.2f}")
-
-
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    main(os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else "codes.txt"))
+    report(record_path(sys.argv, "codes.txt"), figures, ".2f")

@@ -1,9 +1,10 @@
 """Energy ratio and decisions of the comparator energy bench."""
 
-import csv
 import os
 import sys
 from pathlib import Path
+
+from adcmeas.records import read_table
 
 COLUMNS = ("slot", "diff_lsb", "charge_c", "level", "phase", "halt", "laps", "lap_charge_c")
 FINE_LSB = 0.5
@@ -13,11 +14,7 @@ LAP_LIMIT = 24
 
 def read_slots(path):
     """Rows of the bench's slot file as dicts of floats, in slot order."""
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
-            raise ValueError(f"{path}: expected columns {','.join(COLUMNS)}")
-        rows = [{key: float(row[key]) for key in COLUMNS} for row in reader]
+    rows = read_table(path, COLUMNS)
     if not rows:
         raise ValueError(f"{path}: no slots")
     if [row["slot"] for row in rows] != list(range(len(rows))):

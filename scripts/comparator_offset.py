@@ -1,6 +1,5 @@
 """Trip point of the comparator from the phase drift of the offset bench."""
 
-import csv
 import os
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from adcmeas.comparator import crossings, early_laps, mirror_drift, tap_gaps, trip_point
+from adcmeas.records import read_table
 
 LSB_V = 1.0 / 512
 SLOT_COLUMNS = ("slot", "diff_lsb", "t_open", "t_close")
@@ -15,11 +15,7 @@ WAVE_COLUMNS = ("time", "v(tap_x)", "v(tap_y)", "v(start)")
 
 
 def read_slots(path):
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or tuple(reader.fieldnames) != SLOT_COLUMNS:
-            raise ValueError(f"{path}: expected columns {','.join(SLOT_COLUMNS)}")
-        rows = [{key: float(row[key]) for key in SLOT_COLUMNS} for row in reader]
+    rows = read_table(path, SLOT_COLUMNS)
     if len(rows) != 2 or rows[0]["diff_lsb"] == rows[1]["diff_lsb"]:
         raise ValueError(f"{path}: expected two slots at different inputs")
     return rows
