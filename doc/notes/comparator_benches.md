@@ -42,6 +42,8 @@ The ring was then made leaner (see the note Edge-pursuit comparator ring): minim
 
 The row is missed by far more than with the first ring. The tt values also cluster: 12 of the 30 lie between 1.2 and 2.1 mV in size, where a sigma of 10 mV would put about 5. In those samples the drift at one of the two inputs is near zero while the other is about 8 to 12 ps a lap, so the interpolated trip point lands near one of the inputs. We read this as the two edges pulling on each other near balance, which holds their gap constant over a band of inputs, and the shared foot is the first suspect, because both racing edges draw their current through it. Two points either side of the trip are then not enough to place it. We have not yet confirmed the cause, split the contributions of the devices, or checked how wide the band is. Until then the row stays on the pending list with these figures.
 
+After the phase latch was made to hold while start is low, the clean-clone run of `.ci/run` at commit 14858f6 read 8.96 mV at tt, 17.35 mV at slow_cold over 29 samples, and 5.43 mV at fast_hot. Sample 16 at slow_cold gave no figure, because at -1 LSB its ring collapsed within three laps, too few for a drift, and sign-off reports that run as an error.
+
 ## Noise
 
 ngspice has no periodic noise analysis, so comparator_noise gives an estimate from .noise. It is a command bench (scripts/comparator_noise.py) that writes three decks with the corner's header and the cell netlist and runs them in the run folder:
