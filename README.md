@@ -17,7 +17,7 @@ satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 
 
 ## Results
 
-The last run of `.ci/run` on a clean clone (commit 14858f6) ended SIGNOFF OPEN: 17 of the 28 rows pass, and every other row stands in signoff/pending with its reason. No figure is signed off, and every figure below is from the schematic with estimated wire loads, because no block is drawn yet. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim. Corners are written tt / slow_cold / fast_hot.
+Two runs of `.ci/run` on clean clones (commits 14858f6 and e8346c9) gave the same figures and ended SIGNOFF OPEN: 17 of the 28 rows pass, and every other row stands in signoff/pending with its reason. No figure is signed off, and every figure below is from the schematic with estimated wire loads, because no block is drawn yet. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim. Corners are written tt / slow_cold / fast_hot.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ While designing, one bench at one corner runs with `signoff sim signoff/adc.toml
 
 ## Bench run times
 
-From the clean-clone run of `.ci/run` on 8 cores (commit 14858f6): 33.9 minutes in all, of which `signoff run` took 33.8. Per run, at tt:
+From the clean-clone runs of `.ci/run` on 8 cores: 33.9 minutes in all at commit 14858f6 and 32.6 at e8346c9, nearly all of it `signoff run`. The per-bench times are from the first. Per run, at tt:
 
 | bench | runs in CI | one run at tt | core-minutes in CI |
 |---|---|---|---|
@@ -87,7 +87,7 @@ From the clean-clone run of `.ci/run` on 8 cores (commit 14858f6): 33.9 minutes 
 | comparator_noise | 3 | 7 s | 0.4 |
 | switch | 3 | 12 s | 0.5 |
 
-The converter decks run with reltol 1e-3. One conversion costs about 3 core-minutes while the machine is fully loaded, so the whole run is set by adc_power and the adc_ramp corners, about 31 minutes.
+The converter decks run with reltol 1e-3, which gave the same codes as 1e-4 in half the time (doc/notes/converter_reltol.md). One conversion costs about 3 core-minutes while the machine is fully loaded, so the whole run is set by adc_power and the adc_ramp corners, about 31 minutes.
 
 ## Documents
 
