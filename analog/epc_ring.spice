@@ -21,6 +21,7 @@ XMHns hold start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0
 * through it at once, so it lowers the common overdrive (foot near 0.12 V at tt and
 * 0.17 V at fast_hot) but leaves the difference between the two edges' currents
 * undamped, like the tail of a pair. It also narrows the lap time across corners.
+* Hazard: the shared foot couples the two edges, the first suspect for the offset spread.
 XMF foot arm_i vss vss sg13_lv_nmos w=0.3u l=0.2u ad=0.087p as=0.087p pd=1.18u ps=1.18u    ; weak on purpose, sized for a 2.2 ns lap at slow_cold
 XMFP foot arm_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u     ; holds the starving sources high while disarmed
 Cfoot foot vss 3f                                  ; wire estimate

@@ -8,7 +8,7 @@ The ring is nand1, c0 to c7, nand2 and c8 to c15, closed from c15 back to nand1.
 |---|---|---|
 | pull-up PMOS | 0.6/0.13 | fast rise, so more of the lap depends on the input |
 | switching NMOS | 0.15/0.13 | minimum, its source diffusion merged with the starving drain |
-| starving NMOS | 0.76/0.87 | W·L = 0.66 um2 for a 2.5 mV offset sigma |
+| starving NMOS | 0.76/0.87 | W·L = 0.66 um2, the starving share of a 2.5 mV offset budget (the whole ring measures far more, see the note on the comparator benches) |
 | NAND | 0.4/0.13 pull-ups, 0.2/0.13 stack | unstarved stage, lighter than the cell to hold F within budget |
 | reset devices | 0.15/0.13 | every ring node, least load |
 | foot NMOS | 0.3/0.2 | shared source resistance, see below |
@@ -20,6 +20,8 @@ The switch is a third of the first cut's width and the pull-up is 0.6 um against
 ## Foot
 
 All sixteen starving sources meet at one foot, and the foot device is weak on purpose. Both racing edges pull through it at the same time, so the foot rises with their sum (0.12 V at tt, 0.17 V at fast_hot, mean over 314 to 330 ns of the fine slot in scratch runs of the bench with the foot voltage saved, attempt H15). This lowers the common overdrive while the difference of the two currents sees no source resistance, as in the tail of a differential pair, so the 64 LSB collapse is faster. The foot also damps the lap time at fast_hot. With the foot at 0.174 V the starving device has Vgs = 0.576 V and Vt = 0.189 V (scratch operating point of one 0.76/0.87 um device under the fast_hot header), so the overdrive at fast_hot is 0.39 V. The first cut's foot sat about 10 mV above vss, which left 0.57 V of overdrive by the same measure.
+
+The shared foot also couples the two edges, because a fall of one edge changes the foot voltage that the other edge's starving device sees. It is the first suspect for the offset spread and the clustered trip points that the offset bench reads with this ring, and it has not been cleared.
 
 While arm is low, XMFP holds the foot at vdd and every node is high, so no starving channel forms during sampling.
 
@@ -98,7 +100,7 @@ The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each at
 | G1 | same, `--corner fast_hot` | fast_hot | 1.34 | 124.3 | 165.5 | 9.93 | bits right |
 | G1 | same, `--corner fast_hot --at vdd=1.08` | ff, 85 C, 1.08 V | 1.52 | 77.7 | 100.9 | 7.11 | bits right |
 | G2 | G1 with foot 0.15/0.25 um | slow_cold | 2.27 | 77 | 89 | 9.88 | lap too long |
-| G3 | G1 with foot 0.15/0.2 um, the design above | all | | | | | see Results |
+| G3 | G1 with foot 0.15/0.2 um, the first lean design | all | | | | | replaced by H16 and later |
 | P1 | G3 with the flop sampling level instead of tap_x | fast_hot, ff, 85 C, 1.08 V | - | 118, 73 | 221, 109 | 9.50, 6.29 | fast_hot bits right, at the crossing +0.5 LSB read 0, not kept |
 | P2 | G3 with tap_x into the flop through a copy of the clock gate, inverter and their loads | fast_hot, ff, 85 C, 1.08 V | - | 127, 79 | 244, 115 | 9.64, 6.40 | fast_hot bits right, at the crossing +0.5 LSB read 0, not kept |
 | H1 | G3 with the arbiter sampler | tt | 1.41 | 87.7 | 121.1 | 9.98 | bits right |
