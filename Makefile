@@ -18,8 +18,24 @@ $(BUILD)/adc_logic.vvp: rtl/lap_limit.sv rtl/sar_ctrl.sv rtl/adc_logic.sv
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+layout: $(BUILD)/gds/epc_ring.gds
+
+# The ring is always redrawn, because a fault patch may leave the script older than the GDS.
+.PHONY: layout $(BUILD)/gds/epc_ring.gds
+$(BUILD)/gds/epc_ring.gds: layout/epc_ring.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3) layout/epc_ring.py $@
+
 signoff: rtl
 	signoff run signoff/adc.toml
 
 clean:
 	rm -rf $(BUILD)
+
+# Shortest bench of each block at the crossings, outside CI (BLOCKS=ring for one block)
+BLOCKS ?= switch array ring
+JOBS ?= 1
+
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/crossings.py --blocks "$(BLOCKS)" --jobs $(JOBS)

@@ -24,7 +24,6 @@ XMHns hold start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0
 * Hazard: the shared foot couples the two edges, the first suspect for the offset spread.
 XMF foot arm_i vss vss sg13_lv_nmos w=0.3u l=0.2u ad=0.087p as=0.087p pd=1.18u ps=1.18u    ; weak on purpose, sized for a 2.2 ns lap at slow_cold
 XMFP foot arm_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u     ; holds the starving sources high while disarmed
-Cfoot foot vss 3f                                  ; wire estimate
 
 * RING
 Xnand1 s15 run y1 vdd vss epc_nand
@@ -85,26 +84,6 @@ XMTx1p tx s11 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88
 XMTx1n tx s11 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u      ; minimum, least crowbar
 XMTx2p tap_x tx vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u       ; drives the sampler inputs
 XMTx2n tap_x tx vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; drives the sampler inputs
-Cwty ty vss 0.5f                               ; wire estimate
-Cwtx tx vss 0.5f                               ; wire estimate
 
 * WIRE LOADS
-Cwy1 y1 vss 0.5f                                 ; wire estimate
-Cws0 s0 vss 0.5f                                 ; wire estimate
-Cws1 s1 vss 0.5f                                 ; wire estimate
-Cws2 s2 vss 0.5f                                 ; wire estimate
-Cws3 s3 vss 0.5f                                 ; wire estimate
-Cws4 s4 vss 0.5f                                 ; wire estimate
-Cws5 s5 vss 0.5f                                 ; wire estimate
-Cws6 s6 vss 0.5f                                 ; wire estimate
-Cws7 s7 vss 0.5f                                 ; wire estimate
-Cwy2 y2 vss 0.5f                                 ; wire estimate
-Cws8 s8 vss 0.5f                                 ; wire estimate
-Cws9 s9 vss 0.5f                                 ; wire estimate
-Cws10 s10 vss 0.5f                                 ; wire estimate
-Cws11 s11 vss 0.5f                                 ; wire estimate
-Cws12 s12 vss 0.5f                                 ; wire estimate
-Cws13 s13 vss 0.5f                                 ; wire estimate
-Cws14 s14 vss 0.5f                                 ; wire estimate
-Cws15 s15 vss 0.5f                                 ; wire estimate
 .ends epc_ring

@@ -60,9 +60,11 @@ Clap lap 0 5f                                         ; wire estimate
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* Edge timing needs a 5 ps maximum step: the energy ratio, lap time and bits hold within 2% of
+* the next tighter step at every corner (the note Integration settings of the timing benches).
+option method=gear reltol=1e-3
 save i(Vcmp) v(phase) v(level) v(lap) v(halt) v(start)
-tran 100p 780n
+tran 100p 780n 0 5p
 
 * SLOTS
 let half = vecmax(v(lap))/2

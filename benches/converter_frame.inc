@@ -70,6 +70,14 @@ Rinput_p vinp_source vinp 50
 Rinput_n vinn_source vinn 50
 Xcore vinp vinn vref track arm start ctl_p0 ctl_p1 ctl_p2 ctl_p3 ctl_p4 ctl_p5 ctl_p6 ctl_p7 ctl_p8 ctl_p9 ctl_p10 ctl_p11 ctl_p12 ctl_p13 ctl_p14 ctl_p15 ctl_p16 ctl_n0 ctl_n1 ctl_n2 ctl_n3 ctl_n4 ctl_n5 ctl_n6 ctl_n7 ctl_n8 ctl_n9 ctl_n10 ctl_n11 ctl_n12 ctl_n13 ctl_n14 ctl_n15 ctl_n16 phase level lap vdd 0 adc_core
 
+* START
+* The converter comes up in hold, where the top plates hang on off-channel leakage alone, and the
+* operating point has no solution without them. They start at the input common mode. The arbiter
+* and the phase latch hold while both taps are high, as they are before the first comparison, so
+* they start in the state that a win of tap_y leaves.
+.ic v(xcore.top_p)=0.5 v(xcore.top_n)=0.5
+.ic v(xcore.xsampler.wonx)={vdd} v(xcore.xsampler.wony)=0 v(xcore.xsampler.setq)=0 v(xcore.xsampler.clrq)={vdd}
+
 * OUTPUT CODE
 * Reads the data bridge only, so it loads nothing in the converter.
 Bcode code 0 V = 1*v(data0) + 2*v(data1) + 4*v(data2) + 8*v(data3) + 16*v(data4) + 32*v(data5) + 64*v(data6) + 128*v(data7) + 256*v(data8) + 512*v(data9)

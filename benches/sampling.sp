@@ -90,6 +90,14 @@ Xphase_load phase_load phase vdd_dig 0 sg13g2_buf_1
 Xlevel_load level_load level vdd_dig 0 sg13g2_buf_1
 Xlap_load lap_load lap vdd_dig 0 sg13g2_buf_1
 
+* START
+* The bench opens in hold, where the top plates hang on off-channel leakage alone, and the
+* operating point has no solution without them. They start at the input common mode, and the
+* arbiter and the phase latch, which hold while both taps are high, in the state that a win of
+* tap_y leaves.
+.ic v(xcore.top_p)=0.5 v(xcore.top_n)=0.5
+.ic v(xcore.xsampler.wonx)={vdd} v(xcore.xsampler.wony)=0 v(xcore.xsampler.setq)=0 v(xcore.xsampler.clrq)={vdd}
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4 vntol=1e-7

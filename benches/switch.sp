@@ -40,6 +40,11 @@ xgatesn top_n 0 cap_cmim w=6.6u l=6.6u
 ctopp top_p 0 40f
 ctopn top_n 0 40f
 
+* START
+* The first frame opens in hold, where the top plates hang on off-channel leakage alone and the
+* operating point has no solution at slow_cold. They start at the first frame's inputs.
+.ic v(top_p)=0 v(top_n)=1
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4

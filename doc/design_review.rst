@@ -286,3 +286,96 @@ opposite latch states; an early collapse, including a tap that never falls, forc
 winner; the next slot needs no preset, because phase is read only after 24 races; arming never
 moves the taps; an exact tie has about 10 ns to resolve at slow_cold; the first conversion
 after power-up is dropped; and the two taps carry equal loads.
+
+Review of the converter in CI
+-----------------------------
+
+The converter in CI was read again (the ring, cell, NAND, sampler, switch, compensation group
+and core netlists, the offset, energy and converter benches, the pending list and the CI
+script), and the offset and energy decks were run at several integration settings (R33 to R37).
+One fresh reviewer then read the specification, the plan and the corners-and-layout work
+against its budgets (R38 to R42).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - With no mismatch at tt the offset deck drifted 0.4 to 0.7 ps a lap at +-0.25 LSB at
+       reltol 1e-3 and 4.35 ps at reltol 1e-5 with a 2 ps maximum step. Loose integration
+       makes the edges look locked over about +-1 LSB.
+     - blocks offset_sigma, energy_ratio
+     - Every bench that times edges runs at a setting whose figure moves less than 2% to
+       the next tighter step (gear, reltol 1e-3, 5 ps maximum step).
+     - the tolerance sweep in the note on integration settings; comparator_offset and
+       comparator_energy at that setting
+   * - R34
+     - Six tt samples at the converged setting gave sigma 9.1 mV, while the starving devices
+       account for about 2.5 mV. The minimum switching device sits above the starving device
+       as a cascode and leaves it unsaturated, so its threshold moves the starving current
+       nearly one for one.
+     - blocks offset_sigma
+     - Split by device class at slow_cold (ring notes), then the ring resized as listed there.
+     - offset_sigma at three corners, extracted
+   * - R35
+     - Drift per LSB is 17.4 ps a lap at 0.25 LSB and 7.9 at 2 LSB, so a trip point
+       extrapolated from +-1 LSB is biased for a sample several LSB off.
+     - risks offset_sigma
+     - The offset bench searches for the trip point with a secant on the drift and reads
+       the drift within a few LSB of the trip point.
+     - comparator_offset; the search against fine steps on a sample more than 5 LSB off
+       (note on integration settings)
+   * - R36
+     - At ff, 85 C, 1.08 V the energy ratio was 7.95 at the converged setting, because the
+       low supply slows the unstarved rise while the starved current stays.
+     - blocks energy_ratio at a crossing
+     - RESULT_R36
+     - project row energy_ratio_crossing (fast_hot at vdd 1.08)
+   * - R37
+     - adc_ramp, adc_ends, sampling and switch reached their start only through ngspice's
+       transient fallback, which can leave a latch or a boost node undefined.
+     - risks every converter row
+     - RESULT_R37
+     - the four benches' logs
+   * - R38
+     - slow_cold read 1.23 to 1.94 times tt, so a ring sized for 3.2 mV at tt reads 3.9 to
+       6.2 mV at slow_cold, and the drawn ring renumbers its devices and so draws its
+       mismatch anew.
+     - blocks offset_sigma
+     - The split and the sizing are done at slow_cold, and the row is run on the schematic
+       and on the extraction.
+     - offset_sigma at three corners, schematic and extracted
+   * - R39
+     - The offset fix slows the ring: 0.6 um switching devices gave 2.05 ns at tt and about
+       3 ns at slow_cold, where 24 laps do not fit the window.
+     - blocks offset_sigma against the lap window
+     - The lap floor is 0.8 ns, and each class's effect on lap time and drift gain is
+       tabulated beside its offset share (ring notes). RESULT_R39
+     - comparator_energy's lap time at three corners and the crossing
+   * - R40
+     - At a 2 ps maximum step the 190 ns offset deck costs about 260 s a sample, 225 to 390
+       core-minutes for the row.
+     - blocks the CI time
+     - A 5 ps maximum step, shown converged, and a short search. RESULT_R40
+     - the note on integration settings and the README's run-time table
+   * - R41
+     - comparator_noise wrote decks around epc_cell, which the flat extraction does not
+       have, and LVS of the ring needs epc_cell and epc_nand.
+     - blocks the noise row on the extraction
+     - The noise bench biases cell c1 inside the ring it is given (xc1_mid in the
+       extraction, xc1.mid in the schematic) and prints which netlist it read; the ring's
+       configuration lists epc_cell and epc_nand as schematics.
+     - signoff/epc_ring.toml: lvs and the noise row
+   * - R42
+     - Once the ring is extracted a slip in its schematic only breaks LVS, no row judged
+       comparator_energy's bit_errors, and a fault on offset_sigma reruns 90 converged runs.
+     - weak planted faults
+     - The layout fault is a wiring slip in the layout script (fails lvs); the circuit fault
+       is a misplaced dummy in the switch, which stays schematic (fails droop); a project
+       row holds bit_errors at 0 at every corner.
+     - the [[fault]] entries of signoff/epc_ring.toml and signoff/adc.toml

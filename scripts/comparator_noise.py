@@ -1,8 +1,9 @@
 """Input-referred noise of the comparator, an estimate from .noise at the bias of a starved fall.
 
-ngspice has no periodic noise analysis. One starving device is held where its fall meets the
-next stage's switching level, its drain current noise is referred to its gate, and the result
-is averaged over the fall and over the laps that the lap limit allows.
+ngspice has no periodic noise analysis. Cell c1 of the ring, whichever netlist signoff hands
+over (the schematic or the extracted layout), is held where its fall meets the next stage's
+switching level, its drain current noise is referred to its starving gate, and the result is
+averaged over the fall and over the laps that the lap limit allows.
 """
 
 import os
@@ -22,7 +23,7 @@ NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e12
 WHITE_HZ = 1e9
 
-TIMING_DECK = """comparator noise, lap time and starved fall time
+TIMING_DECK = """comparator noise, lap time and starved fall time in the ring
 .include "{header}"
 .include "{netlist}"
 .include "{kit}"
@@ -56,29 +57,15 @@ Xlap lap tap_y vdd_a 0 sg13g2_buf_1
 Clevel level 0 5f
 Clap lap 0 5f
 
-* CELL CHAIN
-* The feet are tied to ground here, without the ring's shared foot device.
-Vchain chain_src 0 pulse({{vdd}} 0 4n 100p 100p 1u 2u)
-Rchain chain_src chain_in 50
-Xdrive drive chain_in vdd_dig 0 sg13g2_buf_1
-Xa drive a_out cm_src 0 vdd_a 0 epc_cell
-Xb a_out b_out cm_src 0 vdd_a 0 epc_cell
-Xc b_out c_out cm_src 0 vdd_a 0 epc_cell
-Xd c_out d_out cm_src 0 vdd_a 0 epc_cell
-Ca a_out 0 1f
-Cb b_out 0 1f
-Cc c_out 0 1f
-Cd d_out 0 1f
-
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(tap_y) v(a_out) v(b_out)
-tran 10p 30n
+save v(tap_y) v(xring.{cell_in}) v(xring.{cell_out})
+tran 10p 80n
 meas tran lap_begin when v(tap_y)={half} rise=3
 meas tran lap_end when v(tap_y)={half} rise=8
-meas tran input_rise when v(a_out)={half} rise=1
-meas tran output_fall when v(b_out)={switch_level} fall=1
+meas tran input_rise when v(xring.{cell_in})={half} rise=3
+meas tran output_fall when v(xring.{cell_out})={switch_level} fall=3
 let lap_time = (lap_end - lap_begin)/5
 let fall_time = output_fall - input_rise
 print lap_time fall_time
@@ -86,53 +73,63 @@ print lap_time fall_time
 .end
 """
 
-LEVEL_DECK = """comparator noise, switching level of a cell
-.include "{header}"
-.include "{netlist}"
-.include "{kit}"
-
-Vsup vdd_a 0 {{vdd}}
-Vcm cm 0 {vcm}
-Vin in 0 0
-Xcell in out cm 0 vdd_a 0 epc_cell
-Cout out 0 1f
-
-.control
-set num_threads=1
-option method=gear reltol=1e-4
-dc Vin 0 {vdd} 1m
-meas dc switch_level when v(out)=v(in)
-print switch_level
-.endc
-.end
-"""
-
-NOISE_DECK = """comparator noise, starved fall held at the switching level
+LEVEL_DECK = """comparator noise, switching level of a cell in the ring
 .include "{header}"
 .include "{netlist}"
 .include "{kit}"
 
 Vsup vdd_a 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd}}
-Vlow low 0 0
-Xdrive drive low vdd_dig 0 sg13g2_buf_1
-Xa drive a_out cm_a 0 vdd_a 0 epc_cell
-Vcm_a cm_a 0 {vcm}
+Vcm cm 0 {vcm}
+Varm arm_src 0 {{vdd}}
+Rarm arm_src arm_in 50
+Xarm arm arm_in vdd_dig 0 sg13g2_buf_1
+Xring cm cm arm arm tap_x tap_y vdd_a 0 epc_ring
+
+* The cell's input and its foot are forced, which opens the ring at the cell.
+Vin xring.{cell_in} 0 0
+Vfoot xring.foot 0 0
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+dc Vin 0 {vdd} 1m
+meas dc switch_level when v(xring.{cell_out})=v(xring.{cell_in})
+print switch_level
+.endc
+.end
+"""
+
+NOISE_DECK = """comparator noise, starved fall of a cell in the ring held at the switching level
+.include "{header}"
+.include "{netlist}"
+.include "{kit}"
+
+Vsup vdd_a 0 {{vdd}}
+Vdig vdd_dig 0 {{vdd}}
+Vcm cm 0 {vcm}
+Varm arm_src 0 {{vdd}}
+Rarm arm_src arm_in 50
+Xarm arm arm_in vdd_dig 0 sg13g2_buf_1
 
 * The starving gate is driven without source resistance: in a decision the top plate floats,
 * and its own kT/C belongs to the sampling noise.
 Vgate gate 0 dc {vcm} ac 1
-Xdut a_out held gate 0 vdd_a 0 epc_cell
-Ca a_out 0 1f
+Xring {gate_ports} arm arm tap_x tap_y vdd_a 0 epc_ring
 
-* The fall is frozen where it meets the next stage's switching level, and the held current is
-* read as a voltage.
-Vhold held 0 {level}
+* Run is high, so the reset devices are off. The cell's input is high and its foot at ground, as
+* in a fall, and its output is frozen where it meets the next stage's switching level; the held
+* current is read as a voltage.
+Vin xring.{cell_in} 0 {{vdd}}
+Vfoot xring.foot 0 0
+Vhold xring.{cell_out} 0 {level}
 Hsense sense 0 Vhold 1
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+op
+print v(xring.{cell_mid})
 noise v(sense) Vgate dec 20 {start} {stop}
 setplot noise1
 set wr_singlescale
@@ -159,6 +156,34 @@ def kit_cells(library_text, netlist_text, names=KIT_CELLS):
             raise ValueError(f"{name} is not in the kit's cell library")
         blocks.append(match[0])
     return "\n".join(blocks) + "\n"
+
+
+CELL = 1
+
+
+def ring_cell(netlist_text, index=CELL):
+    """Nets of ring cell `index` and whether the ring is the schematic or an extracted layout.
+
+    Both netlists name the ring's own nets alike. The cell's inner node is xc1.mid in the
+    schematic, where the cell is a subcircuit, and xc1_mid in the flat extraction.
+    """
+    match = re.search(r"(?ims)^\s*\.subckt\s+epc_ring\s.*?^\s*\.ends\b", netlist_text)
+    if not match:
+        raise ValueError("the netlist holds no epc_ring")
+    ring = match[0]
+    name = f"xc{index}"
+    if re.search(rf"(?im)^\s*{name}\s.*\bepc_cell\s*$", ring):
+        source, mid = "schematic", f"{name}.mid"
+    elif re.search(rf"(?i)\s{name}_mid\s", ring):
+        source, mid = "extracted", f"{name}_mid"
+    else:
+        raise ValueError(f"cell c{index} is not in the ring")
+    driver = "y1" if index == 0 else f"s{index - 1}"
+    vin = "vinp" if index % 2 else "vinm"
+    for net in (driver, f"s{index}", "foot", vin):
+        if not re.search(rf"(?i)\s{net}\s", ring):
+            raise ValueError(f"the ring has no net {net}")
+    return {"source": source, "cell_in": driver.lower(), "cell_out": f"s{index}", "cell_mid": mid.lower(), "vin": vin}
 
 
 def run_deck(folder, name, text):
@@ -211,21 +236,29 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
+    netlist_text = Path(netlist).read_text()
+    cell = ring_cell(netlist_text)
+    print(f"comparator_noise: every figure is from the {cell['source']} ring in {netlist}, "
+          f"cell c{CELL} ({cell['cell_in']} to {cell['cell_out']}, starving gate on {cell['vin']})")
     kit = folder / "kit_cells.spice"
-    kit.write_text(kit_cells(library.read_text(), Path(netlist).read_text()))
-    files = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "kit": kit, "vcm": VCM}
+    kit.write_text(kit_cells(library.read_text(), netlist_text))
+    gate_ports = "gate cm" if cell["vin"] == "vinp" else "cm gate"
+    files = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "kit": kit, "vcm": VCM, **cell}
 
     level = printed(run_deck(folder, "noise_level", LEVEL_DECK.format(vdd=vdd, **files)), "switch_level")
     timing = run_deck(folder, "noise_timing", TIMING_DECK.format(switch_level=level, half=vdd / 2, **files))
     lap_time = printed(timing, "lap_time")
     fall_time = printed(timing, "fall_time")
-    run_deck(folder, "noise_bias", NOISE_DECK.format(level=level, start=NOISE_START_HZ, stop=NOISE_STOP_HZ, **files))
+    bias = run_deck(folder, "noise_bias", NOISE_DECK.format(level=level, start=NOISE_START_HZ, stop=NOISE_STOP_HZ,
+                                                             gate_ports=gate_ports, **files))
+    mid = printed(bias, rf"v\(xring\.{re.escape(cell['cell_mid'])}\)")
     frequency, density, transconductance = read_spectrum(folder / "comparator_noise.data")
 
     variance = lap_averaged_variance(frequency, density, fall_time, lap_time, LAPS)
     one_lap = lap_averaged_variance(frequency, density, fall_time, lap_time, 1)
     white = np.interp(np.log(WHITE_HZ), np.log(frequency), density)
     print(f"switch_level_v = {level:.4g}")
+    print(f"mid_v = {mid:.4g}")
     print(f"lap_time_ns = {lap_time * 1e9:.4g}")
     print(f"fall_time_ps = {fall_time * 1e12:.4g}")
     print(f"transconductance_us = {transconductance * 1e6:.4g}")

@@ -1,4 +1,4 @@
-"""Trip point of the comparator from the phase drift of the offset bench."""
+"""Trip point of the comparator from the phase drift of the comparisons of the offset search."""
 
 import os
 import sys
@@ -10,14 +10,17 @@ from adcmeas.comparator import crossings, early_laps, mirror_drift, tap_gaps, tr
 from adcmeas.records import read_table
 
 LSB_V = 1.0 / 512
-SLOT_COLUMNS = ("slot", "diff_lsb", "t_open", "t_close")
+COMPARISON_COLUMNS = ("comparison", "diff_v", "drift_s", "lap_s", "edges")
 WAVE_COLUMNS = ("time", "v(tap_x)", "v(tap_y)", "v(start)")
+WAVE_STEM = "comparator_offset_"
 
 
-def read_slots(path):
-    rows = read_table(path, SLOT_COLUMNS)
-    if len(rows) != 2 or rows[0]["diff_lsb"] == rows[1]["diff_lsb"]:
-        raise ValueError(f"{path}: expected two slots at different inputs")
+def read_comparisons(path):
+    rows = read_table(path, COMPARISON_COLUMNS)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: the search made {len(rows)} comparisons, at least two are needed")
+    if [row["comparison"] for row in rows] != list(range(len(rows))):
+        raise ValueError(f"{path}: comparisons missing or out of order")
     return rows
 
 
@@ -32,23 +35,22 @@ def read_waves(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def slot_drift(waves, slot, vdd):
-    """Drift per lap of one slot, the laps it rests on, and the lap time."""
+def comparison_drift(waves, vdd):
+    """Drift per lap of one comparison, the laps it rests on, and the lap time."""
     time = waves["time"]
     start_up, start_down = crossings(time, waves["v(start)"], vdd / 2)
-    opened = start_up[(start_up >= slot["t_open"]) & (start_up < slot["t_close"])]
-    if opened.size != 1:
-        raise ValueError(f"slot {slot['slot']:.0f}: start rose {opened.size} times in its window")
-    closed = start_down[start_down > opened[0]]
+    if start_up.size != 1:
+        raise ValueError(f"start rose {start_up.size} times")
+    closed = start_down[start_down > start_up[0]]
     end = closed[0] if closed.size else time[-1]
 
     gaps, periods = {}, []
     for tap in ("v(tap_x)", "v(tap_y)"):
         rise, fall = crossings(time, waves[tap], vdd / 2)
-        rise = rise[(rise > opened[0]) & (rise < end)]
-        fall = fall[(fall > opened[0]) & (fall < end)]
+        rise = rise[(rise > start_up[0]) & (rise < end)]
+        fall = fall[(fall > start_up[0]) & (fall < end)]
         if min(rise.size, fall.size) < 3:
-            raise ValueError(f"slot {slot['slot']:.0f}: the ring ran fewer than three laps")
+            raise ValueError("the ring ran fewer than three laps")
         gaps[tap] = tap_gaps(rise, fall)
         periods += [np.median(np.diff(rise)), np.median(np.diff(fall))]
 
@@ -60,26 +62,64 @@ def slot_drift(waves, slot, vdd):
     return mirror_drift(gaps_x[:laps], gaps_y[:laps]), laps, lap_time
 
 
-def measure(slots, waves, vdd):
-    results = [slot_drift(waves, slot, vdd) for slot in slots]
-    low, high = sorted(zip(slots, results), key=lambda pair: pair[0]["diff_lsb"])
-    trip = trip_point(low[0]["diff_lsb"] * LSB_V, low[1][0], high[0]["diff_lsb"] * LSB_V, high[1][0])
+def closest_pair(points):
+    """The two points of smallest drift, taken from either side of zero where both sides hold one."""
+    below = sorted((p for p in points if p["drift"] < 0), key=lambda p: -p["drift"])
+    above = sorted((p for p in points if p["drift"] >= 0), key=lambda p: p["drift"])
+    if below and above:
+        return below[0], above[0], True
+    ranked = sorted(points, key=lambda p: abs(p["drift"]))
+    return ranked[0], ranked[1], False
+
+
+def measure(rows, wave_sets, vdd):
+    """Trip point from the two comparisons nearest it.
+
+    The comparisons far from the trip point only steer the search. One that collapsed too soon
+    for a drift of its own takes no part in the figure.
+    """
+    if len(wave_sets) != len(rows):
+        raise ValueError(f"{len(rows)} comparisons but {len(wave_sets)} waveforms")
+    points, short = [], 0
+    for row, waves in zip(rows, wave_sets):
+        try:
+            drift, laps, lap_time = comparison_drift(waves, vdd)
+        except ValueError:
+            if row["comparison"] >= len(rows) - 2:
+                raise
+            short += 1
+            continue
+        points.append({"diff": row["diff_v"], "drift": drift, "laps": laps, "lap_time": lap_time})
+    if len(points) < 2:
+        raise ValueError("fewer than two comparisons gave a drift")
+
+    low, high, bracketed = closest_pair(points)
+    if low["diff"] == high["diff"]:
+        raise ValueError("the two comparisons nearest the trip point share one input")
+    trip = trip_point(low["diff"], low["drift"], high["diff"], high["drift"])
+    gain = (high["drift"] - low["drift"]) / (high["diff"] - low["diff"])
+    if gain <= 0:
+        raise ValueError("the drift falls as the input rises")
     return {
-        "drift_low_ps": low[1][0] * 1e12,
-        "drift_high_ps": high[1][0] * 1e12,
-        "laps_low": low[1][1],
-        "laps_high": high[1][1],
-        "lap_time_ns": 0.5 * (low[1][2] + high[1][2]) * 1e9,
         "offset_mv": trip * 1e3,
+        "laps": min(low["laps"], high["laps"]),
+        "lap_time_ns": 0.5 * (low["lap_time"] + high["lap_time"]) * 1e9,
+        "gain_ps_lsb": gain * LSB_V * 1e12,
+        "drift_near_ps": min(abs(low["drift"]), abs(high["drift"])) * 1e12,
+        "spacing_mv": abs(high["diff"] - low["diff"]) * 1e3,
+        "bracketed": int(bracketed),
+        "comparisons": len(rows),
+        "short_comparisons": short,
     }
 
 
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    slots_path = Path(argv[1]) if len(argv) > 1 else folder / "comparator_offset.csv"
-    waves_path = Path(argv[2]) if len(argv) > 2 else folder / "comparator_offset.data"
-    vdd = float(argv[3]) if len(argv) > 3 else float(os.environ["SIGNOFF_VDD"])
-    result = measure(read_slots(slots_path), read_waves(waves_path), vdd)
+    table = Path(argv[1]) if len(argv) > 1 else folder / "comparator_offset.csv"
+    vdd = float(argv[2]) if len(argv) > 2 else float(os.environ["SIGNOFF_VDD"])
+    rows = read_comparisons(table)
+    wave_sets = [read_waves(table.parent / f"{WAVE_STEM}{int(row['comparison'])}") for row in rows]
+    result = measure(rows, wave_sets, vdd)
     for name, value in result.items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -71,3 +71,42 @@ def test_kit_cells_fails_on_a_missing_cell():
 
     with pytest.raises(ValueError):
         kit_cells(LIBRARY, "", ("sg13g2_nand9_1",))
+
+
+SCHEMATIC_RING = """.subckt epc_ring vinp vinm arm start tap_x tap_y vdd vss
+Xnand1 s15 run y1 vdd vss epc_nand
+Xc0 y1 s0 vinm foot vdd vss epc_cell
+Xc1 s0 s1 vinp foot vdd vss epc_cell
+.ends epc_ring
+"""
+
+EXTRACTED_RING = """.subckt epc_ring vinp vinm arm start tap_x tap_y vdd vss
+X28 s1 s0 xc1_mid vss sg13_lv_nmos w=0.15u l=0.13u
+X64 xc1_mid vinp foot vss sg13_lv_nmos w=0.76u l=0.87u
+X65 s0 y1 xc0_mid vss sg13_lv_nmos w=0.15u l=0.13u
+Cw1 s1 vss 1e-16
+.ends
+"""
+
+
+def test_ring_cell_names_follow_the_netlist():
+    from comparator_noise import ring_cell
+
+    schematic = ring_cell(SCHEMATIC_RING)
+    assert schematic["source"] == "schematic" and schematic["cell_mid"] == "xc1.mid"
+    extracted = ring_cell(EXTRACTED_RING)
+    assert extracted["source"] == "extracted" and extracted["cell_mid"] == "xc1_mid"
+    for cell in (schematic, extracted):
+        assert (cell["cell_in"], cell["cell_out"], cell["vin"]) == ("s0", "s1", "vinp")
+    assert ring_cell(EXTRACTED_RING, 0)["vin"] == "vinm"
+
+
+def test_ring_cell_fails_without_the_ring_or_the_cell():
+    from comparator_noise import ring_cell
+
+    with pytest.raises(ValueError):
+        ring_cell(".subckt epc_cell in out vin foot vdd vss\n.ends\n")
+    with pytest.raises(ValueError):
+        ring_cell(EXTRACTED_RING.replace("xc1_mid", "xc9_mid"))
+    with pytest.raises(ValueError):
+        ring_cell(SCHEMATIC_RING.replace("foot", "tail"))

@@ -143,3 +143,60 @@ The first cut took e = 0.28 pJ a lap and F = 0.38 pJ a comparison at tt. Each at
 | H18 | H15 with pull-up 0.45 um, switch 0.25 um, foot 0.35/0.2 um | tt | 1.45 | 106.5 | 141.1 | 10.39 | bits right |
 | H18 | same | ff, 85 C, 1.08 V | 1.40 | 87.6 | 115.9 | 7.28 | the pull-up matters more than the switch, not kept |
 | H15 in signoff | the design above, `signoff sim signoff/dev_ring.toml comparator_energy --corner CORNER` and `--corner fast_hot --at vdd=1.08` | all | | | | | see Results |
+
+## Offset split by device class
+
+The offset row read 17.4 mV at slow_cold on the ring above, four times the starving devices' share, so we split it by device class at slow_cold, the worst corner. `python3 scripts/ring_split.py --corner slow_cold` runs the ring with its sampler (lumped arrays, kit buffers on arm and start, no mismatch, gear with reltol 1e-3 and a 5 ps maximum step) and measures the drift per lap from the mirror taps over twelve laps. One device of a class at a time gets a 5 mV source in series with its gate, or a 2% wider channel, and its drift at zero input is divided by the drift that +-0.5 LSB gives. That input-referred sensitivity, times the class's sigma from the kit's mismatch law (threshold A_VT over sqrt(W L), current factor A_beta over sqrt(W L) with the 4 nm width and 2 nm length deltas added in power), added in power over the class's devices, is the class's share. The probe devices sit in c3 and nand1, so a class's share assumes every device of it weighs the same.
+
+Landed ring, slow_cold, run `python3 scripts/ring_split.py --corner slow_cold` (schematic with the 0.5 fF wire estimates, drift gain 20.4 ps a lap per LSB at +-0.5 LSB, lap 2.13 ns):
+
+| class | device | W/L (um) | devices | sigma Vt (mV) | sigma beta (%) | input per Vt (V/V) | input per beta (mV/%) | share (mV) |
+|---|---|---|---|---|---|---|---|---|
+| starving | XMS | 0.76/0.87 | 16 | 4.8 | 0.84 | 0.147 | 0.364 | 3.08 |
+| switching | XMN | 0.15/0.13 | 16 | 27.9 | 4.72 | 0.146 | -0.310 | 17.32 |
+| pull-up | XMP | 0.6/0.13 | 16 | 7.9 | 2.05 | 0.115 | -0.194 | 3.94 |
+| NAND input pull-up | XMPA | 0.4/0.13 | 2 | 9.6 | 2.34 | 0.138 | -0.233 | 2.03 |
+| NAND start pull-up | XMPS | 0.4/0.13 | 2 | 9.6 | 2.34 | 0.004 | -0.007 | 0.05 |
+| NAND input stack | XMNA | 0.2/0.13 | 2 | 24.2 | 4.00 | 0.099 | 0.104 | 3.43 |
+| NAND start stack | XMNS | 0.2/0.13 | 2 | 24.2 | 4.00 | 0.071 | 0.065 | 2.44 |
+| tap first stage NMOS | XMTy1n | 0.15/0.13 | 2 | 27.9 | 4.72 | 0.002 | -0.046 | 0.32 |
+| tap first stage PMOS | XMTy1p | 0.15/0.13 | 2 | 15.8 | 3.88 | 0.014 | 0.003 | 0.30 |
+| reset pull-up | XMRs3 | 0.15/0.13 | 8 | 15.8 | 3.88 | 0.003 | -0.011 | 0.20 |
+| reset pull-down | XMRs2 | 0.15/0.13 | 8 | 27.9 | 4.72 | 0.002 | 0.022 | 0.34 |
+| all | | | | | | | | 18.6 |
+
+The sum, 18.6 mV, agrees with the 17.4 mV that the offset row measured at slow_cold. The switching device weighs as much per millivolt as the starving device. It sits above the starving device as a cascode, its source (the starving drain) follows its gate less its threshold, and the starving device, at 0.2 V or so drain to source, is not saturated. A threshold shift of the switch then moves the starving current nearly as much as one of the starving device. The pull-ups and the NANDs act through the trip point of the next stage on a slow starved ramp, so their share falls as the drift gain (the starving devices' effective gm/I) rises. The reset devices and the taps do not matter.
+
+### Class effects on lap time and drift gain
+
+Each class resized alone from the landed ring, `python3 scripts/ring_split.py --corner slow_cold --sizes FILE --classes ""` (lap time and gain only):
+
+| change | lap, slow_cold (ns) | gain (ps a lap per LSB) |
+|---|---|---|
+| none | 2.13 | 20.4 |
+| switching NMOS 0.6/0.13 (4 x W) | 2.83 | 38.6 |
+| pull-up 1.2/0.13 (2 x W) | 2.89 | 28.8 |
+| starving 1.52/0.87 (2 x W) | 1.81 | 7.9 |
+| NAND devices 2 x W | 2.18 | 23.0 |
+| foot 1.0/0.2 (3.3 x W) | 1.69 | 13.1 |
+
+A wider switch and a wider pull-up raise the gain, and with it the weight of the starving devices against every other device, but load every node and lengthen the lap. A wider starving device or a stronger foot shortens the lap and drops the gain, because the switch then carries more current at the same width and the starving device leaves saturation. The lap window (2.2 ns at slow_cold) is what binds. Scaling the switch, the starving device, the pull-up, the NAND and the foot together keeps the current density, and so the gain, while the lap falls towards the devices' self-loading.
+
+### Resizing attempts
+
+Each row is one candidate, run with `python3 scripts/ring_split.py --corner slow_cold --sizes FILE` on the landed netlists with their 0.5 fF wire estimates (offset share total and lap at slow_cold), and where an energy column is filled, with copies of the comparator_energy deck at gear, reltol 1e-3 and a 5 ps maximum step under the headers that `signoff sim` writes, scored by scripts/comparator_energy.py. The power estimate scales e and F at tt to a conversion of 112.4 laps and ten comparisons, times 0.904, the ratio of the power run's vdd draw to the same estimate on the landed ring (12.56 against 13.9 uW), plus the 3.25 uW of vref.
+
+| attempt | change from the landed ring | offset split, slow_cold (mV) | lap, slow_cold (ns) | gain (ps a lap per LSB) | energy ratio tt / crossing | e, F at tt (fJ) | power estimate (uW) | result |
+|---|---|---|---|---|---|---|---|---|
+| O1 | switching NMOS 0.6/0.13 | 5.21 | 2.83 | 38.6 | | | | lap too long |
+| O2 | O1 with foot 0.8/0.2 | 7.47 | 2.21 | 25.8 | | | | the stronger foot drops the gain |
+| O2b | O1 with foot 1.5/0.13 | 7.94 | 2.04 | 18.8 | | | | |
+| V1 | switching NMOS below the starving device | 11.15 | 3.46 | 12.2 | | | | rejected |
+| O3 | every cell device and the NAND at twice the width, foot 0.6/0.2 | 4.61 | 2.42 | 38.1 | - / 10.14 (13.49 at slow_cold) | | | lap too long |
+| O4 | O3 with foot 1.0/0.2 | 5.77 | 2.07 | 31.7 | - / 9.76 (12.54 at slow_cold, 12.55 at fast_hot) | | | |
+| O5 | O4 with NAND NMOS 1.0/0.13 and PMOS 1.2/0.13 | 5.01 | 2.05 | 25.9 | | | | |
+| O6 | O5 with switching NMOS 1.6/0.13, pull-up 1.0/0.13, foot 1.2/0.2 | 4.24 | 2.18 | 27.1 | | | | |
+| O7 | O6 with foot 1.5/0.2 | 4.53 | 2.09 | 25.3 | 13.3 / 9.93 | 269, 333 | 33 | power over 30 uW |
+| O8 | switching 1.0/0.13, starving 1.22/0.87, pull-up 0.96/0.13, NAND as O5, foot 1.0/0.2 | 5.37 | 2.08 | 25.4 | 13.32 / 9.78 | 218, 277 | 27.8 | |
+| O8a | O8 with switching NMOS 1.0/0.2 | 4.2 (switch and starving probed, rest scaled by the gain) | 2.18 | 28.8 | | | | the longer switch has a lower threshold and lets the starving device saturate |
+| O8b | O8 with switching NMOS 1.3/0.2 | | 2.46 | 32.9 | | | | switch share 1.15 mV, lap too long |
