@@ -8,7 +8,7 @@ XMdummy vout vss vopp vss sg13_lv_nmos w=1.1u l=0.13u ad=0.319p as=0.319p pd=2.7
 XCboost boost bottom cap_cmim w=12u l=12u ; 216 fF, so the gate keeps most of vdd, which slow_cold tracking needs
 XMcharge vdd gate boost boost sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; charges the capacitor to vdd during hold
 XMbottom bottom release vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; grounds the lower plate during hold
-XMinput vin gate bottom vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, so the boost rises no faster than the top plate follows
+XMinput vin gate bottom vss sg13_lv_nmos w=0.15u l=5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; long, so the lower plate lags the top plate after a step and Vgs stays below 1.65 V at ss, 1.32 V
 
 * GATE SWITCHING
 XMgate gate pgate boost boost sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; connects the capacitor to the switch gate
@@ -19,7 +19,7 @@ XMprotect gate vdd clamp vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58
 XMgateoff clamp trackb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; turns the switch off at the sampling instant
 
 * TRACK INVERTER
-XMinvp trackb track vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; fast enough to open the switch within 100 ps
+XMinvp trackb track vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; weaker than the release path, so the clamp node falls no faster than the gate
 XMinvn trackb track vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; fast enough to open the switch within 100 ps
 
 * LOWER-PLATE RELEASE

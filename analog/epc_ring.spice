@@ -17,12 +17,12 @@ XMHna hold armb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.
 XMHns hold start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u         ; minimum
 
 * FOOT
-* The foot device is a shared source resistance of a few kohm. Both racing edges pull
-* through it at once, so it lowers the common overdrive (foot near 0.12 V at tt and
-* 0.17 V at fast_hot) but leaves the difference between the two edges' currents
-* undamped, like the tail of a pair. It also narrows the lap time across corners.
-* Hazard: the shared foot couples the two edges, the first suspect for the offset spread.
-XMF foot arm_i vss vss sg13_lv_nmos w=0.3u l=0.2u ad=0.087p as=0.087p pd=1.18u ps=1.18u    ; weak on purpose, sized for a 2.2 ns lap at slow_cold
+* The foot device is a shared source resistance. Both racing edges pull through it at
+* once, so it lowers the common overdrive but leaves the difference between the two
+* edges' currents undamped, like the tail of a pair, and it narrows the lap time across
+* corners. A stronger foot shortens the lap but lowers the drift gain, and with it the
+* weight of the starving devices against every other device in the offset.
+XMF foot arm_i vss vss sg13_lv_nmos w=1.0u l=0.2u ad=0.29p as=0.29p pd=2.58u ps=2.58u    ; sets the lap, 2.0 ns at slow_cold as drawn
 XMFP foot arm_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u     ; holds the starving sources high while disarmed
 
 * RING
@@ -85,5 +85,4 @@ XMTx1n tx s11 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88
 XMTx2p tap_x tx vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u       ; drives the sampler inputs
 XMTx2n tap_x tx vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u    ; drives the sampler inputs
 
-* WIRE LOADS
 .ends epc_ring

@@ -155,7 +155,9 @@ while k < comparisons
     let step = step_limit*sgn(step)
   end
   let next_diff = diff + step
-  let next_stop = t_go + (laps + 1.5)*lap_time
+  * The stop time is rounded up to the 100 ps print step. A stop time off that grid ended one
+  * tt sample with 'timestep too small' at its very last step.
+  let next_stop = ceil((t_go + (laps + 1.5)*lap_time)/100p)*100p
   set carry_diff = "$&next_diff"
   set carry_drift = "$&drift"
   set carry_stop = "$&next_stop"

@@ -379,3 +379,53 @@ against its budgets (R38 to R42).
        is a misplaced dummy in the switch, which stays schematic (fails droop); a project
        row holds bit_errors at 0 at every corner.
      - the [[fault]] entries of signoff/epc_ring.toml and signoff/adc.toml
+
+Review of the resized ring
+--------------------------
+
+The ring was resized after the split by device class (switching NMOS 0.8/0.2 um, starving
+NMOS 1.1/0.87 um, pull-up 0.8/0.13 um, NAND input pull-up 1.2/0.13 um, NAND stack 1.0/0.13
+um, foot 1.0/0.2 um). One fresh reviewer, given the specification, the plan and the change
+only, worked the following cases by reading and by hand. R43 to R46 are kept for the model and
+logic work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R47
+     - The split reads 4.7 mV at slow_cold on the schematic. The devices that load the ring
+       nodes (switching, pull-up, NAND) give about 4.0 mV on their own, and lowering them
+       needs gate area, which the lap window turns into current and so into power. About
+       3.1 mV (a 95% pass of a 30-sample sigma) would cost some 60 uW.
+     - blocks offset_sigma
+     - None within the power row by sizing alone. The row stays open with its best figure
+       and the attempts in the ring notes (O1 to O9 and the earlier H and A series).
+     - offset_sigma at three corners, extracted; the split in the ring notes
+   * - R48
+     - At ff, 85 C, 1.08 V the energy ratio is 9.85 on the schematic, and F at tt (272 fJ)
+       is above what that crossing allows (about 263 fJ at e = 207 fJ).
+     - blocks energy_ratio at a crossing
+     - The NAND's start-side pull-up, which acts only at injection and reset, went back to
+       0.4 um. The drawn ring still reads below 10 there (listed).
+     - energy_ratio_crossing (fast_hot at vdd 1.08)
+   * - R49
+     - The split and the drift gain rest on gear, reltol 1e-3 and a 5 ps maximum step, not
+       shown converged for the split's small probes.
+     - risks the split's figures
+     - The 5 ps step holds the drift within 2% of a 2.5 ps step at tt, fast_hot and
+       slow_cold on the same deck (the note on integration settings); the split's probes use
+       the same drift measure over twelve laps. A tighter step was not run on the split
+       itself.
+     - the note on integration settings
+   * - R50
+     - The schematic lap at slow_cold was 2.1 ns with a 0.9/0.2 um foot, a 5% margin for the
+       drawn wiring, and 24 laps at 2.3 ns overrun the 53 ns budget.
+     - risks the lap window
+     - The 1.0/0.2 um foot; the drawn ring laps in 2.00 ns at slow_cold.
+     - comparator_energy's lap time at three corners, extracted

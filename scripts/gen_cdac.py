@@ -10,8 +10,10 @@ TOP_WIRE_FF = 40.0
 BOTTOM_WIRE_FF_PER_UNIT = 0.5
 BOTTOM_WIRE_FF_FIXED = 5.0
 
-# Units of the bot1 half moved onto botc, sized at fast_hot, where the tracking parasitic is largest
-COMPENSATION_UNITS = 13
+# Units of the bot1 half moved onto botc. With the drawn ring the span spreads over 0.8% between
+# ss with bcs capacitors (lowest) and ff with wcs capacitors (highest), and 22 is the only count
+# that keeps both inside 0 to +1%.
+COMPENSATION_UNITS = 22
 COMPENSATED_GROUP = 1
 
 

@@ -6,22 +6,21 @@ The ring is nand1, c0 to c7, nand2 and c8 to c15, closed from c15 back to nand1.
 
 | device | W/L (um) | reason |
 |---|---|---|
-| pull-up PMOS | 0.6/0.13 | fast rise, so more of the lap depends on the input |
-| switching NMOS | 0.15/0.13 | minimum, its source diffusion merged with the starving drain |
-| starving NMOS | 0.76/0.87 | W·L = 0.66 um2, the starving share of a 2.5 mV offset budget (the whole ring measures far more, see the note on the comparator benches) |
-| NAND | 0.4/0.13 pull-ups, 0.2/0.13 stack | unstarved stage, lighter than the cell to hold F within budget |
+| pull-up PMOS | 0.8/0.13 | a fast rise raises the drift gain, which scales down every trip-point offset |
+| switching NMOS | 0.8/0.2 | its threshold was the largest offset; at 0.2 um its lower threshold keeps the starving drain high enough to saturate the starving device |
+| starving NMOS | 1.1/0.87 | W·L = 0.96 um2, 2.5 mV of the offset at slow_cold; not longer, because longer devices collapsed early at fast_hot |
+| NAND | pull-ups 1.2/0.13 (input) and 0.4/0.13 (start), stack 1.0/0.13 | the input pull-up and the stack time the returns; the start pull-up acts only at injection and reset |
 | reset devices | 0.15/0.13 | every ring node, least load |
-| foot NMOS | 0.3/0.2 | shared source resistance, see below |
+| foot NMOS | 1.0/0.2 | shared source resistance, sets the lap |
 | tap inverters | PMOS/NMOS widths 0.15/0.15, then 0.3/0.15, L 0.13 | least crowbar on the slow starved fall |
-| wire estimate | 0.5 fF a node | |
 
-The switch is a third of the first cut's width and the pull-up is 0.6 um against 1 um. The pull-up was raised from 0.3 um (H1 to H15 below) because a stronger rise leaves more of each lap to the starved fall, so the 64 LSB comparison collapses in fewer laps. The slower lap that the larger node gives is taken back by the 0.3 um foot, not by a wider starving device, because every wider starving device we tried (H4, H6, H7, H8) lowered the energy ratio. The starving device is no longer than 0.87 um, because longer devices (1.32 um and more, A7 and D1 to D3 below) made both 0.5 LSB comparisons collapse well before the lap limit at fast_hot, which cut the energy ratio there to 4.8.
+These sizes come from the offset split and the resizing attempts below (attempt O9). The ring is drawn (see the note on the ring layout), so the figures of the comparator rows are taken on its extraction, and the schematic carries no wire estimates.
 
 ## Foot
 
-All sixteen starving sources meet at one foot, and the foot device is weak on purpose. Both racing edges pull through it at the same time, so the foot rises with their sum (0.12 V at tt, 0.17 V at fast_hot, mean over 314 to 330 ns of the fine slot in scratch runs of the bench with the foot voltage saved, attempt H15). This lowers the common overdrive while the difference of the two currents sees no source resistance, as in the tail of a differential pair, so the 64 LSB collapse is faster. The foot also damps the lap time at fast_hot. With the foot at 0.174 V the starving device has Vgs = 0.576 V and Vt = 0.189 V (scratch operating point of one 0.76/0.87 um device under the fast_hot header), so the overdrive at fast_hot is 0.39 V. The first cut's foot sat about 10 mV above vss, which left 0.57 V of overdrive by the same measure.
+All sixteen starving sources meet at one foot. Both racing edges pull through it at the same time, so the foot rises with their sum (on the leaner ring with its 0.3/0.2 um foot, 0.12 V at tt and 0.17 V at fast_hot, mean over 314 to 330 ns of the fine slot in scratch runs of the bench with the foot voltage saved, attempt H15). This lowers the common overdrive while the difference of the two currents sees no source resistance, as in the tail of a differential pair, so the 64 LSB collapse is faster. The foot also damps the lap time at fast_hot. With the foot at 0.174 V the starving device has Vgs = 0.576 V and Vt = 0.189 V (scratch operating point of one 0.76/0.87 um device under the fast_hot header), so the overdrive at fast_hot is 0.39 V. The first cut's foot sat about 10 mV above vss, which left 0.57 V of overdrive by the same measure.
 
-The shared foot also couples the two edges, because a fall of one edge changes the foot voltage that the other edge's starving device sees. It is the first suspect for the offset spread and the clustered trip points that the offset bench reads with this ring, and it has not been cleared.
+The shared foot was once the first suspect for the clustered trip points that the offset bench read on the leaner ring. They came from the integration instead: at reltol 1e-3 and 1e-4 with the default step the two edges looked locked over about +-1 LSB, and at a 5 ps maximum step the drift is smooth through the trip point (the note Integration settings of the timing benches). The foot of the resized ring is 1.0/0.2 um and sets the lap.
 
 While arm is low, XMFP holds the foot at vdd and every node is high, so no starving channel forms during sampling.
 
@@ -41,9 +40,9 @@ The phase decision is an arbiter of two cross-coupled NANDs on tap_x and tap_y. 
 
 The two halves of the arbiter are identical and each tap also drives one minimum output inverter (level on tap_x, lap on tap_y), so the decision has no skew built in. This replaces the flop clocked through a gate on tap_y, which sampled tap_x a few tens of picoseconds late (see the note Phase read wrong at the ff, 85 C, 1.08 V crossing). The latch holds while start is low (its set and clear paths each have a device in series and one in parallel driven by an inverted start). The lap limit's start falls a few gate delays after the lap edge that fires the limit, and until the reset devices stop them the edges in flight can reach the taps once more, so a latch that kept listening could take a partial race set by the reset rather than by the input. level and lap are tap_x and tap_y through inverter pairs, as before. Every sampler device is a minimum device of our own.
 
-## Results
+## Results of the leaner ring
 
-Schematic, comparator_energy bench, run by `signoff sim signoff/dev_ring.toml comparator_energy --corner CORNER` (the crossing with `--corner fast_hot --at vdd=1.08`), with the latch held while start is low and a delay gate in the bench's start path standing for the lap counter's flop and AND gate. The development configuration held the comparator_energy bench alone and was then merged into signoff/adc.toml unchanged.
+These are the figures of the ring before the offset resizing. Schematic, comparator_energy bench, run by `signoff sim signoff/dev_ring.toml comparator_energy --corner CORNER` (the crossing with `--corner fast_hot --at vdd=1.08`), with the latch held while start is low and a delay gate in the bench's start path standing for the lap counter's flop and AND gate. The development configuration held the comparator_energy bench alone and was then merged into signoff/adc.toml unchanged.
 
 | corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | wrong bits |
 |---|---|---|---|---|---|---|---|
@@ -200,3 +199,23 @@ Each row is one candidate, run with `python3 scripts/ring_split.py --corner slow
 | O8 | switching 1.0/0.13, starving 1.22/0.87, pull-up 0.96/0.13, NAND as O5, foot 1.0/0.2 | 5.37 | 2.08 | 25.4 | 13.32 / 9.78 | 218, 277 | 27.8 | |
 | O8a | O8 with switching NMOS 1.0/0.2 | 4.2 (switch and starving probed, rest scaled by the gain) | 2.18 | 28.8 | | | | the longer switch has a lower threshold and lets the starving device saturate |
 | O8b | O8 with switching NMOS 1.3/0.2 | | 2.46 | 32.9 | | | | switch share 1.15 mV, lap too long |
+| O8q | switching 0.8/0.2, starving 1.1/0.87, pull-up 0.8/0.13, NAND as O5, foot 0.9/0.2 | 4.74 | 2.12 | 27.0 | 13.37 / 9.85 | 207, 272 | 26.7 | chosen, with the foot at 1.0/0.2 for the drawn wiring |
+| O8p | O8q with switching 1.0/0.2, starving 1.22/0.87, pull-up 0.96/0.13, foot 1.2/0.2 | 4.54 | 2.10 | 27.2 | 13.57 / 10.18 | 238, 305 | 30.2 | power at the limit |
+| O9 | O8q with foot 1.0/0.2, drawn and extracted | | 2.00 (extracted) | | 11.63 / 8.86 (extracted) | 202, 500 (extracted) | | the drawn control wiring (run 27 fF, arm_i 27 fF) and the larger drains raise the comparison's fixed energy |
+| O9a | O9 with the NAND's start pull-up at 0.4/0.13 | | | | 11.69 / 8.96 (extracted) | 198, 492 (extracted) | | kept |
+
+O9a is the ring as built. The energy ratio at ff, 85 C, 1.08 V stays below 10 (8.96 extracted, 9.85 on the schematic), and the offset split at slow_cold (4.7 mV on the schematic) stays above the 3.2 mV target and the 4 mV limit. A further step down the split costs gate area on every ring node, which the lap window turns into current and the power row cannot pay for (design review R47).
+
+## Results
+
+Extracted ring (signoff/adc.toml gives epc_ring its layout, `make layout`), comparator_energy bench at gear, reltol 1e-3 and a 5 ps maximum step, `signoff sim signoff/adc.toml comparator_energy --corner CORNER` and `--corner fast_hot --at vdd=1.08`:
+
+| corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | wrong bits |
+|---|---|---|---|---|---|---|---|
+| tt | 1.49 | 198 | 492 | 11.69 | 5140 | 440 | 0 |
+| slow_cold | 2.00 | 160 | 340 | 11.55 | 4084 | 354 | 0 |
+| fast_hot | 1.35 | 279 | 46 | 10.59 | 6677 | 631 | 0 |
+| ff, 85 C, 1.08 V | 1.42 | 165 | 446 | 8.96 | 4347 | 485 | 0 |
+| tt at 1.08 V | 1.64 | 158 | 408 | 9.54 | 4112 | 431 | 0 |
+
+The slow_cold and fast_hot rows are of O9, before the NAND's start pull-up went to 0.4 um (the tt and ff, 85 C, 1.08 V rows are of O9a, and O9 read 11.63 and 8.86 there). At fast_hot halt was low at the closing edge of both 0.5 LSB slots, so both comparisons ended on a collapse before the limit fired, each with the right bit. Their energy is close to 24 e, so F there is the difference of two nearly equal numbers. The CI run gives the figures of the ring as built at every corner (README).

@@ -29,10 +29,10 @@ and each run's post script was rerun by hand on its slot file (`python3 scripts/
 | setting | tt ratio | tt lap (ns) | fast_hot ratio | fast_hot lap (ns) | slow_cold ratio | slow_cold lap (ns) | run (min) |
 |---|---|---|---|---|---|---|---|
 | 5 ps | 10.81 | 1.4363 | 11.64 | 1.1765 | 10.56 | 2.1344 | 5.5 to 5.7 |
-| 2.5 ps | 10.83 | 1.4357 | EN_FH_25 | EN_FH_25_LAP | EN_SC_25 | EN_SC_25_LAP | 10.5 |
+| 2.5 ps | 10.83 | 1.4357 | 11.64 | 1.1754 | 10.56 | 2.1341 | 10.2 to 10.5 |
 | reltol 1e-4, default step | 10.79 | 1.44 | 11.79 | 1.18 | 10.55 | 2.14 | |
 
-Every run read the eight bits right (1 0 1 1 0 1 0 1, bit_errors = 0). EN_SUMMARY
+Every run read the eight bits right (1 0 1 1 0 1 0 1, bit_errors = 0). From 5 ps to 2.5 ps the energy ratio moves by 0.2% at tt and by less than 0.1% at fast_hot and slow_cold, and the lap time by less than 0.1% at every corner, so 5 ps holds here too. Against the previous setting, the ratio moved by 0.2% at tt, 1.3% at fast_hot and 0.1% at slow_cold.
 
 ## Offset search
 
@@ -40,7 +40,7 @@ The comparator_offset bench (benches/comparator_offset.sp) finds the trip point 
 
 - The first comparison (the pilot) is at zero input and runs 30 ns after start.
 - The lap time is read from each comparison, and every later comparison runs for 13.5 laps after start, so 12 laps after lap 0 are measured.
-- Each next input comes from the secant through the last two comparisons. The pilot's step uses a far-field gain of 0.006 of a lap per LSB, and a later chord flatter than that gives way to it, because far from the trip point the drift flattens and a chord there overshoots. A step is never larger than 40 LSB.
+- Each next input comes from the secant through the last two comparisons. The pilot's step uses a far-field gain of 0.0045 of a lap per LSB (the fine steps below give 0.0048 at 4 LSB), and a later chord flatter than that gives way to it, because far from the trip point the drift flattens and a chord there overshoots. A step is never larger than 40 LSB.
 - The deck counts the edges on the samples before it measures any, so no measure asks for an edge that a collapse took away. A ring that collapses within a lap steps away from the side that its level settled on.
 - Four comparisons are made in all.
 
@@ -54,11 +54,12 @@ A scratch copy of the bench with a 12 mV source in series with the ring's vinp i
 
 | run | comparisons | trip point (mV) | drift at the pair (ps a lap) |
 |---|---|---|---|
-| search | 4 (0, -10.64, -12.21, -11.96 mV) | -12.00 | -1.32 and +0.26 |
+| search, far-field gain 0.0045 | 4 (0, -14.19, -11.75, -12.09 mV) | -12.00 | -0.54 and +1.53 |
+| search, far-field gain 0.006 | 4 (0, -10.64, -12.21, -11.96 mV) | -12.00 | -1.32 and +0.26 |
 | fine steps of 1/8 LSB over -13.95 to -10.05 mV | 17 | -11.99 | -0.06 and +1.50 |
 | interpolated from +1 and -1 LSB about zero, as the bench did before | 2 | -13.23 | 34.1 and 45.9 |
 
-The search agrees with the fine steps within 0.01 mV. The old interpolation reads 1.24 mV (0.63 LSB) too far, because the drift per LSB falls with the distance from the trip point. In the fine steps it is 12.0 ps a lap at 1/8 LSB from the trip point, 10.8 at 1/2 LSB, 9.1 at 1 LSB, 7.5 at 2 LSB and 6.8 at 4 LSB. The search's run took 56 s on the shared machine, against 69 s for one 190 ns run of the old deck at the same setting.
+The search agrees with the fine steps within 0.01 mV. The old interpolation reads 1.24 mV (0.63 LSB) too far, because the drift per LSB falls with the distance from the trip point. In the fine steps it is 12.0 ps a lap at 1/8 LSB from the trip point, 10.8 at 1/2 LSB, 9.1 at 1 LSB, 7.5 at 2 LSB and 6.8 at 4 LSB. The search's run took 56 s on the shared machine, against 69 s for one 190 ns run of the old deck at the same setting. The far-field gain was first 0.006 and was then set to 0.0045 from these fine steps, which puts the first step past the trip point (the second search, `--out build/work/timing/gate_tt2`, same command for gate_search alone).
 
 ### Mismatch runs
 
@@ -71,9 +72,15 @@ where the scratch configuration names benches/comparator_offset.sp and scripts/c
 | corner | samples with a figure | sigma (mV) | mean (mV) | range (mV) | fewest laps in a fit | gain (ps a lap per LSB) | lap time (ns) | largest spacing of the final pair (mV) | run time per sample (s) |
 |---|---|---|---|---|---|---|---|---|---|
 | slow_cold | 30 | 13.21 | -1.17 | -28.86 to 29.51 | 13 | 13.7 to 28.0 | 2.14 | 1.86 | 64 |
-OFF_TT
+| tt | 30 | 6.51 | -0.33 | -15.37 to 13.26 | 13 | 10.8 to 14.8 | 1.44 | 2.78 | 46 |
 
-Every final pair bracketed its trip point, and no comparison collapsed too soon for a drift. The row still misses its limit of 4 mV, so it stays on the pending list. The deck's cost follows the simulated time, about 104 ns at tt, 132 ns at slow_cold and 93 ns at fast_hot, which gives about 40, 65 and 45 s a sample on one core and about 75 core-minutes for the 90 runs in CI.
+fast_hot has not been run with the search yet.
+
+Every final pair bracketed its trip point, and no comparison collapsed too soon for a drift. The row still misses its limit of 4 mV at both corners, so it stays on the pending list.
+
+At tt, sample 5 stopped with 'timestep too small' at 23.5375 ns, which was the stop time of its second comparison (start plus 13.5 laps, off the 100 ps print step). Rerun by hand under the same header (build/work/timing/s5) it failed again at the same time, and with the stop time rounded up to the 100 ps print step it ran through and read 7.90 mV. The bench now rounds every stop time up in this way, and the tt row above holds that rerun of sample 5 with the other 29 samples of the run. The rounding lengthens a comparison by less than a tenth of a lap, so it leaves the laps of a fit unchanged. The slow_cold run was made before the change.
+
+The deck's cost follows the simulated time, about 104 ns at tt, 132 ns at slow_cold and 93 ns at fast_hot. Sample 5 at tt took 43 s of one core when run alone. At fast_hot the final deck took 37 s with no mismatch and read -0.001 mV (`signoff sim build/work/timing/search/search.toml comparator_offset --corner fast_hot --samples 0 -j 1 --out build/work/timing/off_check`). With about 64 s a sample at slow_cold, the 90 runs in CI will cost about 75 core-minutes, more than the 60 we aimed for. A shorter pilot (20 ns instead of 30) or ten measured laps in place of twelve would each save about 7 core-minutes; neither has been tried.
 
 ### Sample 16 at slow_cold
 
@@ -85,4 +92,10 @@ The search deck has one kit buffer fewer ahead of the ring than the previous dec
 
 ## Converter at the converged setting
 
-ENDS
+The +0.5 and -0.5 LSB conversions of the adc_ends bench were run once at gear, reltol 1e-3 and a 5 ps maximum step, outside CI, on a scratch copy of the bench (build/work/timing/ends/ends_pair.sp) that stops after the second conversion, under the header that signoff writes:
+
+    signoff sim build/work/timing/ends/ends.toml ends_pair ends_neg --corner tt -j 2 --out build/work/timing/ends_run
+
+The copy holds the bench's inputs, frame and code reading unchanged and adds the 5 ps step to its tran line. It ran on the netlists of commit 1add58e, transistors with the logic in Icarus. A second copy (ends_neg) that made the -0.5 LSB conversion right after the dropped one was stopped unfinished, to free its core for the sweeps above.
+
+The CI run (reltol 1e-3, default step) reads 512 at +0.5 LSB and 511 at -0.5 LSB at tt. The 5 ps run had used 93 core-minutes without finishing when this note was last updated, so its codes are not recorded here yet. They will be in build/work/timing/ends_run/spec/ends_pair/tt/codes.txt, one line a conversion (sampled input, code).
