@@ -24,7 +24,7 @@ Xlift_n lift_n ctl_n0 track_late vdd vss sg13g2_or2_1
 
 * BOTTOM-PLATE DRIVERS
 Xdriver_p0 lift_p bot_p0 vref vdd vss cdac_driver units=128
-Xdriver_p1 ctl_p1 bot_p1 vref vdd vss cdac_driver units=115
+Xdriver_p1 ctl_p1 bot_p1 vref vdd vss cdac_driver units=106
 Xdriver_p2 ctl_p2 bot_p2 vref vdd vss cdac_driver units=64
 Xdriver_p3 ctl_p3 bot_p3 vref vdd vss cdac_driver units=64
 Xdriver_p4 ctl_p4 bot_p4 vref vdd vss cdac_driver units=32
@@ -41,7 +41,7 @@ Xdriver_p14 ctl_p14 bot_p14 vref vdd vss cdac_driver units=1
 Xdriver_p15 ctl_p15 bot_p15 vref vdd vss cdac_driver units=1
 Xdriver_p16 ctl_p16 bot_p16 vref vdd vss cdac_driver units=1
 Xdriver_n0 lift_n bot_n0 vref vdd vss cdac_driver units=128
-Xdriver_n1 ctl_n1 bot_n1 vref vdd vss cdac_driver units=115
+Xdriver_n1 ctl_n1 bot_n1 vref vdd vss cdac_driver units=106
 Xdriver_n2 ctl_n2 bot_n2 vref vdd vss cdac_driver units=64
 Xdriver_n3 ctl_n3 bot_n3 vref vdd vss cdac_driver units=64
 Xdriver_n4 ctl_n4 bot_n4 vref vdd vss cdac_driver units=32

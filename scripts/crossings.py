@@ -186,9 +186,16 @@ def read_figures(text):
     return figures
 
 
-def collect(folder, bench):
-    """Figures of the one run folder under folder, from the deck's log and the post script's."""
-    runs = sorted((folder / "spec" / bench).glob("*/run.log"))
+def collect(folder, bench, run_name=None):
+    """Figures of one run folder under folder, from the deck's log and the post script's.
+
+    A row of the configuration with its own supply (an `at` row) adds a second run of the same
+    bench, so the run is picked by its folder name where one is given.
+    """
+    if run_name is not None:
+        runs = sorted((folder / "spec" / bench).glob(f"{run_name}/run.log"))
+    else:
+        runs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if len(runs) != 1:
         raise ValueError(f"{len(runs)} run logs under {folder / 'spec' / bench}, exactly one expected")
     figures = {}
@@ -232,7 +239,9 @@ def run(block, crossing, root=ROOT):
     if done.returncode != 0:
         result.exit = f"signoff sim exited {done.returncode}: {explanation(output)}"
     try:
-        result.figures = collect(folder, block.bench)
+        corner = words[words.index("--corner") + 1]
+        run_name = corner if crossing.vdd is None else f"{corner}_vdd_{crossing.vdd:g}"
+        result.figures = collect(folder, block.bench, run_name)
         result.netlist = netlist_note(folder)
     except ValueError as error:
         result.failure = result.exit or str(error)

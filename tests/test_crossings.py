@@ -46,6 +46,19 @@ def test_netlists_name_the_extracted_cells(tmp_path):
     assert crossings.netlist_note(tmp_path) == "extracted epc_ring, the rest from the schematic"
 
 
+def test_run_picked_by_name_beside_an_at_row(tmp_path):
+    write_run(tmp_path, "switch", "max_device_v = 1.62\n")
+    other = tmp_path / "spec" / "switch" / "fast_hot_vdd_1.08"
+    other.mkdir()
+    (other / "run.log").write_text("max_device_v = 1.28\n")
+    with pytest.raises(ValueError):
+        crossings.collect(tmp_path, "switch")
+    assert crossings.collect(tmp_path, "switch", "fast_hot")["max_device_v"] == [1.62]
+    assert crossings.collect(tmp_path, "switch", "fast_hot_vdd_1.08")["max_device_v"] == [1.28]
+    with pytest.raises(ValueError):
+        crossings.collect(tmp_path, "switch", "slow_cold")
+
+
 def test_missing_run_log_fails(tmp_path):
     with pytest.raises(ValueError):
         crossings.collect(tmp_path, "switch")

@@ -1,6 +1,6 @@
 # satedge: 10-bit 1 MS/s SAR ADC with an edge-pursuit comparator
 
-satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 sg13_lv devices, for the baseband of a low-power narrowband receiver. Two bootstrapped switches sample a 2 Vpp differential input (0.5 V common mode) on the top plates of two binary cap_cmim arrays. An edge-pursuit comparator, a ring of sixteen current-starved inverters closed by two NAND gates, resolves one bit per slot: the input sets which of two injected edges overtakes the other. SystemVerilog logic sequences the 16-cycle frame on both clock edges and stops each comparison after 24 laps, taking the bit from the settled ring after a collapse and from a phase arbiter when the lap limit fired.
+satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 sg13_lv devices, for the baseband of a low-power narrowband receiver. Two bootstrapped switches sample a 2 Vpp differential input (0.5 V common mode) on the top plates of two binary cap_cmim arrays. An edge-pursuit comparator, a ring of sixteen current-starved inverters closed by two NAND gates, resolves one bit per slot: the input sets which of two injected edges overtakes the other. SystemVerilog logic sequences the 16-cycle frame on both clock edges and stops each comparison after 24 laps, taking the bit from the settled ring after a collapse and from a phase arbiter when the lap limit fired. The ring is drawn by a KLayout script (layout/epc_ring.py) and its rows are judged on the extracted netlist; every other block is schematic with estimated wire loads.
 
 ```
  vinp -[bootstrap_switch]-+- top_p -[cdac: bot0..bot16, botc]-[cdac_driver x17, cdac_comp]
@@ -63,13 +63,16 @@ The power run converts a -1 dBFS tone at 444.4 kHz (4/9 of the sample rate), aft
 
 ```
 python3 -m pip install -r requirements.txt
+make rtl layout                    # logic for d_cosim, and the ring's GDS in build/gds
 make test                          # RTL testbenches in Icarus, and the tests of the measurement scripts
 signoff run signoff/adc.toml       # sign-off of the converter: every bench at every corner
+signoff run signoff/epc_ring.toml  # the drawn ring: DRC, LVS, extraction and its noise row
+make crossings                     # each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 ```
 
-`signoff` is a tool this project needs and does not contain. Only SIGNOFF PASS, its last line, is signed off. CI runs `.ci/run`, which installs the Python packages, builds the logic, runs `make test` and then `signoff run` on every configuration in signoff/ (today only signoff/adc.toml, beside its locked limits). Open items stand in signoff/pending, which CI prints.
+`signoff` is a tool this project needs and does not contain. Only SIGNOFF PASS, its last line, is signed off. CI runs `.ci/run`, which installs the Python packages (and KLayout's Python module where the machine has none), builds the logic and the ring's layout, runs `make test` and then `signoff run` on every configuration in signoff/ (signoff/adc.toml and signoff/epc_ring.toml, each beside its locked limits). Open items stand in signoff/pending, which CI prints. `make layout` needs a Python with the klayout module (`PYTHON_EXE`, else python3).
 
-While designing, one bench at one corner runs with `signoff sim signoff/adc.toml BENCH --corner tt`. The notes in doc/notes name some runs by the development configurations signoff/dev_ring.toml and signoff/dev_switch.toml, which held the same benches before they were merged into signoff/adc.toml.
+While designing, one bench at one corner runs with `signoff sim signoff/adc.toml BENCH --corner tt`. `python3 scripts/ring_split.py --corner slow_cold` splits the comparator offset by device class (doc/notes/epc_ring.md).
 
 ## Bench run times
 
@@ -95,8 +98,11 @@ The converter decks run with reltol 1e-3, which gave the same codes as 1e-4 in h
 |---|---|
 | doc/design_review.rst | findings of the design reviews, with their fixes and the benches that cover them |
 | doc/notes/ | one note a design failure or study, with its figures and the runs that made them |
+| doc/crossings.md | each block's shortest bench at the crossings, written by scripts/crossings.py (`make crossings`) |
+| doc/epc_ring_layout.png | the drawn ring, made by layout/plot_epc_ring.py from build/gds |
+| layout/ | the ring's layout script (klayout.db and the kit's PCells) and its plot |
 | analog/ | one SPICE subcircuit a block |
 | benches/ | ngspice decks, one a bench |
 | rtl/ | conversion logic (adc_logic, sar_ctrl, lap_limit) |
-| scripts/ | measurements (Python), and gen_cdac.py, which writes analog/cdac.spice |
-| tests/ | pytest tests of the scripts, and the RTL testbenches in tests/rtl |
+| scripts/ | measurements (Python), gen_cdac.py, which writes analog/cdac.spice, crossings.py, and ring_split.py, the offset split by device class |
+| tests/ | pytest tests of the scripts, the RTL testbenches in tests/rtl, and the planted faults' patches in tests/faults |

@@ -4,6 +4,9 @@ Both benches hold epc_ring with the ports only, so they follow any resizing insi
 
 ## Offset
 
+The deck described in this section, two comparisons at -1 and +1 LSB with the trip point interpolated between them, has been replaced by a secant search near the trip point at a converged integration setting (the note Integration settings of the timing benches). The figures below are kept as the record of the earlier rings.
+
+
 The comparator_offset bench (benches/comparator_offset.sp) runs the ring and its sampler with the lap limit in Icarus through d_cosim, as the comparator energy bench does. Each top plate is a lumped array of four 21.6 x 21.6 um cap_cmim units (2.8 pF) fed through 50 ohm, and arm, window and start reach the ring through kit buffers. The ring makes two comparisons, at -1 LSB and then at +1 LSB (1 LSB = 1.953 mV differential) about the 0.75 V common mode. Each comparison has the converter's 62.5 ns window, and the input steps in the reset half-cycle between them.
 
 The post script (scripts/comparator_offset.py) reads tap_x and tap_y and measures the drift of each comparison as follows:
@@ -45,6 +48,9 @@ The row is missed by far more than with the first ring. The tt values also clust
 After the phase latch was made to hold while start is low, the clean-clone run of `.ci/run` at commit 14858f6 read 8.96 mV at tt, 17.35 mV at slow_cold over 29 samples, and 5.43 mV at fast_hot. Sample 16 at slow_cold gave no figure, because at -1 LSB its ring collapsed within three laps, too few for a drift, and sign-off reports that run as an error.
 
 ## Noise
+
+The noise bench described here wrote decks around a separate epc_cell chain. It now biases cell c1 inside the ring that sign-off hands over, so on the drawn ring its figure comes from the extracted devices (the note Edge-pursuit ring layout, and design review R41). The method of the estimate is unchanged.
+
 
 ngspice has no periodic noise analysis, so comparator_noise gives an estimate from .noise. It is a command bench (scripts/comparator_noise.py) that writes three decks with the corner's header and the cell netlist and runs them in the run folder:
 

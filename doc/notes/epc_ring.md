@@ -203,6 +203,8 @@ Each row is one candidate, run with `python3 scripts/ring_split.py --corner slow
 | O8p | O8q with switching 1.0/0.2, starving 1.22/0.87, pull-up 0.96/0.13, foot 1.2/0.2 | 4.54 | 2.10 | 27.2 | 13.57 / 10.18 | 238, 305 | 30.2 | power at the limit |
 | O9 | O8q with foot 1.0/0.2, drawn and extracted | | 2.00 (extracted) | | 11.63 / 8.86 (extracted) | 202, 500 (extracted) | | the drawn control wiring (run 27 fF, arm_i 27 fF) and the larger drains raise the comparison's fixed energy |
 | O9a | O9 with the NAND's start pull-up at 0.4/0.13 | | | | 11.69 / 8.96 (extracted) | 198, 492 (extracted) | | kept |
+| O10 | O9a with pull-up 0.8/0.18 (schematic, wire estimates) | pull-up share 2.45 against 2.73 | 2.30 | 23.9 | | | | lap too long |
+| O11 | O9a with pull-up 1.0/0.16 (schematic, wire estimates) | pull-up share 2.03 against 2.73 | 2.27 | 25.0 | | | | lap too long |
 
 O9a is the ring as built. The energy ratio at ff, 85 C, 1.08 V stays below 10 (8.96 extracted, 9.85 on the schematic), and the offset split at slow_cold (4.7 mV on the schematic) stays above the 3.2 mV target and the 4 mV limit. A further step down the split costs gate area on every ring node, which the lap window turns into current and the power row cannot pay for (design review R47).
 

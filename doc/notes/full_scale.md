@@ -86,3 +86,5 @@ track_late falls at least 1.46 ns after both switch gates are below 0.2 V (fast_
 - The cdac_weights bench with mismatch samples. Without mismatch, with the 12-unit group stepped together with bot1, it read dnl_max_lsb = 0.0002 at tt and slow_cold and 0.0004 at fast_hot, and bot1's weight equalled bot0's at each corner (`signoff sim signoff/dev_switch.toml cdac_weights --corner C`).
 - The whole-converter benches (adc_ramp, adc_ends, adc_power) with the group in place.
 - The near-balance reading with mismatch. Its fit takes the binary weights as ideal, so weight errors would add to the figure.
+
+The drawn and resized ring added its larger starving gates and about 22 fF of input wiring on each top plate, and the 13-unit group left the span at -1.1 to -1.7 %. The group now holds 22 units of bot1 (bot1 keeps 106), and its driver is resized for them (the note Span with the drawn ring).
