@@ -334,13 +334,18 @@ against its budgets (R38 to R42).
      - At ff, 85 C, 1.08 V the energy ratio was 7.95 at the converged setting, because the
        low supply slows the unstarved rise while the starved current stays.
      - blocks energy_ratio at a crossing
-     - RESULT_R36
+     - Not met. The resized ring (wider switch and pull-up) raised it to 9.85 on the
+       schematic, and the drawn ring reads 8.96; listed as unmet after the H and O attempts
+       in the ring notes.
      - project row energy_ratio_crossing (fast_hot at vdd 1.08)
    * - R37
      - adc_ramp, adc_ends, sampling and switch reached their start only through ngspice's
        transient fallback, which can leave a latch or a boost node undefined.
      - risks every converter row
-     - RESULT_R37
+     - Start values (.ic) on the top plates, the arbiter and the phase latch in switch,
+       sampling and the converter frame, with the reason in each deck; the operating points
+       then converge without the fallback at tt, slow_cold and fast_hot (truncated copies of
+       the converter decks, whole runs of switch and sampling).
      - the four benches' logs
    * - R38
      - slow_cold read 1.23 to 1.94 times tt, so a ring sized for 3.2 mV at tt reads 3.9 to
@@ -355,13 +360,15 @@ against its budgets (R38 to R42).
        3 ns at slow_cold, where 24 laps do not fit the window.
      - blocks offset_sigma against the lap window
      - The lap floor is 0.8 ns, and each class's effect on lap time and drift gain is
-       tabulated beside its offset share (ring notes). RESULT_R39
+       tabulated beside its offset share (ring notes). The drawn ring laps in 2.00 ns at
+       slow_cold and 1.35 ns at fast_hot.
      - comparator_energy's lap time at three corners and the crossing
    * - R40
      - At a 2 ps maximum step the 190 ns offset deck costs about 260 s a sample, 225 to 390
        core-minutes for the row.
      - blocks the CI time
-     - A 5 ps maximum step, shown converged, and a short search. RESULT_R40
+     - A 5 ps maximum step, shown converged, and a secant search of four short
+       comparisons, 45 to 65 s of one core a sample.
      - the note on integration settings and the README's run-time table
    * - R41
      - comparator_noise wrote decks around epc_cell, which the flat extraction does not

@@ -35,47 +35,35 @@ The control gates (the two kit-size inverters, the NAND and inverter for run, th
 
 ## Sign-off
 
-`make layout` followed by `signoff run signoff/epc_ring.toml -j 2` ended SIGNOFF PASS:
+The figures below are of the resized ring (switching NMOS 0.8/0.2 um, starving NMOS 1.1/0.87 um, pull-up 0.8/0.13 um, NAND 1.2 and 0.4 um pull-ups over a 1.0 um stack, foot 1.0/0.2 um; the note Edge-pursuit comparator ring, attempt O9a). `make layout` followed by `signoff run signoff/epc_ring.toml` at commit 577a399 ended SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | no violation (KLayout, the kit's deck; density and antenna rules not run) |
 | lvs | 106 devices and 8 ports match, with epc_cell and epc_nand listed as schematics |
-| pex | capacitance only, epc_ring.wiring_fF = 109.6 fF |
-| area | epc_ring.area_um2 = 612.9 um2 |
-| noise | 152.2 / 174.5 / 151.6 uV rms at tt / slow_cold / fast_hot, extracted (limit 900) |
+| pex | capacitance only, epc_ring.wiring_fF = 125.4 fF |
+| area | epc_ring.area_um2 = 714.8 um2 |
+| noise | 91.2 / 72.5 / 107.8 uV rms at tt / slow_cold / fast_hot, extracted (limit 900) |
 | faults | layout_reset_gate caught by lvs |
 
 The planted fault (tests/faults/layout_reset_gate.patch) puts the odd nodes' run reset devices on the arm_i line.
 
-The ring needs about 1 fF of wiring on each ring node (y1, y2, s0 to s15), at most 2 fF on any of them and within 0.3 fF of its mirror node, and at most 10 fF on the foot. The wiring per net below is the sum of the capacitors on it in build/extracted/epc_ring.spice, written by `signoff extract signoff/epc_ring.toml epc_ring`:
+The ring needs about 1 fF of wiring on each ring node (y1, y2, s0 to s15), at most 2 fF on any of them and within 0.3 fF of its mirror node, and at most 10 fF on the foot. The wiring per net below is the sum of the capacitors on it in build/extracted/epc_ring.spice, written by `signoff extract signoff/epc_ring.toml epc_ring`, coupling capacitors counted on both of their nets:
 
 | net | wiring (fF) |
 |---|---|
-| ring nodes other than s3, s11, s7, s15 | 0.92 to 0.96 |
-| y1, y2 | 1.12, 1.11 |
-| s3, s11 (with the tap inverter) | 1.65, 1.65 |
-| s7, s15 (the returns) | 1.83, 1.83 |
-| c1 mid (xc1_mid) | 0.47 |
-| foot | 5.98 |
-| run, arm_i, hold | 27.4, 27.1, 12.2 |
-| vinp, vinm | 21.5, 21.9 |
+| ring nodes other than s3, s11, s7, s15 | 1.03 to 1.07 |
+| y1, y2 | 1.35, 1.35 |
+| s3, s11 (with the tap inverter) | 1.76, 1.76 |
+| s7, s15 (the returns) | 1.90, 1.90 |
+| c1 mid (xc1_mid) | 0.63 |
+| foot | 6.92 |
+| run, arm_i, hold | 31.4, 31.0, 13.5 |
+| vinp, vinm | 25.8, 26.1 |
 
-Every mirror pair of ring nodes agrees within 0.01 fF.
+Every mirror pair of ring nodes agrees within 0.01 fF. Every device is drawn as one finger, so the columns widen with W, and the returns come within 0.1 fF of the 2 fF limit. The run and hold lines reach every cell's reset device. At tt the 64 LSB comparison drew 440 fJ on the extraction against 389 fJ on the schematic with its wire estimates, about what the run and hold wiring takes in one comparison, and the energy ratio fell from 13.4 to 11.7 (the ring notes, attempts O8q and O9a).
 
-## Larger devices
-
-The script was also run on a scratch copy with the cell's pull-up and switch at 1.2/0.13 um, the starving device at 1.5/0.87 um and the NAND at 0.8/0.13 um (pull-ups) and 0.4/0.13 um (stack), against scratch copies of epc_cell and epc_nand with the same sizes. DRC and LVS passed, and the block grew to 59.1 by 12.2 um (718.4 um2). Its wiring per net:
-
-| net | wiring (fF) |
-|---|---|
-| ring nodes other than s3, s11, s7, s15 | 1.11 to 1.16 |
-| y1, y2 | 1.30, 1.30 |
-| s3, s11 | 1.84, 1.84 |
-| s7, s15 | 1.98, 1.98 |
-| foot | 7.49 |
-
-Every device is drawn as one finger, so the columns widen with W, and the returns then come within 0.02 fF of the 2 fF limit. Drawing the 1.2 um devices as two fingers would narrow the column and shorten the jogs, but the script does not draw fingers yet.
+The first cut of the script at the first sizes gave 612.9 um2, 109.6 fF of wiring and 0.92 to 1.83 fF on the ring nodes.
 
 ## Noise bench on the drawn ring
 
@@ -86,6 +74,8 @@ comparator_noise biases cell c1 inside the ring that signoff hands over, so its 
 | tt | 1.167 / 1.557 | 67.1 / 82.6 | 175.2 / 152.2 |
 | slow_cold | 1.749 / 2.368 | 93.8 / 118.1 | 195.9 / 174.5 |
 | fast_hot | 0.950 / 1.232 | 58.9 / 68.9 | 171.9 / 151.6 |
+
+Those rows are of the first sizes. On the resized ring the sign-off run above read lap times of 1.493 / 1.960 / 1.329 ns and noise of 91.2 / 72.5 / 107.8 uV (tt / slow_cold / fast_hot), extracted.
 
 The schematic columns are from `signoff sim signoff/epc_ring.toml comparator_noise --corner CORNER --schematic`, and the extracted columns from the sign-off run above (at tt also from `signoff sim signoff/epc_ring.toml comparator_noise --corner tt -j 1`, which gave the same figures).
 

@@ -92,10 +92,15 @@ The search deck has one kit buffer fewer ahead of the ring than the previous dec
 
 ## Converter at the converged setting
 
-The +0.5 and -0.5 LSB conversions of the adc_ends bench were run once at gear, reltol 1e-3 and a 5 ps maximum step, outside CI, on a scratch copy of the bench (build/work/timing/ends/ends_pair.sp) that stops after the second conversion, under the header that signoff writes:
+The +0.5 and -0.5 LSB conversions of the adc_ends bench are run at gear, reltol 1e-3 and a 5 ps maximum step, outside CI, on a copy of the bench that stops after the second conversion (the dropped conversion, then +0.5 and -0.5 LSB), with the ring drawn and resized and the 22-unit compensation group:
 
-    signoff sim build/work/timing/ends/ends.toml ends_pair ends_neg --corner tt -j 2 --out build/work/timing/ends_run
+    signoff sim build/work/lead/ends5p/ends.toml ends_pair --corner tt -j 1 --out build/work/lead/ends5p/run
 
-The copy holds the bench's inputs, frame and code reading unchanged and adds the 5 ps step to its tran line. It ran on the netlists of commit 1add58e, transistors with the logic in Icarus. A second copy (ends_neg) that made the -0.5 LSB conversion right after the dropped one was stopped unfinished, to free its core for the sweeps above.
+The same run folder's deck was then run again with the tran line's maximum step taken out, which is the converter benches' own setting (reltol 1e-3, default step), so both runs share one netlist.
 
-The CI run (reltol 1e-3, default step) reads 512 at +0.5 LSB and 511 at -0.5 LSB at tt. The 5 ps run had used 93 core-minutes without finishing when this note was last updated, so its codes are not recorded here yet. They will be in build/work/timing/ends_run/spec/ends_pair/tt/codes.txt, one line a conversion (sampled input, code).
+| setting | +0.5 LSB | -0.5 LSB | run time (one core, loaded machine) |
+|---|---|---|---|
+| gear, reltol 1e-3, default step | 512 | 511 | about 20 min |
+| gear, reltol 1e-3, 5 ps maximum step | CONVERGED_CODES |
+
+An earlier 5 ps run of the same two conversions on the leaner ring (commit 1add58e) was stopped after 105 minutes of one core without a code, and the kit notes record 512 and 511 at 5 ps for the first ring.
