@@ -17,18 +17,18 @@ satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 
 
 ## Results
 
-Two runs of `.ci/run` on clean clones (commits 14858f6 and e8346c9) gave the same figures and ended SIGNOFF OPEN: 17 of the 28 rows pass, and every other row stands in signoff/pending with its reason. No figure is signed off, and every figure below is from the schematic with estimated wire loads, because no block is drawn yet. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim. Corners are written tt / slow_cold / fast_hot.
+A run of `.ci/run` on a clean clone with an empty HOME at commit 577a399 passed in 47.7 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (21 of 32 rows pass, every other row stands in signoff/pending with its reason) and SIGNOFF PASS for signoff/epc_ring.toml. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim. Corners are written tt / slow_cold / fast_hot.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| offset_sigma | at most 4 mV, extracted | 9.0 / 17.4 / 5.4 mV (29 of 30 samples at slow_cold) | comparator_offset, schematic, 30 samples | pending |
-| noise | at most 900 uV rms, extracted | 182 / 206 / 193 uV, estimate from .noise | comparator_noise, schematic | met on the schematic |
-| energy_ratio | at least 10, extracted | 10.79 / 10.55 / 11.79 | comparator_energy, schematic | met on the schematic |
-| dnl | at most 0.8 LSB | 0.32 LSB worst of 30 samples at each corner | cdac_weights, scratch run (the bench is refused, see pending) | pending |
+| offset_sigma | at most 4 mV | 3.75 / 4.10 / 3.70 mV (30 samples a corner, means 0.50 / 0.43 / 0.57 mV) | comparator_offset, extracted ring | pending, missed at slow_cold |
+| noise | at most 900 uV rms | 91.2 / 72.5 / 107.8 uV, estimate from .noise | comparator_noise, extracted ring (signoff/epc_ring.toml) | met |
+| energy_ratio | at least 10 | 11.69 / 11.59 / 10.71 | comparator_energy, extracted ring | met |
+| dnl | at most 0.8 LSB | 0.336 LSB worst of 30 samples at each corner | cdac_weights, schematic | met |
 | sndr | at least 54 dB | none | the model is not built | pending |
-| power | at most 30 uW at tt | 15.81 uW (vdd 12.56, vref 3.25) | adc_power, transistors | met |
+| power | at most 30 uW at tt | 24.50 uW (vdd 21.23, vref 3.27) | adc_power, transistors | met |
 | sinad_typical | at least 50 dB at tt | 64.7 dB, 9 codes | adc_power, transistors | met |
-| ramp | at most 2 LSB | 0.43 / 1.00 / 0.57 LSB | adc_ramp, transistors | met |
+| ramp | at most 2 LSB | 0.57 / 0.86 / 0.43 LSB | adc_ramp, transistors | met |
 | model_agreement | at most 1 LSB | none | the model is not built | pending |
 | logic rows (6) | | none | the logic bench, reset bench and flow are not built | pending |
 
@@ -36,28 +36,38 @@ Project rows, from the same run:
 
 | row | budget | figure | bench |
 |---|---|---|---|
-| span | 0 to +1% | +0.58 / +0.70 / +0.38% | sampling |
-| charge_nonlinearity (sampled charge, read near balance) | at most 0.25 LSB | 0.062 / 0.068 / 0.059 LSB | sampling |
-| dac_settling (MSB step, 31 ns) | at most 0.1 LSB | 0.005 / 0.0005 / 0.032 LSB | sampling |
-| droop (one input at 0 V, 937.5 ns) | at most 0.25 LSB | 0.004 / 0.001 / 0.235 LSB | switch |
-| device_voltage | at most 1.65 V | 1.61 / 1.58 / 1.62 V | switch |
-| track_settling (12 time constants) | at most 0.0028 LSB | 0.00001 / 0.0007 / 0.0006 LSB | switch |
+| energy_ratio_crossing (ff, 85 C, 1.08 V) | at least 10 | 8.96 | comparator_energy, extracted ring, pending |
+| bit_errors | 0 | 0 / 0 / 0 | comparator_energy |
+| span | 0 to +1% | +0.61 / +0.87 / +0.24% | sampling |
+| span_crossing (ff, 85 C, 1.08 V) | 0 to +1% | +0.23% | sampling |
+| charge_nonlinearity (sampled charge, read near balance) | at most 0.25 LSB | 0.024 / 0.032 / 0.018 LSB | sampling |
+| dac_settling (MSB step, 31 ns) | at most 0.1 LSB | 0.006 / 0.001 / 0.037 LSB | sampling |
+| droop (one input at 0 V, 937.5 ns) | at most 0.25 LSB | 0.004 / 0.0002 / 0.235 LSB | switch |
+| device_voltage | at most 1.65 V | 1.39 / 1.36 / 1.50 V | switch |
+| device_voltage_crossing (ss, -40 C, 1.32 V) | at most 1.65 V | 1.56 V | switch |
+| track_settling (12 time constants) | at most 0.0028 LSB | 0.00001 / 0.0018 / 0.0008 LSB | switch |
 | midscale (+-0.5 LSB) | at most 1 LSB | 0 / 0 / 0 LSB | adc_ends |
-| range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 (codes 5, 1018 / 6, 1017 / 5, 1018) | adc_ends |
+| range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 | adc_ends |
 | fit_code_error | at most 1 LSB at tt | 0 LSB | adc_power |
 | midscale_sample | at most 0.5 LSB at tt | 0.26 LSB | adc_power |
 | logic_cosim_code, logic_cosim_reset | 960, 1 | 960, 1 | logic_cosim |
 
-Comparator, comparator_energy bench in the same run (the crossing ff, 85 C, 1.08 V from `signoff sim signoff/dev_ring.toml comparator_energy --corner fast_hot --at vdd=1.08` on the same ring and sampler, outside CI):
+The drawn ring (signoff/epc_ring.toml, same run): DRC clean, LVS match (106 devices), 714.8 um2, 125.4 fF of extracted wiring, the planted layout fault caught by LVS. The planted switch fault (the dummy on its own input) was caught by droop.
 
-| corner | lap time (ns) | energy a lap (fJ) | fixed energy (fJ) | energy ratio |
-|---|---|---|---|---|
-| tt | 1.44 | 111 | 141 | 10.79 |
-| slow_cold | 2.14 | 90 | 119 | 10.55 |
-| fast_hot | 1.18 | 143 | 245 | 11.79 |
-| ff, 85 C, 1.08 V | 1.37 | 91 | 133 | 7.98 (unmet, listed) |
+Comparator, comparator_energy bench in the same run, extracted ring:
 
-The power run converts a -1 dBFS tone at 444.4 kHz (4/9 of the sample rate), after one dropped conversion, and reads codes 511 667 220 904 65 958 119 803 357. The ring ran 112.4 laps a conversion. vdd delivered 12.56 uW and vref 3.25 uW (DAC and common-mode lift charge). The benches do not split vdd by block. The comparator bench's energy a lap and fixed energy at tt would give 13.9 uW for 112.4 laps and ten comparisons, more than the whole vdd draw, so the ring and sampler take nearly all of it, and the sampling switches, the delay gates, the lift gates and the compensation blocks share the rest. Their own share has not been measured.
+| corner | lap time (ns) | energy a lap (fJ) | energy ratio |
+|---|---|---|---|
+| tt | 1.49 | 198 | 11.69 |
+| slow_cold | 1.96 | 157 | 11.59 |
+| fast_hot | 1.33 | 275 | 10.71 |
+| ff, 85 C, 1.08 V | 1.42 | 165 | 8.96 (unmet, listed) |
+
+The offset was split by device class at slow_cold (`python3 scripts/ring_split.py --corner slow_cold`): on the landed leaner ring the minimum switching devices gave 17.3 of 18.6 mV. The ring was resized from that split (doc/notes/epc_ring.md, attempts O1 to O11), which took the offset from 9.0 / 17.4 / 5.4 mV to the figures above, and the energy a lap from 111 to 198 fJ at tt. Reaching 4 mV at slow_cold with margin needs more gate area on every ring node, which the 2.2 ns lap window turns into current that the power row cannot pay for (design review R47), so the row stays open with its best figure.
+
+The power run converts a -1 dBFS tone at 444.4 kHz (4/9 of the sample rate), after one dropped conversion, and reads codes 512 666 220 904 65 958 119 803 356, with 99.2 laps a conversion. The benches do not split vdd by block.
+
+The crossings (`make crossings`, doc/crossings.md) meet their budgets at every block but the ring's energy ratio at ff, 85 C, 1.08 V. The passive crossings cannot be rows of signoff/adc.toml, whose corners are locked, and are recorded there only.
 
 ## Use
 
@@ -76,21 +86,20 @@ While designing, one bench at one corner runs with `signoff sim signoff/adc.toml
 
 ## Bench run times
 
-From the clean-clone runs of `.ci/run` on 8 cores: 33.9 minutes in all at commit 14858f6 and 32.6 at e8346c9, nearly all of it `signoff run`. The per-bench times are from the first. Per run, at tt:
+From the clean-clone run of `.ci/run` at commit 577a399 on 8 cores: 47.7 minutes in all and 241 core-minutes of user time, nearly all of it `signoff run signoff/adc.toml`, while other simulations shared the machine. The per-run figures are wall times of each run folder under that load, so they add up to more than the user time:
 
-| bench | runs in CI | one run at tt | core-minutes in CI |
+| bench | runs in CI | one run (min) | wall minutes in CI, summed |
 |---|---|---|---|
-| adc_power (10 conversions) | 1 | 30.7 min | 30.7 |
-| adc_ramp (9 conversions) | 3 | 27.5 min | 83.8 |
-| adc_ends (5 conversions) | 3 | 15.2 min | 46.6 |
-| sampling | 3 | 3.1 min | 10.3 |
-| comparator_offset | 90 | 13 s | 18.5 |
-| comparator_energy | 3 | 58 s | 3.0 |
-| logic_cosim | 3 | 38 s | 1.8 |
-| comparator_noise | 3 | 7 s | 0.4 |
-| switch | 3 | 12 s | 0.5 |
+| comparator_offset | 90 | 1.1 | 96.5 |
+| adc_ramp (9 conversions) | 3 | 27 to 32 | 90.5 |
+| adc_ends (5 conversions) | 3 | 17 to 19 | 53.5 |
+| adc_power (10 conversions) | 1 | 34.2 | 34.2 |
+| comparator_energy | 4 | 5.2 to 5.6 | 21.5 |
+| sampling | 4 | 3.6 to 4.2 | 15.5 |
+| logic_cosim, cdac_weights, comparator_noise, switch | 3, 90, 3, 4 | under 1 | 5.7 |
+| signoff/epc_ring.toml (DRC, LVS, extraction, noise, fault) | 1 | under 1 | 1 |
 
-The converter decks run with reltol 1e-3, which gave the same codes as 1e-4 in half the time (doc/notes/converter_reltol.md). One conversion costs about 3 core-minutes while the machine is fully loaded, so the whole run is set by adc_power and the adc_ramp corners, about 31 minutes.
+The timing benches (comparator_offset and comparator_energy) run at gear, reltol 1e-3 and a 5 ps maximum step, which holds their figures within 2% of a 2.5 ps step at every corner (doc/notes/timing_convergence.md). The converter decks keep reltol 1e-3 with the default step, which read the same +-0.5 LSB codes as a 5 ps step (512 and 511 at tt, 87 against about 20 minutes of one core). The whole run is set by the converter benches and the 90 offset samples. On a machine of 2 cores the 241 core-minutes take about 120 minutes, at the CI limit, so a later landing that adds work must pay for it first.
 
 ## Documents
 

@@ -101,6 +101,6 @@ The same run folder's deck was then run again with the tran line's maximum step 
 | setting | +0.5 LSB | -0.5 LSB | run time (one core, loaded machine) |
 |---|---|---|---|
 | gear, reltol 1e-3, default step | 512 | 511 | about 20 min |
-| gear, reltol 1e-3, 5 ps maximum step | CONVERGED_CODES |
+| gear, reltol 1e-3, 5 ps maximum step | 512 | 511 | 87 min |
 
-An earlier 5 ps run of the same two conversions on the leaner ring (commit 1add58e) was stopped after 105 minutes of one core without a code, and the kit notes record 512 and 511 at 5 ps for the first ring.
+Both settings read the same codes, which the CI run of adc_ends also reads at tt, so the converter decks keep their cheaper setting. An earlier 5 ps run of the same two conversions on the leaner ring (commit 1add58e) was stopped after 105 minutes of one core without a code, and the kit notes record 512 and 511 at 5 ps for the first ring.
