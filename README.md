@@ -99,7 +99,7 @@ From the clean-clone run of `.ci/run` at commit 577a399 on 8 cores: 47.7 minutes
 | logic_cosim, cdac_weights, comparator_noise, switch | 3, 90, 3, 4 | under 1 | 5.7 |
 | signoff/epc_ring.toml (DRC, LVS, extraction, noise, fault) | 1 | under 1 | 1 |
 
-The timing benches (comparator_offset and comparator_energy) run at gear, reltol 1e-3 and a 5 ps maximum step, which holds their figures within 2% of a 2.5 ps step at every corner (doc/notes/timing_convergence.md). The converter decks keep reltol 1e-3 with the default step, which read the same +-0.5 LSB codes as a 5 ps step (512 and 511 at tt, 87 against about 20 minutes of one core). The whole run is set by the converter benches and the 90 offset samples. On a machine of 2 cores the 241 core-minutes take about 120 minutes, at the CI limit, so a later landing that adds work must pay for it first.
+The timing benches (comparator_offset and comparator_energy) run at gear, reltol 1e-3 and a 5 ps maximum step, which holds their figures within 2% of a 2.5 ps step at every corner (doc/notes/timing_convergence.md). The converter decks keep reltol 1e-3 with the default step, which read the same +-0.5 LSB codes as a 5 ps step (512 and 511 at tt, 87 against about 20 minutes of one core). The whole run is set by the converter benches and the 90 offset samples. A second clean-clone run at commit b9917f1 (docs changed only) took 39.6 minutes on an otherwise idle machine, with 260 core-minutes of user time and the same figures. On a machine of 2 cores that is about 130 minutes, over the 120-minute CI limit, so the converter benches or the offset row must be made cheaper before CI can run on such a machine.
 
 ## Documents
 
