@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from adcmeas.comparator import crossings, early_laps, mirror_drift, tap_gaps, trip_point
+from adcmeas.comparator import crossings, race_drift, trip_point
 from adcmeas.records import read_table
 
 LSB_V = 1.0 / 512
@@ -44,22 +44,7 @@ def comparison_drift(waves, vdd):
     closed = start_down[start_down > start_up[0]]
     end = closed[0] if closed.size else time[-1]
 
-    gaps, periods = {}, []
-    for tap in ("v(tap_x)", "v(tap_y)"):
-        rise, fall = crossings(time, waves[tap], vdd / 2)
-        rise = rise[(rise > start_up[0]) & (rise < end)]
-        fall = fall[(fall > start_up[0]) & (fall < end)]
-        if min(rise.size, fall.size) < 3:
-            raise ValueError("the ring ran fewer than three laps")
-        gaps[tap] = tap_gaps(rise, fall)
-        periods += [np.median(np.diff(rise)), np.median(np.diff(fall))]
-
-    # One edge laps faster than the other by the drift, so the lap time is their mean.
-    lap_time = float(np.mean(periods))
-    gaps_x = early_laps(gaps["v(tap_x)"], lap_time)
-    gaps_y = early_laps(gaps["v(tap_y)"], lap_time)
-    laps = min(gaps_x.size, gaps_y.size)
-    return mirror_drift(gaps_x[:laps], gaps_y[:laps]), laps, lap_time
+    return race_drift(time, waves["v(tap_x)"], waves["v(tap_y)"], vdd / 2, start_up[0], end)
 
 
 def closest_pair(points):

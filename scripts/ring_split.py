@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from adcmeas.comparator import crossings, early_laps, mirror_drift, tap_gaps  # noqa: E402
+from adcmeas.comparator import race_drift  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
@@ -193,19 +193,7 @@ def drift(data, vdd, start=6.2e-9):
     """Drift per lap, laps used and lap time from the two taps."""
     table = np.loadtxt(data, skiprows=1, ndmin=2)
     time, tap_x, tap_y = table[:, 0], table[:, 1], table[:, 2]
-    gaps, periods = {}, []
-    for name, wave in (("x", tap_x), ("y", tap_y)):
-        rise, fall = crossings(time, wave, vdd / 2)
-        rise, fall = rise[rise > start], fall[fall > start]
-        if min(rise.size, fall.size) < 4:
-            raise ValueError(f"{data}: fewer than four laps")
-        gaps[name] = tap_gaps(rise, fall)
-        periods += [np.median(np.diff(rise)), np.median(np.diff(fall))]
-    lap_time = float(np.mean(periods))
-    gaps_x = early_laps(gaps["x"], lap_time)
-    gaps_y = early_laps(gaps["y"], lap_time)
-    laps = min(gaps_x.size, gaps_y.size)
-    return mirror_drift(gaps_x[:laps], gaps_y[:laps]), laps, lap_time
+    return race_drift(time, tap_x, tap_y, vdd / 2, start, time[-1] + 1.0, least=4)
 
 
 def run_case(folder, name, corner, cells, diff_v, probe=None, gate_offset=0.0, width_share=0.0,

@@ -125,3 +125,20 @@ def test_lap_averaged_variance_rejects_garbled_input():
         lap_averaged_variance(frequency, np.full(10, -1e-16), 50e-12, 1.56e-9, 24)
     with pytest.raises(ValueError):
         lap_averaged_variance(frequency, np.full(10, 1e-16), 2e-9, 1.56e-9, 24)
+
+
+def test_race_drift_known_answer_both_signs():
+    from adcmeas.comparator import race_drift
+    time = np.arange(0, 40e-9, 1e-12)
+    for drift in (3e-12, -2e-12):
+        tap_x = np.ones(time.size)
+        tap_y = np.ones(time.size)
+        for k in range(14):
+            fall = 6.5e-9 + k * 2e-9
+            tap_x[(time > fall) & (time < fall + 1e-9 - k * drift)] = 0
+            tap_y[(time > fall + 0.5e-9) & (time < fall + 1.5e-9 + k * drift)] = 0
+        measured, laps, lap_time = race_drift(time, tap_x, tap_y, 0.5, 6e-9, time[-1])
+        assert measured == pytest.approx(drift, rel=0.05)
+        assert lap_time == pytest.approx(2e-9, rel=0.01)
+        with pytest.raises(ValueError):
+            race_drift(time, tap_x, tap_y, 0.5, 6e-9, 10e-9)

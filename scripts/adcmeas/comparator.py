@@ -85,6 +85,30 @@ def mirror_drift(gaps_x, gaps_y, first=1):
     return 0.5 * (gap_slope(gaps_y[:laps], first) - gap_slope(gaps_x[:laps], first))
 
 
+def race_drift(time, tap_x, tap_y, level, begin, end, least=3):
+    """Drift per lap, laps used and lap time of the race between begin and end.
+
+    The gaps at both mirror taps are kept up to the lap at which they have moved by an eighth of
+    a lap (early_laps), and the drift is half the difference of their slopes (mirror_drift).
+    """
+    gaps, periods = [], []
+    for wave in (tap_x, tap_y):
+        rise, fall = crossings(time, wave, level)
+        rise = rise[(rise > begin) & (rise < end)]
+        fall = fall[(fall > begin) & (fall < end)]
+        if min(rise.size, fall.size) < least:
+            raise ValueError(f"the ring ran fewer than {least} laps")
+        gaps.append(tap_gaps(rise, fall))
+        periods += [np.median(np.diff(rise)), np.median(np.diff(fall))]
+
+    # One edge laps faster than the other by the drift, so the lap time is their mean.
+    lap_time = float(np.mean(periods))
+    gaps_x = early_laps(gaps[0], lap_time)
+    gaps_y = early_laps(gaps[1], lap_time)
+    laps = min(gaps_x.size, gaps_y.size)
+    return mirror_drift(gaps_x[:laps], gaps_y[:laps]), laps, lap_time
+
+
 def trip_point(input_low, drift_low, input_high, drift_high):
     """Input at which the drift is zero, from two inputs either side of it."""
     if input_high == input_low:

@@ -63,6 +63,8 @@ Comparator, comparator_energy bench in the same run, extracted ring:
 | fast_hot | 1.33 | 275 | 10.71 |
 | ff, 85 C, 1.08 V | 1.42 | 165 | 8.96 (unmet, listed) |
 
+At fast_hot both 0.5 LSB comparisons ended on a collapse a little before the lap limit fired, each with the right bit, so the ratio there rests on an early collapse (doc/notes/epc_ring_early_collapse.md); the other corners and the crossing ran to the limit.
+
 The offset was split by device class at slow_cold (`python3 scripts/ring_split.py --corner slow_cold`): on the landed leaner ring the minimum switching devices gave 17.3 of 18.6 mV. The ring was resized from that split (doc/notes/epc_ring.md, attempts O1 to O11), which took the offset from 9.0 / 17.4 / 5.4 mV to the figures above, and the energy a lap from 111 to 198 fJ at tt. Reaching 4 mV at slow_cold with margin needs more gate area on every ring node, which the 2.2 ns lap window turns into current that the power row cannot pay for (design review R47), so the row stays open with its best figure.
 
 The power run converts a -1 dBFS tone at 444.4 kHz (4/9 of the sample rate), after one dropped conversion, and reads codes 512 666 220 904 65 958 119 803 356, with 99.2 laps a conversion. The benches do not split vdd by block.

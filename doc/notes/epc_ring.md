@@ -8,7 +8,7 @@ The ring is nand1, c0 to c7, nand2 and c8 to c15, closed from c15 back to nand1.
 |---|---|---|
 | pull-up PMOS | 0.8/0.13 | a fast rise raises the drift gain, which scales down every trip-point offset |
 | switching NMOS | 0.8/0.2 | its threshold was the largest offset; at 0.2 um its lower threshold keeps the starving drain high enough to saturate the starving device |
-| starving NMOS | 1.1/0.87 | W·L = 0.96 um2, 2.5 mV of the offset at slow_cold; not longer, because longer devices collapsed early at fast_hot |
+| starving NMOS | 1.1/0.87 | W·L = 0.96 um2, 2.5 mV of the offset at slow_cold by the split; the length is the one the lap and ratio were tuned at, and longer devices were not tried at the converged setting |
 | NAND | pull-ups 1.2/0.13 (input) and 0.4/0.13 (start), stack 1.0/0.13 | the input pull-up and the stack time the returns; the start pull-up acts only at injection and reset |
 | reset devices | 0.15/0.13 | every ring node, least load |
 | foot NMOS | 1.0/0.2 | shared source resistance, sets the lap |
@@ -210,14 +210,13 @@ O9a is the ring as built. The energy ratio at ff, 85 C, 1.08 V stays below 10 (8
 
 ## Results
 
-Extracted ring (signoff/adc.toml gives epc_ring its layout, `make layout`), comparator_energy bench at gear, reltol 1e-3 and a 5 ps maximum step, `signoff sim signoff/adc.toml comparator_energy --corner CORNER` and `--corner fast_hot --at vdd=1.08`:
+Extracted ring as built (O9a), comparator_energy bench at gear, reltol 1e-3 and a 5 ps maximum step, from the clean-clone CI run at commit b9917f1 (`signoff run signoff/adc.toml`; the crossing is the row energy_ratio_crossing, fast_hot at vdd 1.08):
 
-| corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | wrong bits |
-|---|---|---|---|---|---|---|---|
-| tt | 1.49 | 198 | 492 | 11.69 | 5140 | 440 | 0 |
-| slow_cold | 2.00 | 160 | 340 | 11.55 | 4084 | 354 | 0 |
-| fast_hot | 1.35 | 279 | 46 | 10.59 | 6677 | 631 | 0 |
-| ff, 85 C, 1.08 V | 1.42 | 165 | 446 | 8.96 | 4347 | 485 | 0 |
-| tt at 1.08 V | 1.64 | 158 | 408 | 9.54 | 4112 | 431 | 0 |
+| corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | wrong bits | limit fired at 0.5 LSB |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.49 | 198 | 492 | 11.69 | 5140 | 440 | 0 | both signs |
+| slow_cold | 1.96 | 157 | 334 | 11.59 | 4005 | 346 | 0 | both signs |
+| fast_hot | 1.33 | 275 | -64 | 10.71 | 6470 | 604 | 0 | neither |
+| ff, 85 C, 1.08 V | 1.42 | 165 | 446 | 8.96 | 4347 | 485 | 0 | both signs |
 
-The slow_cold and fast_hot rows are of O9, before the NAND's start pull-up went to 0.4 um (the tt and ff, 85 C, 1.08 V rows are of O9a, and O9 read 11.63 and 8.86 there). At fast_hot halt was low at the closing edge of both 0.5 LSB slots, so both comparisons ended on a collapse before the limit fired, each with the right bit. Their energy is close to 24 e, so F there is the difference of two nearly equal numbers. The CI run gives the figures of the ring as built at every corner (README).
+At fast_hot halt was low at the closing edge of both 0.5 LSB slots, so both comparisons ended on a collapse before the lap limit, each with the right bit, and F (the slot's energy less 24 e) comes out negative. A linear drift of 0.5 LSB would take far more than 24 laps to close half a lap, so the two edges still pull on each other there at the converged setting, as the note Early collapse at fast_hot with long starving devices found on the earlier rings. The ratio holds its limit at fast_hot only because the early collapse still costs about 23 laps. `signoff sim signoff/adc.toml comparator_energy --corner tt --at vdd=1.08` read 9.54 at tt with the supply at its low end (scratch run, O9a).
