@@ -32,6 +32,13 @@ signoff: rtl
 clean:
 	rm -rf $(BUILD)
 
+# Datasheet plots from the run folders of the last `signoff run signoff/adc.toml`
+RUNS ?= $(BUILD)/signoff/adc/spec
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py --runs $(RUNS)
+
 # Shortest bench of each block at the crossings, outside CI (BLOCKS=ring for one block)
 BLOCKS ?= switch array ring
 JOBS ?= 1

@@ -436,3 +436,62 @@ logic work.
      - risks the lap window
      - The 1.0/0.2 um foot; the drawn ring laps in 2.00 ns at slow_cold.
      - comparator_energy's lap time at three corners, extracted
+
+Review of the model and logic plan
+----------------------------------
+
+One fresh reviewer read the plan for the real-number model, the logic flow and the datasheet
+before they were built, and worked the following cases by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R43
+     - Sign-off writes a corner header only for command benches. A post script of the
+       adc_ramp deck that simulates the blocks for the model's parameters finds no device
+       models, exits non-zero and voids the run, so model_agreement and the met ramp row
+       both fail at every corner.
+     - blocks ramp and model_agreement
+     - adc_ramp is a command bench of the same name (scripts/adc_ramp.py). It writes the
+       converter deck and the block decks with the corner's header and netlist, runs the
+       model on the converter's own sampled inputs, prints ramp_error_lsb and
+       model_error_lsb, and exits non-zero on any failed simulation or measure.
+     - ramp and model_agreement at three corners
+   * - R44
+     - Running the sampling circuit (about 3 minutes), a converged trip search, the weights
+       and the noise in each of the 30 sndr runs costs 115 to 170 core-minutes, while span
+       and offset only scale or shift a -1 dBFS record with about 59 LSB of headroom.
+     - risks the CI budget
+     - Each model run takes the sample's weights, array capacitance (kT/C), noise and the
+       trip point of the short offset search, about 1.3 core-minutes. The span is taken as
+       exactly 1.00 V there. The sampling gain and offset enter in adc_ramp's comparison,
+       where an input-range error would show as a disagreement near the ends.
+     - the run-time table of the README
+   * - R45
+     - With clk at 62.5 ns on both edges and lap at 0.8 ns and nothing relating them, the
+       timer treats them as synchronous and gives the halt-to-bit path about 0.05 ns, so
+       both setup rows fail by about 1 ns. The clear of the lap flops by window gets the
+       same recovery check, and clear arcs are not timed by default.
+     - blocks the setup rows
+     - The two clocks are asynchronous in the flow's constraints and the clear arcs are
+       timed. The margin between the lap limit and the closing clock edge (24 laps at up to
+       2.2 ns against the 62.5 ns window) belongs to the frame and is shown by
+       comparator_energy's lap time and the converter benches.
+     - logic_flow's four slack rows; comparator_energy's lap time
+   * - R46
+     - A one-unit slip in an MSB half moves the mid-scale carry by about 1 LSB. dnl catches
+       it, but the model's SNDR at slow_cold falls only from about 59.9 to 58.3 dB, and not
+       below 54 dB until about three units.
+     - a fault aimed at the wrong row goes uncaught
+     - The CDAC fault (tests/faults/cdac_slip.patch, one unit of bot0 wired to vss) is
+       aimed at dnl. One model run under the patch is recorded in the note on the CDAC
+       slip with the model figures that it moves. The model's DNL and INL for the
+       datasheet come from a ramp over every code, because a 4096-point tone leaves codes
+       empty.
+     - the cdac_slip fault entry (fails dnl); the note on the CDAC slip

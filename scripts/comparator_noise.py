@@ -8,13 +8,13 @@ averaged over the fall and over the laps that the lap limit allows.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from adcmeas.comparator import decision_noise, lap_averaged_variance
+from adcmeas.decks import KIT_LIBRARY, kit_cells, printed, run_deck  # noqa: F401
 
 VCM = 0.75
 LAPS = 24
@@ -140,24 +140,6 @@ wrdata comparator_noise.data inoise_spectrum onoise_spectrum
 """
 
 
-KIT_CELLS = ("sg13g2_buf_1",)
-KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
-def kit_cells(library_text, netlist_text, names=KIT_CELLS):
-    """Subcircuits of the kit cells that the decks use and the cell netlist does not define."""
-    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text))
-    blocks = []
-    for name in names:
-        if name.lower() in {cell.lower() for cell in defined}:
-            continue
-        match = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*", library_text)
-        if not match:
-            raise ValueError(f"{name} is not in the kit's cell library")
-        blocks.append(match[0])
-    return "\n".join(blocks) + "\n"
-
-
 CELL = 1
 
 
@@ -186,30 +168,6 @@ def ring_cell(netlist_text, index=CELL):
     return {"source": source, "cell_in": driver.lower(), "cell_out": f"s{index}", "cell_mid": mid.lower(), "vin": vin}
 
 
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    trouble = re.search(r"(?im)^.*(error|failed|timestep too small|aborted|warning|not available).*$", output)
-    if done.returncode != 0 or trouble:
-        reason = trouble[0].strip() if trouble else f"exit {done.returncode}"
-        raise RuntimeError(f"{name}: {reason} (see {log})")
-    return output
-
-
-def printed(output, name):
-    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", output)
-    if not match:
-        raise RuntimeError(f"{name} was not printed")
-    value = float(match[1])
-    if not np.isfinite(value):
-        raise RuntimeError(f"{name} is not finite")
-    return value
-
-
 def read_spectrum(path):
     """Frequency and the drain noise referred to the gate by the low-frequency transconductance.
 
@@ -231,19 +189,16 @@ def read_spectrum(path):
     return frequency, (output / transconductance) ** 2, transconductance
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    netlist = os.environ["SIGNOFF_NETLIST"]
+def noise_figures(folder, vdd, header, netlist):
+    """Every figure of the estimate, from the ring in `netlist` at the corner of `header`."""
+    folder = Path(folder)
     library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
     netlist_text = Path(netlist).read_text()
     cell = ring_cell(netlist_text)
-    print(f"comparator_noise: every figure is from the {cell['source']} ring in {netlist}, "
-          f"cell c{CELL} ({cell['cell_in']} to {cell['cell_out']}, starving gate on {cell['vin']})")
     kit = folder / "kit_cells.spice"
     kit.write_text(kit_cells(library.read_text(), netlist_text))
     gate_ports = "gate cm" if cell["vin"] == "vinp" else "cm gate"
-    files = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "kit": kit, "vcm": VCM, **cell}
+    files = {"header": header, "netlist": netlist, "kit": kit, "vcm": VCM, **cell}
 
     level = printed(run_deck(folder, "noise_level", LEVEL_DECK.format(vdd=vdd, **files)), "switch_level")
     timing = run_deck(folder, "noise_timing", TIMING_DECK.format(switch_level=level, half=vdd / 2, **files))
@@ -257,14 +212,26 @@ def main():
     variance = lap_averaged_variance(frequency, density, fall_time, lap_time, LAPS)
     one_lap = lap_averaged_variance(frequency, density, fall_time, lap_time, 1)
     white = np.interp(np.log(WHITE_HZ), np.log(frequency), density)
-    print(f"switch_level_v = {level:.4g}")
-    print(f"mid_v = {mid:.4g}")
-    print(f"lap_time_ns = {lap_time * 1e9:.4g}")
-    print(f"fall_time_ps = {fall_time * 1e12:.4g}")
-    print(f"transconductance_us = {transconductance * 1e6:.4g}")
-    print(f"density_1ghz_nv = {np.sqrt(white) * 1e9:.4g}")
-    print(f"noise_one_lap_uv = {decision_noise(one_lap, CELLS_PER_EDGE) * 1e6:.4g}")
-    print(f"noise_uv = {decision_noise(variance, CELLS_PER_EDGE) * 1e6:.4g}")
+    return cell, {
+        "switch_level_v": level,
+        "mid_v": mid,
+        "lap_time_ns": lap_time * 1e9,
+        "fall_time_ps": fall_time * 1e12,
+        "transconductance_us": transconductance * 1e6,
+        "density_1ghz_nv": np.sqrt(white) * 1e9,
+        "noise_one_lap_uv": decision_noise(one_lap, CELLS_PER_EDGE) * 1e6,
+        "noise_uv": decision_noise(variance, CELLS_PER_EDGE) * 1e6,
+    }
+
+
+def main():
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    cell, figures = noise_figures(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
+                                  os.environ["SIGNOFF_HEADER"], netlist)
+    print(f"comparator_noise: every figure is from the {cell['source']} ring in {netlist}, "
+          f"cell c{CELL} ({cell['cell_in']} to {cell['cell_out']}, starving gate on {cell['vin']})")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

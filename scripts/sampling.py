@@ -82,15 +82,22 @@ def dac_steps(bits):
     return (2 * bits - 1) @ weights
 
 
-def figures(inputs, held, balance, lines, step):
-    """Span error (percent), nonlinearities (input LSB) and DAC settling (LSB) of one run."""
+def held_fit(inputs, held, step):
+    """Gain and offset of the held differential level against the input, and the MSB step, in volts."""
     gain, offset = np.polyfit(inputs, held, 1)
     if gain <= 0:
         raise ValueError(f"held level falls with the input (gain {gain:.4g})")
-    base, settled, final = step
+    base, _, final = step
     msb = base - final
     if msb <= 0:
         raise ValueError(f"MSB step of {-msb:.4g} V moves the held level the wrong way")
+    return float(gain), float(offset), float(msb)
+
+
+def figures(inputs, held, balance, lines, step):
+    """Span error (percent), nonlinearities (input LSB) and DAC settling (LSB) of one run."""
+    gain, offset, msb = held_fit(inputs, held, step)
+    _, settled, final = step
     span = 2 * msb / gain
     release = held - (gain * inputs + offset)
 

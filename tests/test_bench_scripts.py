@@ -75,25 +75,40 @@ def test_power_script_fails_on_missing_file(tmp_path):
     assert run("adc_power.py", tmp_path / "absent.txt").returncode != 0
 
 
-def test_ramp_script_ideal_and_bowed(tmp_path):
+def test_ramp_figures_ideal_and_bowed(tmp_path):
+    from adc_ramp import figures
+
     inputs = code_centre(RAMP_CODES)
-    write_pairs(tmp_path / "codes.txt", inputs, RAMP_CODES)
-    result = run("adc_ramp.py", tmp_path / "codes.txt")
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "ramp_error_lsb") == 0
-    assert figure(result.stdout, "ramp_ideal_error_lsb") == 0
+    result = figures(inputs, np.array(RAMP_CODES))
+    assert result["ramp_error_lsb"] == 0
+    assert result["ramp_ideal_error_lsb"] == 0
 
     # a bow of 3 codes at the middle point
-    codes = list(RAMP_CODES)
+    codes = np.array(RAMP_CODES)
     codes[7] += 3
-    write_pairs(tmp_path / "codes.txt", inputs, codes)
-    result = run("adc_ramp.py", tmp_path / "codes.txt")
-    assert figure(result.stdout, "ramp_error_lsb") == pytest.approx(3, abs=0.01)
+    assert figures(inputs, codes)["ramp_error_lsb"] == pytest.approx(3, abs=0.01)
 
 
-def test_ramp_script_fails_on_garbled_line(tmp_path):
+def test_ramp_figures_need_eight_conversions():
+    from adc_ramp import figures
+
+    with pytest.raises(ValueError):
+        figures(code_centre(RAMP_CODES[:7]), np.array(RAMP_CODES[:7]))
+
+
+def test_ramp_record_fails_on_garbled_line(tmp_path):
+    from adcmeas.converter import read_codes
+
     (tmp_path / "codes.txt").write_text("0.1 512\n0.2 five\n")
-    assert run("adc_ramp.py", tmp_path / "codes.txt").returncode != 0
+    with pytest.raises(ValueError):
+        read_codes(tmp_path / "codes.txt")
+
+
+def test_ramp_command_fails_outside_signoff(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPTS / "adc_ramp.py")], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin"}, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "not run by sign-off" in result.stderr
 
 
 def test_ends_script_ideal(tmp_path):

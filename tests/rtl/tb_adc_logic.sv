@@ -221,9 +221,11 @@ module tb_adc_logic;
     rst_n = 1'b1;
   endtask
 
+  // Returns a little after the sampling edge, so the next input never races the sample.
   task automatic convert(input real vd);
     vd_in = vd;
     @(negedge track);
+    #1;
   endtask
 
   task automatic drain();
