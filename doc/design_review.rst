@@ -197,7 +197,8 @@ following cases by reading.
        about 40 mV near each zero crossing, about 1 LSB differential, and no CI bench sees it.
      - risks SNDR at slow_cold
      - The input switch of the group is a bootstrap_switch, as the sampling switches are.
-     - sampling at slow_cold (span and held levels); a tone at slow_cold is not run (listed)
+     - sampling at slow_cold (span and held levels); one adc_power tone at slow_cold, outside CI
+       (the note on the slow_cold tone: SINAD 66.1 dB, every code on the fitted sine)
    * - R25
      - botc's units are part of bot1's measured weight but hold no input charge, so a model
        that takes its gain from the weights alone is off by the span error (1.6 LSB at
