@@ -11,7 +11,7 @@ from pathlib import Path
 
 
 def run_minutes(folder):
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
     if len(times) < 2:
         return 0.0
     return (max(times) - min(times)) / 60

@@ -40,4 +40,70 @@ A conversion takes 32 half-cycles of 31.25 ns. Slots run MSB first, slot 0 givin
 | 3 + 3k to 4 + 3k | slot k comparison window (62.5 ns), start high until a collapse or the lap limit |
 | end of 31 | bit 0 captured, data and valid updated, next track begins |
 
-The lap counter is cleared while the window is closed. 24 laps at the slowest lap time (RESULT_LAP_SLOW ns at slow_cold) take RESULT_LIMIT_NS ns, inside the 62.5 ns window, so the lap limit always fires before the closing edge. The logic's own timing at the slow and fast library corners, with clk and lap as asynchronous clocks and lap at the 0.8 ns floor, is given below.
+The lap counter is cleared while the window is closed. 24 laps at the slowest lap time (1.96 ns at slow_cold) take 47.0 ns, inside the 62.5 ns window, so the lap limit always fires before the closing edge. The logic's own timing at the slow and fast library corners, with clk and lap as asynchronous clocks and lap at the 0.8 ns floor, is given below.
+
+## Results
+
+Every figure below is from the clean-clone run of `.ci/run` at commit ee795d9 (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
+
+| figure | limit | tt / slow_cold / fast_hot | source |
+|---|---|---|---|
+| resolution | 10 bits | 10 bits, no missing code in the model's ramp | RTL, model |
+| SNDR, -1 dBFS tone at 497.8 kHz | at least 54 dB | 60.61 / 60.64 / 60.57 dB mean, 60.37 / 60.38 / 60.41 dB worst of 10 samples | model |
+| SFDR, same tone | at least 68 dB (stretch) | 79.0 / 78.6 / 79.7 dB mean, 75.9 / 75.1 / 75.2 dB worst | model |
+| SINAD, -1 dBFS tone at 444.4 kHz, 9 conversions | at least 50 dB at tt | 64.7 dB at tt, 66.1 dB at slow_cold | transistors (slow_cold: the note on the slow_cold tone, outside CI) |
+| power at 1 MS/s, reference included, logic excluded | at most 30 uW at tt | 24.50 uW at tt (vdd 21.23, vref 3.27), 21.26 uW at slow_cold | transistors |
+| DNL at the major carries | at most 0.8 LSB | 0.336 LSB worst of 30 samples a corner | schematic array |
+| DNL and INL over every code | | 0.19 LSB and 0.32 LSB at tt, sample 1 | model (`make datasheet`) |
+| ramp error from the endpoint line, 8 points | at most 2 LSB | 0.57 / 0.86 / 0.43 LSB | transistors |
+| model against transistors, 8 points | at most 1 LSB | 1 / 1 / 1 LSB | model and transistors |
+| codes at +0.5 and -0.5 LSB | within 1 LSB | 512 and 511 at every corner | transistors |
+| comparator offset sigma | at most 4 mV | 3.75 / 4.10 / 3.70 mV, 30 samples | extracted ring (unmet at slow_cold) |
+| comparator input-referred noise | at most 900 uV rms | 91.2 / 72.5 / 107.8 uV | extracted ring, .noise estimate |
+| comparison energy ratio, 0.5 LSB over 64 LSB | at least 10 | 11.69 / 11.59 / 10.71, and 8.96 at ff, 85 C, 1.08 V | extracted ring (unmet at that crossing) |
+| ring lap time | 0.8 to 2.2 ns | 1.49 / 1.96 / 1.33 ns | extracted ring |
+| span over 1.00 V | 0 to +1% | +0.61 / +0.87 / +0.24 % | schematic |
+| hold droop over 937.5 ns | at most 0.25 LSB | 0.004 / 0.0002 / 0.235 LSB | schematic switch |
+| sampled kT/C noise, differential | | 52.8 / 44.5 / 60.6 uV rms | array capacitance of the model's block runs |
+| ring area | | 714.8 um2, DRC clean, LVS match | drawn ring |
+
+Not met: offset_sigma at slow_cold and the energy ratio at ff, 85 C, 1.08 V. Both are listed in signoff/pending with their attempts. The supply is not split between blocks, and the logic's power is not simulated.
+
+## Logic timing
+
+The conversion logic was taken through the kit's stock OpenROAD flow and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, one corner at a time, with a 5% derate on every delay. clk is a 62.5 ns clock used on both edges. lap, the ring's buffered tap, clocks the Johnson lap counter and is constrained at 0.8 ns, the fastest lap of any corner or crossing. The two clocks are asynchronous, and the clear of the lap flops by window is timed as a clear arc.
+
+| figure | limit | value |
+|---|---|---|
+| routing DRC violations | 0 | 0 |
+| setup slack, slow library | at least 0 ns | 0.134 ns (lap counter's halt decode at the 0.8 ns lap) |
+| hold slack, slow library | at least 0 ns | 0.231 ns |
+| setup slack, fast library | at least 0 ns | 0.526 ns |
+| hold slack, fast library | at least 0 ns | 0.077 ns (phase input to data[0]) |
+| standard cells | | 775 cells, 13537 um2 of cell area in a 28421 um2 core |
+| failures of the self-checking logic testbench | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+
+## Plots
+
+The plots are made by scripts/datasheet_plots.py (`make datasheet`) from the run folders of the run above.
+
+![Model spectrum](model_spectrum.png)
+
+The model's output spectrum at tt, mismatch sample 1, for 4096 samples of a -1 dBFS tone at 497.8 kHz.
+
+![Model DNL and INL](model_linearity.png)
+
+DNL and INL of the model with the same parameters, from a ramp of 16 steps a code over every code.
+
+![Transistor ramp against the model](ramp_model.png)
+
+Codes of the transistor converter and of the model on the eight ramp inputs, each against the ideal code, at the three corners.
+
+![Comparison energy against input](comparison_energy.png)
+
+Energy of one comparison against the input's distance from the trip point, from the eight comparisons of the energy bench at each corner. The 0.5 LSB comparisons run to the lap limit.
+
+![Comparator ring layout](epc_ring_layout.png)
+
+The drawn comparator ring, 714.8 um2.
