@@ -25,8 +25,8 @@ A run of `.ci/run` on a clean clone with an empty HOME at commit ee795d9 passed 
 | noise | at most 900 uV rms | 91.2 / 72.5 / 107.8 uV, estimate from .noise | comparator_noise, extracted ring | met |
 | energy_ratio | at least 10 | 11.69 / 11.59 / 10.71 | comparator_energy, extracted ring | met |
 | dnl | at most 0.8 LSB | 0.336 LSB worst of 30 samples at each corner | cdac_weights, schematic | met |
-| sndr | at least 54 dB | 60.61 / 60.64 / 60.57 dB mean, 60.37 / 60.38 / 60.41 dB worst (mean and worst of 10 samples a corner) | model | met |
-| sfdr (stretch) | at least 68 dB | 79.0 / 78.6 / 79.7 dB mean, 75.9 / 75.1 / 75.2 dB worst (mean and worst) | model | met |
+| sndr | at least 54 dB | 60.61 / 60.64 / 60.57 dB mean, 60.37 / 60.38 / 60.41 dB worst of 10 samples a corner | model | met |
+| sfdr (stretch) | at least 68 dB | 79.0 / 78.6 / 79.7 dB mean, 75.9 / 75.1 / 75.2 dB worst | model | met |
 | power | at most 30 uW at tt | 24.50 uW (vdd 21.23, vref 3.27) | adc_power, transistors | met |
 | sinad_typical | at least 50 dB at tt | 64.7 dB, 9 codes | adc_power, transistors | met |
 | ramp | at most 2 LSB | 0.57 / 0.86 / 0.43 LSB | adc_ramp, transistors | met |
@@ -62,7 +62,7 @@ Faults, each planted in a copy of the project by signoff:
 | fault | planted slip | caught by |
 |---|---|---|
 | switch_dummy | the switch's dummy on its own input | droop |
-| cdac_slip | the last unit of bot0 wired to vss | dnl (0.88 to 1.34 LSB at slow_cold); one model run under the patch moved 60.61 / 60.64 / 60.57 dB mean, 60.37 / 60.38 / 60.41 dB worst to 55.3 to 56.8 dB and 79.0 / 78.6 / 79.7 dB mean, 75.9 / 75.1 / 75.2 dB worst to 60.1 to 62.7 dB (doc/notes/cdac_slip.md) |
+| cdac_slip | the last unit of bot0 wired to vss | dnl (0.88 to 1.34 LSB at slow_cold in a trial run); one model run under the patch at slow_cold moved SNDR to 55.3 to 56.8 dB and SFDR to 60.1 to 62.7 dB (doc/notes/cdac_slip.md) |
 | logic_slip | halt decoded one Johnson state early (23rd lap edge) | logic_bench (1129 failures in a trial run, codes still right) |
 | layout_reset_gate | a reset device's gate wired to the wrong net in the layout script | lvs (signoff/epc_ring.toml) |
 
@@ -87,7 +87,7 @@ The model (model/adc_core_model.sv) samples the input with a gain, an offset and
 
 Each run of the model bench simulates, at its corner and mismatch sample, the CDAC weights and the array capacitance, the short offset search (trip point, drift gain, lap time) and the comparator noise, then converts 4096 samples of a -1 dBFS tone at 2039/4096 of the sample rate. The span is taken as exactly 1.00 V there, because the sampling gain only scales a record with about 59 LSB of headroom (design review R44). adc_ramp runs the sampling bench too, and compares the model with its sampling gain and held offset against the transistors on the eight ramp inputs that the converter itself sampled. One code in eight differs by 1 LSB at tt and at slow_cold, and three at fast_hot, where the model reads both ends of the ramp 1 LSB wider than the transistors.
 
-From the tt model run of sample 1 (`make datasheet`), the model's 0.336 LSB over every code is 0.19 LSB and its INL 0.32 LSB, from a ramp of 16 steps a code.
+From the tt model run of sample 1 (`make datasheet`), the model's DNL over every code is 0.19 LSB and its INL 0.32 LSB, from a ramp of 16 steps a code.
 
 ### Logic
 
