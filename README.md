@@ -17,7 +17,7 @@ satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 
 
 ## Results
 
-A run of `.ci/run` on a clean clone with an empty HOME at commit ee795d9 passed in 64.4 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (30 of 32 rows pass, the two others stand in signoff/pending with their reasons and attempts) and SIGNOFF PASS for signoff/epc_ring.toml. `signoff run --release` ended SIGNOFF PASS for signoff/epc_ring.toml. For signoff/adc.toml the release run at commit 43a03b3 (docs after the CI commit, 54 minutes on 8 cores) ended SIGNOFF FAIL with 30 of 32 rows and 3 of 3 faults passing. The two failed rows are offset_sigma (4.10 mV at slow_cold) and energy_ratio_crossing (8.96), which are open after their recorded attempts and hold no out_of_reach entry, and a release admits no open item. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim. "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
+A run of `.ci/run` on a clean clone with an empty HOME at commit ee795d9 passed in 64.4 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (30 of 32 rows pass, the two others stand in signoff/pending with their reasons and attempts) and SIGNOFF PASS for signoff/epc_ring.toml. `signoff run --release` ended SIGNOFF PASS for signoff/epc_ring.toml. For signoff/adc.toml the release run at commit 99290dc (docs after the CI commit, 54 minutes on 8 cores) ended SIGNOFF FAIL with 30 of 32 rows and 3 of 3 faults passing. The two failed rows are offset_sigma (4.10 mV at slow_cold) and energy_ratio_crossing (8.96), which are open after their recorded attempts and hold no out_of_reach entry, and a release admits no open item. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim. "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
