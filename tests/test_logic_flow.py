@@ -10,7 +10,7 @@ NAMES = ["setup_slack_ns", "hold_slack_ns", "cell_count", "cell_area_um2", "core
 
 
 def test_route_violations_counted_from_the_report():
-    assert logic_flow.route_violations(CASES / "route_drc.rpt", CASES / "route.log") == 2
+    assert logic_flow.route_violations(CASES / "route_drc.rpt", CASES / "route_excerpt.txt") == 2
 
 
 def test_clean_route_reads_zero(tmp_path):
@@ -28,7 +28,7 @@ def test_route_report_and_log_must_agree(tmp_path):
 
 def test_missing_route_report_fails(tmp_path):
     with pytest.raises(logic_flow.FlowError):
-        logic_flow.route_violations(tmp_path / "route_drc.rpt", CASES / "route.log")
+        logic_flow.route_violations(tmp_path / "route_drc.rpt", CASES / "route_excerpt.txt")
 
 
 def test_route_log_without_a_count_fails(tmp_path):
@@ -38,20 +38,20 @@ def test_route_log_without_a_count_fails(tmp_path):
 
 
 def test_timing_figures_read():
-    figures = logic_flow.read_figures((CASES / "timing.log").read_text(), NAMES)
+    figures = logic_flow.read_figures((CASES / "timing_excerpt.txt").read_text(), NAMES)
     assert figures["setup_slack_ns"] == pytest.approx(0.1344)
     assert figures["hold_slack_ns"] == pytest.approx(-0.0212)
     assert figures["cell_count"] == 775
 
 
 def test_missing_figure_fails():
-    text = (CASES / "timing.log").read_text().replace("hold_slack_ns", "hold_slack")
+    text = (CASES / "timing_excerpt.txt").read_text().replace("hold_slack_ns", "hold_slack")
     with pytest.raises(logic_flow.FlowError):
         logic_flow.read_figures(text, NAMES)
 
 
 @pytest.mark.parametrize("value", ["INF", "1e+30", "nan", "-"])
 def test_untimed_or_unreadable_slack_fails(value):
-    text = (CASES / "timing.log").read_text().replace("0.1344", value)
+    text = (CASES / "timing_excerpt.txt").read_text().replace("0.1344", value)
     with pytest.raises(logic_flow.FlowError):
         logic_flow.read_figures(text, NAMES)

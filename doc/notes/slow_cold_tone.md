@@ -5,7 +5,7 @@ poorly between about 0.42 and 0.60 V, and botc would lag a tone near each zero c
 (design review R24). The group's input switch is a bootstrap_switch, as the sampling switches
 are, and a whole-converter tone at slow_cold checks it.
 
-`signoff sim signoff/adc.toml adc_power --corner slow_cold` at commit 787421a converted the
+`signoff sim signoff/adc.toml adc_power --corner slow_cold`, on the working tree that was then committed as 787421a, converted the
 power bench's -1 dBFS tone at 444.4 kHz, nine kept conversions after the dropped one:
 
 | sampled input (V) | code |
