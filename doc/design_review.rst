@@ -66,14 +66,14 @@ First reading of the plan
        cells whose starving gates sit at 0.25 V.
      - risks the range ends
      - A reset device on every ring node, on while start is low.
-     - comparator_energy (+-0.88 V followed by +-64 LSB), adc_ramp and adc_ends at slow_cold
+     - comparator_energy (+-0.88 V followed by +-64 LSB), adc_ramp at slow_cold
    * - R9
      - A frame that opens with track right after reset samples on uncharged boost
        capacitors.
      - risks SINAD
      - Reset holds track, arm and start low, valid stays low for the first frame, and every
        converter bench drops its first conversion.
-     - tb_adc_logic (valid after reset), adc_power, adc_ramp, adc_ends
+     - tb_adc_logic (valid after reset), adc_power, adc_ramp
    * - R10
      - The lift group moving on the sampling edge leaks charge through the switch that opens
        last (about 1 LSB at the tone peaks).
@@ -116,13 +116,13 @@ Second reading, after the first measurements
      - lap_limit is cleared only while the window is closed; halt holds start low until the
        closing edge has taken phase.
      - tb_lap_limit, tb_adc_logic, comparator_energy at +-0.5 LSB at every corner,
-       adc_ends at +-0.5 LSB
+       adc_ramp at +-0.5 LSB
    * - R15
      - A top-plate parasitic of 5% gives a span of +-0.95 V; +0.97 V reads 1023. The first
        converter was 1.9% short.
      - blocks the input range
      - The compensation group of R18.
-     - adc_ends (code centres of 2 and 1021 must not read 0 or 1023), sampling
+     - adc_ramp (code centres of 2 and 1021 must not read 0 or 1023), sampling
        (span_error_pct at each corner)
    * - R16
      - Arm released on the sampling edge grounds the feet while the boosted gates still
@@ -141,14 +141,14 @@ Second reading, after the first measurements
        sized exactly at tt is short at another corner.
      - blocks the range at a corner
      - The group is sized at the corner where C_track/C_arr is largest.
-     - sampling (span_error_pct, budget 0 to +1%) at three corners, adc_ends
+     - sampling (span_error_pct, budget 0 to +1%) at three corners, adc_ramp
    * - R19
      - Arm and the compensation group have no edge of their own in half-cycle 2, and the
        driver has no third state.
      - risks ramp
      - track_late releases arm, the lift and the group together; botc has its own input
        switch and three-state driver.
-     - sampling, adc_ends
+     - sampling, adc_ramp
    * - R20
      - The bench table sums to about 390 core-minutes, and a model fault aimed at
        model_agreement cannot fail because the model reads the same weights.
@@ -347,7 +347,7 @@ against its budgets (R38 to R42).
        sampling and the converter frame, with the reason in each deck; the operating points
        then converge without the fallback at tt, slow_cold and fast_hot (truncated copies of
        the converter decks, whole runs of switch and sampling).
-     - the four benches' logs
+     - the logs of adc_ramp, adc_power, sampling and switch
    * - R38
      - slow_cold read 1.23 to 1.94 times tt, so a ring sized for 3.2 mV at tt reads 3.9 to
        6.2 mV at slow_cold, and the drawn ring renumbers its devices and so draws its

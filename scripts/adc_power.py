@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Sine-fit figures of the codes that the adc_power bench writes."""
+"""Power and sine-fit figures of the transistor converter on the near-Nyquist tone.
+
+Under sign-off the script runs benches/adc_power.sp with the corner's header and netlist. Given a
+code record on the command line, it prints the sine-fit figures of that record alone.
+"""
 
 import os
 import sys
@@ -8,12 +12,13 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adcmeas.records import record_path  # noqa: E402
 from adcmeas.converter import fit_code_error, read_codes, sine_fit, sinad_db  # noqa: E402
+from adcmeas.decks import child_cpu_minutes  # noqa: E402
 
 CONVERSIONS = 9
 CYCLES = 4
 MIDSCALE = 511.5  # the 511 to 512 transition on the fitted code scale
+DECK_FIGURES = ("power_vdd_uw", "power_vref_uw", "power_uw", "laps_per_conversion")
 
 
 def midscale_distance(codes):
@@ -37,12 +42,36 @@ def figures(codes):
     }
 
 
-def main(path):
-    _, codes = read_codes(path)
+def run_record():
+    from adcmeas.blocks import ROOT, block_deck, build_logic, corner_from_environment, subfolder
+    from adcmeas.decks import printed, run_deck
+
+    corner = corner_from_environment()
+    folder = subfolder(corner, "converter")
+    logic = build_logic(folder)
+    deck = block_deck("adc_power.sp", corner, folder, replace=[(str(ROOT / "build" / "adc_logic.vvp"), str(logic))])
+    output = run_deck(folder, "adc_power", deck)
+    _, codes = read_codes(folder / "codes.txt")
+    return {name: printed(output, name) for name in DECK_FIGURES}, codes
+
+
+def main(argv):
+    if len(argv) > 1:
+        power = {}
+        _, codes = read_codes(argv[1])
+    else:
+        power, codes = run_record()
     print("codes: " + " ".join(str(code) for code in codes))
-    for name, value in figures(codes).items():
+    for name, value in {**power, **figures(codes)}.items():
         print(f"{name} = {value:.3f}")
+    if power:
+        print(f"cpu_minutes = {child_cpu_minutes():.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main(record_path(sys.argv, "codes.txt"))
+    try:
+        sys.exit(main(sys.argv))
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"adc_power: {error}", file=sys.stderr)
+        sys.exit(1)

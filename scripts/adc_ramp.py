@@ -1,71 +1,81 @@
 #!/usr/bin/env python3
 """Ramp figures of the transistor converter, and the model's codes on the same inputs.
 
-The converter deck is benches/adc_ramp.sp. The model takes its parameters from the block
-benches run here at the same corner, the sampling gain included, because benches share no results.
+The converter deck is benches/adc_ramp.sp, run beside the block runs. The model takes its
+parameters from the block benches run here at the same corner, the sampled charge's gain
+included, because benches share no results.
 """
 
 import os
-import shutil
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adcmeas.blocks import (ROOT, array_weights, block_deck, comparator_noise, comparator_trip,  # noqa: E402
-                            corner_from_environment, held_level, subfolder)
-from adcmeas.converter import endpoint_error, ideal_code, ideal_error, read_codes  # noqa: E402
-from adcmeas.decks import run_deck  # noqa: E402
+from adcmeas.blocks import (ROOT, array_weights, block_deck, build_logic, comparator_noise,  # noqa: E402
+                            comparator_trip, corner_from_environment, sampled_charge, subfolder)
+from adcmeas.converter import CODES, code_centre, endpoint_error, ideal_code, ideal_error, read_codes  # noqa: E402
+from adcmeas.decks import child_cpu_minutes, run_decks, start_deck, stop_decks  # noqa: E402
 from adcmeas.model import build_model, convert, model_parameters  # noqa: E402
 
-RAMP_POINTS = 8
+RAMP_CODES = (2, 1021, 511, 893, 130, 638, 385, 512)  # code centres in the deck's order
+MIDSCALE_CODES = (511, 512)  # -0.5 and +0.5 LSB
+END_CODES = (2, 1021)
+INPUT_TOLERANCE_LSB = 0.05
 
 
 def figures(inputs, codes):
-    if inputs.size != RAMP_POINTS:
-        raise ValueError(f"{inputs.size} conversions, expected {RAMP_POINTS}")
+    """Ramp, mid-scale and range-end figures of the eight conversions, in the deck's order."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes)
+    if inputs.size != len(RAMP_CODES) or codes.size != inputs.size:
+        raise ValueError(f"{inputs.size} conversions, expected {len(RAMP_CODES)}")
+    lsb = 1.0 / 512
+    if np.max(np.abs(inputs - code_centre(RAMP_CODES))) > INPUT_TOLERANCE_LSB * lsb:
+        raise ValueError("the conversions' inputs are not the ramp's code centres in order")
+    middle = [RAMP_CODES.index(code) for code in MIDSCALE_CODES]
+    ends = [RAMP_CODES.index(code) for code in END_CODES]
     return {
         "ramp_error_lsb": endpoint_error(inputs, codes),
         "ramp_ideal_error_lsb": ideal_error(inputs, codes),
+        "midscale_error_lsb": ideal_error(inputs[middle], codes[middle]),
+        "end_error_lsb": ideal_error(inputs[ends], codes[ends]),
+        "end_codes_at_rail": int(np.sum((codes[ends] == 0) | (codes[ends] == CODES - 1))),
     }
 
 
-def build_logic(folder):
-    """The logic image for d_cosim, compiled here from the sources as they stand."""
-    iverilog = shutil.which("iverilog")
-    if iverilog is None:
-        raise RuntimeError("iverilog is not installed")
-    image = folder / "adc_logic.vvp"
-    sources = [ROOT / "rtl" / name for name in ("lap_limit.sv", "sar_ctrl.sv", "adc_logic.sv")]
-    done = subprocess.run([iverilog, "-g2012", "-s", "adc_logic", "-o", str(image), *map(str, sources)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"logic build failed: {done.stdout}{done.stderr}")
-    return image
+def agreement(codes, model_codes):
+    """Largest distance of the model's codes from the transistors', and how many are equal."""
+    difference = np.abs(np.asarray(model_codes) - np.asarray(codes))
+    return {"model_error_lsb": float(np.max(difference)), "model_equal_codes": int(np.sum(difference == 0))}
 
 
 def main():
     corner = corner_from_environment()
 
-    # MODEL PARAMETERS
-    # The blocks run first, so that a failure among them ends the run before the long transient.
-    weight_p, weight_n, capacitance = array_weights(corner)
-    trip = comparator_trip(corner)
-    noise = comparator_noise(corner)
-    held = held_level(corner)
-    parameters = model_parameters(corner, weight_p, weight_n, capacitance, trip, noise["noise_uv"], held)
-    image = build_model(corner.folder)
-
     # TRANSISTORS
+    # The converter deck runs beside the block runs, and stops when one of them fails.
     folder = subfolder(corner, "converter")
     logic = build_logic(folder)
     deck = block_deck("adc_ramp.sp", corner, folder, replace=[(str(ROOT / "build" / "adc_logic.vvp"), str(logic))])
-    run_deck(folder, "adc_ramp", deck)
+    converter = start_deck(folder, "adc_ramp", deck)
+
+    # MODEL PARAMETERS
+    try:
+        weight_p, weight_n, capacitance = array_weights(corner)
+        trip = comparator_trip(corner)
+        noise = comparator_noise(corner)
+        sampled = sampled_charge(corner)
+        parameters = model_parameters(corner, weight_p, weight_n, capacitance, trip, noise["noise_uv"], sampled)
+        image = build_model(corner.folder)
+    except BaseException:
+        stop_decks([converter])
+        raise
+
+    run_decks([converter])
     inputs, codes = read_codes(folder / "codes.txt")
     ramp = figures(inputs, codes)
-
     model_codes = convert(corner.folder, image, inputs, parameters, "ramp")
 
     for value, code, model_code in zip(inputs, codes, model_codes):
@@ -74,9 +84,9 @@ def main():
     print(f"held_offset_mv = {parameters['held_offset'] * 1e3:.4g}")
     print(f"dac_scale = {parameters['dac_scale']:.5f}")
     print(f"trip_point_mv = {trip['offset_mv']:.4g}")
-    for name, value in ramp.items():
-        print(f"{name} = {value:.2f}")
-    print(f"model_error_lsb = {float(np.max(np.abs(model_codes - codes))):.2f}")
+    for name, value in {**ramp, **agreement(codes, model_codes)}.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes = {child_cpu_minutes():.1f}")
     return 0
 
 

@@ -82,16 +82,46 @@ def dac_steps(bits):
     return (2 * bits - 1) @ weights
 
 
+def msb_step(step):
+    base, _, final = step
+    msb = base - final
+    if msb <= 0:
+        raise ValueError(f"MSB step of {-msb:.4g} V moves the held level the wrong way")
+    return float(msb)
+
+
 def held_fit(inputs, held, step):
     """Gain and offset of the held differential level against the input, and the MSB step, in volts."""
     gain, offset = np.polyfit(inputs, held, 1)
     if gain <= 0:
         raise ValueError(f"held level falls with the input (gain {gain:.4g})")
-    base, _, final = step
-    msb = base - final
-    if msb <= 0:
-        raise ValueError(f"MSB step of {-msb:.4g} V moves the held level the wrong way")
-    return float(gain), float(offset), float(msb)
+    return float(gain), float(offset), msb_step(step)
+
+
+def balance_charge(inputs, balance, lines, msb):
+    """Held level near balance with the leading bits' DAC added back, in volts of the top plates.
+
+    The DAC is counted in measured MSB steps, not in nominal volts, so the span error stays in
+    the gain. With one gain for input and DAC, a 0.35 % span error reads as about 1.4 LSB.
+    """
+    steps = dac_steps(leading_bits(lines))
+    residue_lsb = (inputs - steps * NOMINAL_SPAN_V / 2) / INPUT_LSB_V
+    if np.max(np.abs(residue_lsb)) > BALANCE_LSB:
+        raise ValueError(f"leading bits leave {np.max(np.abs(residue_lsb)):.0f} LSB, not near balance")
+    return balance + msb * steps
+
+
+def balance_fit(inputs, balance, lines, step):
+    """Gain and offset of the sampled charge read near balance, and the MSB step, in volts.
+
+    This is the gain that the comparisons see, because it includes the charge that the
+    top plate's voltage-dependent load gives back as the DAC brings the plate to balance.
+    """
+    msb = msb_step(step)
+    gain, offset = np.polyfit(inputs, balance_charge(inputs, balance, lines, msb), 1)
+    if gain <= 0:
+        raise ValueError(f"near-balance level falls with the input (gain {gain:.4g})")
+    return float(gain), float(offset), msb
 
 
 def figures(inputs, held, balance, lines, step):
@@ -102,16 +132,8 @@ def figures(inputs, held, balance, lines, step):
     release = held - (gain * inputs + offset)
 
     # NEAR BALANCE
-    # The DAC is counted in measured MSB steps, not in nominal volts, so the span error stays in
-    # the gain. With one gain for input and DAC, a 0.35 % span error reads as about 1.4 LSB.
-    steps = dac_steps(leading_bits(lines))
-    residue_lsb = (inputs - steps * NOMINAL_SPAN_V / 2) / INPUT_LSB_V
-    if np.max(np.abs(residue_lsb)) > BALANCE_LSB:
-        raise ValueError(f"leading bits leave {np.max(np.abs(residue_lsb)):.0f} LSB, not near balance")
-    charge = balance + msb * steps
-    balance_gain, balance_offset = np.polyfit(inputs, charge, 1)
-    if balance_gain <= 0:
-        raise ValueError(f"near-balance level falls with the input (gain {balance_gain:.4g})")
+    balance_gain, balance_offset, _ = balance_fit(inputs, balance, lines, step)
+    charge = balance_charge(inputs, balance, lines, msb)
     sampled = charge - (balance_gain * inputs + balance_offset)
 
     return {

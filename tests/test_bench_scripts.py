@@ -8,9 +8,8 @@ import pytest
 from adcmeas.converter import code_centre, ideal_code
 
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
-RAMP_CODES = [64, 960, 192, 832, 320, 704, 448, 576]
+RAMP_CODES = [2, 1021, 511, 893, 130, 638, 385, 512]
 LSB = 1.0 / 512
-ENDS_INPUTS = [0.5 * LSB, -0.5 * LSB, float(code_centre(2)), float(code_centre(1021))]
 
 
 def run(script, path):
@@ -75,18 +74,39 @@ def test_power_script_fails_on_missing_file(tmp_path):
     assert run("adc_power.py", tmp_path / "absent.txt").returncode != 0
 
 
-def test_ramp_figures_ideal_and_bowed(tmp_path):
+def test_ramp_figures_ideal_and_bowed():
     from adc_ramp import figures
 
     inputs = code_centre(RAMP_CODES)
     result = figures(inputs, np.array(RAMP_CODES))
     assert result["ramp_error_lsb"] == 0
     assert result["ramp_ideal_error_lsb"] == 0
+    assert result["midscale_error_lsb"] == 0
+    assert result["end_error_lsb"] == 0
+    assert result["end_codes_at_rail"] == 0
 
-    # a bow of 3 codes at the middle point
+    # a bow of 3 codes at the point below mid-scale
     codes = np.array(RAMP_CODES)
-    codes[7] += 3
+    codes[6] += 3
     assert figures(inputs, codes)["ramp_error_lsb"] == pytest.approx(3, abs=0.01)
+
+
+@pytest.mark.parametrize("changes, midscale, ends, rail", [
+    ({2: -1, 1: 2}, 1, 2, 1),
+    ({7: -1, 0: -2, 1: -5}, 1, 5, 1),
+    ({7: 1, 0: 5}, 1, 5, 0),
+    ({0: 5, 1: -3}, 0, 5, 0),
+])
+def test_ramp_midscale_and_end_figures(changes, midscale, ends, rail):
+    from adc_ramp import figures
+
+    codes = np.array(RAMP_CODES)
+    for index, change in changes.items():
+        codes[index] += change
+    result = figures(code_centre(RAMP_CODES), codes)
+    assert result["midscale_error_lsb"] == midscale
+    assert result["end_error_lsb"] == ends
+    assert result["end_codes_at_rail"] == rail
 
 
 def test_ramp_figures_need_eight_conversions():
@@ -94,6 +114,28 @@ def test_ramp_figures_need_eight_conversions():
 
     with pytest.raises(ValueError):
         figures(code_centre(RAMP_CODES[:7]), np.array(RAMP_CODES[:7]))
+
+
+def test_ramp_figures_refuse_inputs_out_of_order():
+    from adc_ramp import figures
+
+    swapped = RAMP_CODES[1:2] + RAMP_CODES[:1] + RAMP_CODES[2:]
+    with pytest.raises(ValueError):
+        figures(code_centre(swapped), np.array(swapped))
+
+
+@pytest.mark.parametrize("model, error, equal", [
+    (RAMP_CODES, 0, 8),
+    ([3, 1020] + RAMP_CODES[2:], 1, 6),
+    (RAMP_CODES[:7] + [510], 2, 7),
+])
+def test_ramp_model_agreement(model, error, equal):
+    from adc_ramp import agreement
+
+    for first, second in ((RAMP_CODES, model), (model, RAMP_CODES)):
+        result = agreement(np.array(first), np.array(second))
+        assert result["model_error_lsb"] == error
+        assert result["model_equal_codes"] == equal
 
 
 def test_ramp_record_fails_on_garbled_line(tmp_path):
@@ -111,29 +153,51 @@ def test_ramp_command_fails_outside_signoff(tmp_path):
     assert "not run by sign-off" in result.stderr
 
 
-def test_ends_script_ideal(tmp_path):
-    write_pairs(tmp_path / "codes.txt", ENDS_INPUTS, [512, 511, 2, 1021])
-    result = run("adc_ends.py", tmp_path / "codes.txt")
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "midscale_error_lsb") == 0
-    assert figure(result.stdout, "end_error_lsb") == 0
-    assert figure(result.stdout, "end_codes_at_rail") == 0
+def frame_figures(model_shift=0.0, edge_shift=0.0):
+    values = {}
+    for load in ("heavy", "light"):
+        for edge in ("rise", "fall"):
+            values[f"kit_{load}_delay_{edge}_ps"] = 100.0
+            values[f"kit_{load}_edge_{edge}_ps"] = 40.0
+            values[f"model_{load}_delay_{edge}_ps"] = 100.0
+            values[f"model_{load}_edge_{edge}_ps"] = 40.0
+    values["model_light_delay_fall_ps"] += model_shift
+    values["model_heavy_edge_rise_ps"] += edge_shift
+    values.update({"input_delay_ps": 60.0, "frame_input_delay_ps": 57.0,
+                   "input_capacitance_ff": 2.8, "frame_input_capacitance_ff": 3.0})
+    return values
 
 
-@pytest.mark.parametrize("codes, midscale, ends, rail", [
-    ([511, 511, 2, 1023], 1, 2, 1),
-    ([512, 512, 0, 1016], 1, 5, 1),
-    ([513, 511, 7, 1021], 1, 5, 0),
-])
-def test_ends_script_errors(tmp_path, codes, midscale, ends, rail):
-    write_pairs(tmp_path / "codes.txt", ENDS_INPUTS, codes)
-    result = run("adc_ends.py", tmp_path / "codes.txt")
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "midscale_error_lsb") == midscale
-    assert figure(result.stdout, "end_error_lsb") == ends
-    assert figure(result.stdout, "end_codes_at_rail") == rail
+@pytest.mark.parametrize("shift", [-7.0, 7.0])
+def test_frame_driver_errors_either_sign(shift):
+    from frame_driver import errors
+
+    result = errors(frame_figures(model_shift=shift, edge_shift=-shift / 2))
+    assert result["driver_delay_error_ps"] == pytest.approx(7.0)
+    assert result["driver_edge_error_ps"] == pytest.approx(3.5)
+    assert result["input_delay_error_ps"] == pytest.approx(3.0)
+    assert result["input_capacitance_error_ff"] == pytest.approx(0.2)
 
 
-def test_ends_script_fails_on_extra_conversion(tmp_path):
-    write_pairs(tmp_path / "codes.txt", ENDS_INPUTS + [0.0], [512, 511, 2, 1021, 512])
-    assert run("adc_ends.py", tmp_path / "codes.txt").returncode != 0
+def test_frame_driver_figures_need_every_measure():
+    from frame_driver import figures_of
+
+    with pytest.raises(RuntimeError):
+        figures_of("kit_heavy_delay_rise_ps = 100\n")
+
+
+def test_sampling_inputs_moved_to_the_range_ends():
+    from adcmeas.blocks import end_inputs
+
+    deck = (SCRIPTS.parent / "benches" / "sampling.sp").read_text()
+    pairs = end_inputs(deck)
+    assert [old.split()[0] for old, _ in pairs] == ["Vinput_p", "Vinput_n"]
+    for old, new in pairs:
+        assert " 0.05 " in old and " 0.05 " not in new
+        assert new.count(" 0.002441 ") == 2 and new.count(" 0.997559 ") == 2
+        assert new.replace("0.002441", "0.05").replace("0.997559", "0.95") == old
+
+    with pytest.raises(ValueError):
+        end_inputs(deck.replace(" 0.95 ", " 0.9 "))
+    with pytest.raises(ValueError):
+        end_inputs("title\nR1 a b 1\n")

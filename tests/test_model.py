@@ -29,7 +29,7 @@ def test_sampling_fit_sets_scale_and_offset():
     # a 2% smaller MSB step and a held offset of 3 mV with the lift group moved
     weights = IDEAL_WEIGHTS.copy()
     weights[0] = 127.0
-    parameters = model_parameters(CORNER, weights, IDEAL_WEIGHTS, 3e-12, TRIP, 0.0, held=(0.98, 0.003, 0.49))
+    parameters = model_parameters(CORNER, weights, IDEAL_WEIGHTS, 3e-12, TRIP, 0.0, sampled=(0.98, 0.003, 0.49))
     unit = 1.0 / 512
     assert parameters["dac_scale"] == pytest.approx(0.49 / (255 * unit))
     assert parameters["held_offset"] == pytest.approx(0.003 - parameters["dac_scale"] * (127 - 128) * unit)

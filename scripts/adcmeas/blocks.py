@@ -7,6 +7,8 @@ the bench of the same name.
 
 import os
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -63,6 +65,20 @@ def block_deck(bench, corner, folder, replace=()):
     kit.write_text(kit_cells(library.read_text(), netlist_text, names))
     title, _, body = text.partition("\n")
     return f'{title}\n.include "{corner.header}"\n.include "{corner.netlist}"\n.include "{kit}"\n{body}'
+
+
+def build_logic(folder):
+    """The logic image for d_cosim, compiled here from the sources as they stand."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise RuntimeError("iverilog is not installed")
+    image = folder / "adc_logic.vvp"
+    sources = [ROOT / "rtl" / name for name in ("lap_limit.sv", "sar_ctrl.sv", "adc_logic.sv")]
+    done = subprocess.run([iverilog, "-g2012", "-s", "adc_logic", "-o", str(image), *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"logic build failed: {done.stdout}{done.stderr}")
+    return image
 
 
 def subfolder(corner, name):
@@ -126,14 +142,37 @@ def comparator_noise(corner):
 
 
 # SAMPLING
-def held_level(corner):
-    """Gain and offset of the held differential level and the MSB step, from the sampling bench."""
-    from sampling import held_fit, read_record
+END_INPUT_V = 509.5 / 512  # code centres of 2 and 1021
+
+
+def end_inputs(deck_text):
+    """The sampling deck's input lines with its -0.9 and 0.9 V frames moved to the range ends."""
+    low, high = f"{0.5 - END_INPUT_V / 2:.6f}", f"{0.5 + END_INPUT_V / 2:.6f}"
+    pairs = []
+    for line in deck_text.splitlines():
+        if line.startswith(("Vinput_p ", "Vinput_n ")):
+            fields = [low if field == "0.05" else high if field == "0.95" else field for field in line.split(" ")]
+            moved = " ".join(fields)
+            if moved.count(low) != 2 or moved.count(high) != 2:
+                raise ValueError(f"sampling deck: {line.split()[0]} does not hold the -0.9 and 0.9 V frames")
+            pairs.append((line, moved))
+    if len(pairs) != 2:
+        raise ValueError("sampling deck: expected the lines Vinput_p and Vinput_n")
+    return pairs
+
+
+def sampled_charge(corner):
+    """Gain and offset of the sampled charge read near balance, and the MSB step, from the sampling
+    bench with its outer frames at the code centres of 2 and 1021."""
+    from sampling import balance_fit, read_record
 
     folder = subfolder(corner, "sampling")
-    run_deck(folder, "sampling", block_deck("sampling.sp", corner, folder))
-    inputs, held, _, _, step = read_record((folder / "sampling.txt").read_text())
-    return held_fit(inputs, held, step)
+    replace = end_inputs((ROOT / "benches" / "sampling.sp").read_text())
+    run_deck(folder, "sampling", block_deck("sampling.sp", corner, folder, replace=replace))
+    inputs, _, balance, lines, step = read_record((folder / "sampling.txt").read_text())
+    if np.min(np.abs(np.abs(inputs) - END_INPUT_V)) > 1e-5:
+        raise ValueError("sampling run holds no input at the range ends")
+    return balance_fit(inputs, balance, lines, step)
 
 
 def ktc_noise(capacitance, temp):

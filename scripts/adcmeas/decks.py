@@ -1,6 +1,7 @@
 """Running the decks that command benches write, and the kit cells that they need."""
 
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -25,20 +26,48 @@ def kit_cells(library_text, netlist_text, names=KIT_CELLS):
     return "\n".join(blocks) + "\n"
 
 
-def run_deck(folder, name, text):
+def start_deck(folder, name, text):
+    """Write a deck into `folder` and start ngspice on it; finish_deck waits for it."""
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
+    # The log is a file, so a deck that prints much never waits on a pipe while another runs.
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return folder, name, process
+
+
+def finish_deck(job):
+    folder, name, process = job
+    process.wait()
+    log = folder / f"{name}.log"
+    output = log.read_text()
     # A cell that sign-off's netlist holds twice is read once, with a warning that voids nothing.
     checked = re.sub(r"(?im)^warning: redefinition of \.subckt \S+, ignored\s*$", "", output)
     trouble = re.search(r"(?im)^.*(error|failed|timestep too small|aborted|warning|not available).*$", checked)
-    if done.returncode != 0 or trouble:
-        reason = trouble[0].strip() if trouble else f"exit {done.returncode}"
+    if process.returncode != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"exit {process.returncode}"
         raise RuntimeError(f"{name}: {reason} (see {log})")
     return output
+
+
+def stop_decks(jobs):
+    for _, _, process in jobs:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
+def run_decks(jobs):
+    """Outputs of decks started with start_deck, in order; every other deck is stopped if one fails."""
+    try:
+        return [finish_deck(job) for job in jobs]
+    except RuntimeError:
+        stop_decks(jobs)
+        raise
+
+
+def run_deck(folder, name, text):
+    return finish_deck(start_deck(folder, name, text))
 
 
 def printed(output, name):
@@ -49,3 +78,9 @@ def printed(output, name):
     if not np.isfinite(value):
         raise RuntimeError(f"{name} is not finite")
     return value
+
+
+def child_cpu_minutes():
+    """User and system time of every simulation and tool that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

@@ -16,20 +16,21 @@ TONE_AMPLITUDE_V = 10 ** (-1 / 20)  # -1 dBFS of the 2 Vpp differential range
 TONE_PHASE = 0.3
 
 
-def model_parameters(corner, weight_p, weight_n, capacitance, trip, noise_uv, held=None):
+def model_parameters(corner, weight_p, weight_n, capacitance, trip, noise_uv, sampled=None):
     """Parameters of one run from its block figures.
 
-    Without `held` (gain, offset and MSB step of the sampling bench) the span is taken as exactly
-    1.00 V and the held level as free of offset.
+    `sampled` holds the gain and offset of the sampled charge read near balance and the MSB step,
+    from the sampling bench. Without it the span is taken as exactly 1.00 V and the held level as
+    free of offset.
     """
     msb_units = weight_p[0] + weight_n[1]
     unit_v = corner.vref / 512
-    if held is None:
+    if sampled is None:
         dac_scale = 1.0
         gain = 2 * msb_units * unit_v / 1.0
         offset = 0.0
     else:
-        gain, fit_offset, msb = held
+        gain, fit_offset, msb = sampled
         dac_scale = msb / (msb_units * unit_v)
         # the fit is read with the lift group moved, the model counts moves from the track state
         offset = fit_offset - dac_scale * (weight_p[0] - weight_n[0]) * unit_v
