@@ -496,3 +496,45 @@ before they were built, and worked the following cases by reading.
        datasheet come from a ramp over every code, because a 4096-point tone leaves codes
        empty.
      - the cdac_slip fault entry (fails dnl); the note on the CDAC slip
+
+Review of the margin and cost plan
+----------------------------------
+
+One fresh reviewer read the specification and the plan's section on margin and cost, and worked
+the following cases by reading and by hand. R51 and R55 concern CI and the model and are
+answered here; R52 to R54 concern the comparator and stay with its resizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R51
+     - About 52 conversions take three quarters of 341 core-minutes. Folding the range-end
+       and mid-scale conversions into the ramp and dropping the 42 frame buffers (at most
+       28% of a conversion) still leaves about 235 core-minutes, 118 minutes on 2 cores
+       with perfect packing.
+     - CI does not land on a 2-core machine
+     - The ramp's eight code centres include 2, 511, 512 and 1021, so adc_ends is gone and
+       its rows read adc_ramp. The frame's buffers are a model fitted to sg13g2_buf_1 at
+       each corner (the note on the frame drivers), which cut a conversion by 40 to 44%
+       with every code unchanged. adc_ramp runs its block runs beside its converter deck.
+       What remains over 200 core-minutes stands in signoff/pending with the measured total.
+     - the README's CI table from a clean-clone ``.ci/run`` under /usr/bin/time; the
+       frame_driver rows at three corners
+   * - R55
+     - At fast_hot the transistors read the +-7/8 points one code nearer mid-scale than the
+       model, a gain about 0.2% lower, which would be 1 to 2 LSB at the code centres of 2
+       and 1021 once the ramp reaches them.
+     - risks model_agreement
+     - The model's gain came from the held level, read with the plates far apart, while a
+       conversion compares the charge that is left once the plates are back near balance.
+       adc_ramp now takes the gain and offset of the sampled charge read near balance, from
+       its own sampling run with frames at the code centres of 2 and 1021. On the new
+       points that moved the model to 7, 8 and 6 equal codes of 8 at tt, slow_cold and
+       fast_hot (the note on the model gain).
+     - model_agreement and the count model_equal_codes at three corners on the new ramp

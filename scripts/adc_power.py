@@ -43,13 +43,10 @@ def figures(codes):
 
 
 def run_record():
-    from adcmeas.blocks import ROOT, block_deck, build_logic, corner_from_environment, subfolder
+    from adcmeas.blocks import converter_deck, corner_from_environment
     from adcmeas.decks import printed, run_deck
 
-    corner = corner_from_environment()
-    folder = subfolder(corner, "converter")
-    logic = build_logic(folder)
-    deck = block_deck("adc_power.sp", corner, folder, replace=[(str(ROOT / "build" / "adc_logic.vvp"), str(logic))])
+    folder, deck = converter_deck(corner_from_environment(), "adc_power.sp")
     output = run_deck(folder, "adc_power", deck)
     _, codes = read_codes(folder / "codes.txt")
     return {name: printed(output, name) for name in DECK_FIGURES}, codes

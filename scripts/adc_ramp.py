@@ -13,8 +13,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adcmeas.blocks import (ROOT, array_weights, block_deck, build_logic, comparator_noise,  # noqa: E402
-                            comparator_trip, corner_from_environment, sampled_charge, subfolder)
+from adcmeas.blocks import (array_weights, comparator_noise, comparator_trip, converter_deck,  # noqa: E402
+                            corner_from_environment, sampled_charge)
 from adcmeas.converter import CODES, code_centre, endpoint_error, ideal_code, ideal_error, read_codes  # noqa: E402
 from adcmeas.decks import child_cpu_minutes, run_decks, start_deck, stop_decks  # noqa: E402
 from adcmeas.model import build_model, convert, model_parameters  # noqa: E402
@@ -56,9 +56,7 @@ def main():
 
     # TRANSISTORS
     # The converter deck runs beside the block runs, and stops when one of them fails.
-    folder = subfolder(corner, "converter")
-    logic = build_logic(folder)
-    deck = block_deck("adc_ramp.sp", corner, folder, replace=[(str(ROOT / "build" / "adc_logic.vvp"), str(logic))])
+    folder, deck = converter_deck(corner, "adc_ramp.sp")
     converter = start_deck(folder, "adc_ramp", deck)
 
     # MODEL PARAMETERS

@@ -81,6 +81,13 @@ def build_logic(folder):
     return image
 
 
+def converter_deck(corner, bench):
+    """A converter deck of benches/ in its own folder, with the logic image built from the sources."""
+    folder = subfolder(corner, "converter")
+    logic = build_logic(folder)
+    return folder, block_deck(bench, corner, folder, replace=[(str(ROOT / "build" / "adc_logic.vvp"), str(logic))])
+
+
 def subfolder(corner, name):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,64 @@
+# Frame drivers in place of the kit buffers
+
+The converter frame (benches/converter_frame.inc) stood 42 sg13g2_buf_1 cells between the logic
+and the core: 37 on the logic's outputs (track, arm, start, ctl_p0..16, ctl_n0..16), three as
+loads on the sampler's outputs and two on the clock and reset. They held about 170 of the
+converter deck's 540 transistors, and every device is evaluated at every time step of the ring's
+laps, so they cost a large share of each conversion while standing only for cells that the
+logic's own flow chooses.
+
+We replaced them with a model of the same cell (benches/frame_drivers.inc):
+
+- each output is a digital delay, a dac_bridge with a linear edge and a series resistance equal
+  to the mean of the cell's output resistance high and low;
+- each input (clk, rst_n, phase, level, lap) sees the cell's input capacitance, and its
+  adc_bridge switches at half supply after the cell's delay.
+
+Every delay and edge is set, because XSPICE bridges default to 1 ns. The five delay gates, the
+arm gate and the lift gates inside adc_core stay kit cells, because they are part of the block.
+
+## Fit
+
+`scripts/frame_driver.py --fit`, run once at each corner with the header and netlist of a
+`signoff sim signoff/adc.toml frame_driver` run, drives the heaviest core input (a 128-unit
+bottom-plate driver with its 128-unit array share) and the lightest (the ring's start, with the
+sampler) from one digital event with the kit cell and with the model. It measures the kit cell's
+output resistance with a 10 uA step on an output held high and one held low, then scales the
+model's edges and moves its delays until both loads agree. The two loads differ by only 2 ps in
+the kit cell's delay, so the resistance is taken from the direct measurement and not from the
+loads.
+
+| corner | delay rise / fall (ps) | edge rise / fall (ps) | resistance (ohm) | input delay (ps) | input capacitance (fF) |
+|---|---|---|---|---|---|
+| tt | 93.1 / 101 | 51.9 / 40.8 | 1360 | 61.0 | 2.80 |
+| slow_cold | 113 / 124 | 73.3 / 61.1 | 1710 | 87.4 | 2.66 |
+| fast_hot | 81.3 / 84.8 | 40.4 / 34.4 | 1140 | 45.1 | 2.93 |
+
+The delays include the 100 ps edge of the bridge that fed each kit cell before. The frame picks
+the corner's set from the supply, since the converter benches run at the three corners only.
+The frame_driver bench checks the model against the kit cell at every corner in every sign-off
+run (rows frame_driver_delay, frame_driver_edge, frame_input_delay, frame_input_capacitance).
+After the fit it read 0.78 / 1.64 / 0.55 ps of delay and 0.25 / 0.59 / 0.33 ps of edge at
+tt / slow_cold / fast_hot.
+
+## Kit cells against the model
+
+The same adc_ramp deck (the eight-point ramp with the range ends and mid-scale) was run through
+`signoff sim signoff/adc.toml adc_ramp --corner C` from two copies of the tree, one with the
+kit buffers (the frame of commit b0789ba) and one with the model, all six runs side by side on
+8 cores. The converter deck's time is from its deck file to its log:
+
+| corner | codes, kit buffers | codes, model | converter deck, kit buffers | converter deck, model |
+|---|---|---|---|---|
+| tt | 5 1017 511 890 133 637 386 512 | the same | 1539 s | 895 s |
+| slow_cold | 7 1016 511 889 134 637 386 512 | the same | 1605 s | 900 s |
+| fast_hot | 4 1019 511 892 131 637 385 512 | the same | 1351 s | 806 s |
+
+Every code is the same, and a conversion costs 40 to 44% less. The whole bench, block runs
+included, took 30.2 / 31.6 / 27.1 core-minutes with the kit buffers and 18.5 / 18.9 / 17.1 with
+the model (user time of `signoff sim` under /usr/bin/time).
+
+adc_power at tt with the model read 24.65 uW (vdd 21.38, vref 3.27), SINAD 64.71 dB and the
+mid-scale sample 0.26 LSB, against 24.50 uW (vdd 21.23), 64.7 dB and 0.26 LSB with the kit
+buffers in the README's earlier run. The 0.15 uW more on vdd is the kit gates inside adc_core,
+whose inputs now see the model's edges.
