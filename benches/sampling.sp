@@ -1,11 +1,10 @@
 Sampled charge and span on the analog top, DC inputs and one MSB step
 .include "$ROOT/analog/adc_core.spice"
+.include "$ROOT/benches/frame_drivers.inc"
 
 * SUPPLIES
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 1
-Vsupply_dig vdd_dig_source 0 {vdd}
-Rsupply_dig vdd_dig_source vdd_dig 1
 Vreference vref_source 0 {vref}
 Rreference vref_source vref 10
 
@@ -44,51 +43,53 @@ Vplate_n7 plate_n7_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85
 Vhigh high_source 0 {vdd}
 Vlow low_source 0 0
 
-* CONTROL BUFFERS
-* Gnd halves, bot16 and bot0 sit at vss while tracking (control high), ref halves at vref.
-Xbuffer_track track track_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_arm arm arm_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_start start low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p0 ctl_p0 plate_p0_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p1 ctl_p1 plate_p1_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p2 ctl_p2 plate_p2_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p3 ctl_p3 plate_p3_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p4 ctl_p4 plate_p4_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p5 ctl_p5 plate_p5_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p6 ctl_p6 plate_p6_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p7 ctl_p7 plate_p7_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p8 ctl_p8 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p9 ctl_p9 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p10 ctl_p10 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p11 ctl_p11 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p12 ctl_p12 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p13 ctl_p13 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p14 ctl_p14 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p15 ctl_p15 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_p16 ctl_p16 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n0 ctl_n0 plate_n0_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n1 ctl_n1 plate_n1_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n2 ctl_n2 plate_n2_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n3 ctl_n3 plate_n3_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n4 ctl_n4 plate_n4_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n5 ctl_n5 plate_n5_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n6 ctl_n6 plate_n6_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n7 ctl_n7 plate_n7_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n8 ctl_n8 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n9 ctl_n9 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n10 ctl_n10 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n11 ctl_n11 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n12 ctl_n12 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n13 ctl_n13 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n14 ctl_n14 low_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n15 ctl_n15 high_source vdd_dig 0 sg13g2_buf_1
-Xbuffer_n16 ctl_n16 high_source vdd_dig 0 sg13g2_buf_1
+* CONTROL DRIVERS
+* Each control reaches the core through the output resistance of the converter frame's logic
+* driver, from a source with 100 ps edges. Gnd halves, bot16 and bot0 sit at vss while tracking
+* (control high), ref halves at vref.
+Rdrive_track track_source track {frame_resistance}
+Rdrive_arm arm_source arm {frame_resistance}
+Rdrive_start low_source start {frame_resistance}
+Rdrive_p0 plate_p0_source ctl_p0 {frame_resistance}
+Rdrive_p1 plate_p1_source ctl_p1 {frame_resistance}
+Rdrive_p2 plate_p2_source ctl_p2 {frame_resistance}
+Rdrive_p3 plate_p3_source ctl_p3 {frame_resistance}
+Rdrive_p4 plate_p4_source ctl_p4 {frame_resistance}
+Rdrive_p5 plate_p5_source ctl_p5 {frame_resistance}
+Rdrive_p6 plate_p6_source ctl_p6 {frame_resistance}
+Rdrive_p7 plate_p7_source ctl_p7 {frame_resistance}
+Rdrive_p8 low_source ctl_p8 {frame_resistance}
+Rdrive_p9 high_source ctl_p9 {frame_resistance}
+Rdrive_p10 low_source ctl_p10 {frame_resistance}
+Rdrive_p11 high_source ctl_p11 {frame_resistance}
+Rdrive_p12 low_source ctl_p12 {frame_resistance}
+Rdrive_p13 high_source ctl_p13 {frame_resistance}
+Rdrive_p14 low_source ctl_p14 {frame_resistance}
+Rdrive_p15 high_source ctl_p15 {frame_resistance}
+Rdrive_p16 high_source ctl_p16 {frame_resistance}
+Rdrive_n0 plate_n0_source ctl_n0 {frame_resistance}
+Rdrive_n1 plate_n1_source ctl_n1 {frame_resistance}
+Rdrive_n2 plate_n2_source ctl_n2 {frame_resistance}
+Rdrive_n3 plate_n3_source ctl_n3 {frame_resistance}
+Rdrive_n4 plate_n4_source ctl_n4 {frame_resistance}
+Rdrive_n5 plate_n5_source ctl_n5 {frame_resistance}
+Rdrive_n6 plate_n6_source ctl_n6 {frame_resistance}
+Rdrive_n7 plate_n7_source ctl_n7 {frame_resistance}
+Rdrive_n8 low_source ctl_n8 {frame_resistance}
+Rdrive_n9 high_source ctl_n9 {frame_resistance}
+Rdrive_n10 low_source ctl_n10 {frame_resistance}
+Rdrive_n11 high_source ctl_n11 {frame_resistance}
+Rdrive_n12 low_source ctl_n12 {frame_resistance}
+Rdrive_n13 high_source ctl_n13 {frame_resistance}
+Rdrive_n14 low_source ctl_n14 {frame_resistance}
+Rdrive_n15 high_source ctl_n15 {frame_resistance}
+Rdrive_n16 high_source ctl_n16 {frame_resistance}
 
 * CONVERTER
 Xcore vinp vinn vref track arm start ctl_p0 ctl_p1 ctl_p2 ctl_p3 ctl_p4 ctl_p5 ctl_p6 ctl_p7 ctl_p8 ctl_p9 ctl_p10 ctl_p11 ctl_p12 ctl_p13 ctl_p14 ctl_p15 ctl_p16 ctl_n0 ctl_n1 ctl_n2 ctl_n3 ctl_n4 ctl_n5 ctl_n6 ctl_n7 ctl_n8 ctl_n9 ctl_n10 ctl_n11 ctl_n12 ctl_n13 ctl_n14 ctl_n15 ctl_n16 phase level lap vdd 0 adc_core
-Xphase_load phase_load phase vdd_dig 0 sg13g2_buf_1
-Xlevel_load level_load level vdd_dig 0 sg13g2_buf_1
-Xlap_load lap_load lap vdd_dig 0 sg13g2_buf_1
+Cphase_load phase 0 {frame_input_capacitance}
+Clevel_load level 0 {frame_input_capacitance}
+Clap_load lap 0 {frame_input_capacitance}
 
 * START
 * The bench opens in hold, where the top plates hang on off-channel leakage alone, and the
