@@ -17,7 +17,7 @@ satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 
 
 ## Results
 
-A run of `.ci/run` on a clean clone with an empty HOME at commit ee795d9 passed in 64.4 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (30 of 32 rows pass, the two others stand in signoff/pending with their reasons and attempts) and SIGNOFF PASS for signoff/epc_ring.toml. `signoff run --release` ended SIGNOFF PASS for signoff/epc_ring.toml. For signoff/adc.toml the release run at commit 99290dc (docs after the CI commit, 54 minutes on 8 cores) ended SIGNOFF FAIL with 30 of 32 rows and 3 of 3 faults passing. The two failed rows are offset_sigma (4.10 mV at slow_cold) and energy_ratio_crossing (8.96), which are open after their recorded attempts and hold no out_of_reach entry, and a release admits no open item. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim. "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
+A run of `.ci/run` on a clean clone with an empty HOME at commit c8851bc passed in 34.8 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (34 of 36 rows pass, the two others stand in signoff/pending with their reasons and attempts) and SIGNOFF PASS for signoff/epc_ring.toml. Every figure below is from that run unless its line names another. An earlier `signoff run --release` ended SIGNOFF PASS for signoff/epc_ring.toml and, at commit 99290dc, SIGNOFF FAIL for signoff/adc.toml on the same two open rows, offset_sigma (4.10 mV at slow_cold) and energy_ratio_crossing (8.96), which hold no out_of_reach entry, and a release admits no open item. The release runs were not repeated at c8851bc. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim, its outputs reaching the core through a model of the kit's sg13g2_buf_1 fitted at each corner (doc/notes/frame_drivers.md). "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -27,10 +27,10 @@ A run of `.ci/run` on a clean clone with an empty HOME at commit ee795d9 passed 
 | dnl | at most 0.8 LSB | 0.336 LSB worst of 30 samples at each corner | cdac_weights, schematic | met |
 | sndr | at least 54 dB | 60.61 / 60.64 / 60.57 dB mean, 60.37 / 60.38 / 60.41 dB worst of 10 samples a corner | model | met |
 | sfdr (stretch) | at least 68 dB | 79.0 / 78.6 / 79.7 dB mean, 75.9 / 75.1 / 75.2 dB worst | model | met |
-| power | at most 30 uW at tt | 24.50 uW (vdd 21.23, vref 3.27) | adc_power, transistors | met |
+| power | at most 30 uW at tt | 24.62 uW (vdd 21.35, vref 3.27) | adc_power, transistors | met |
 | sinad_typical | at least 50 dB at tt | 64.7 dB, 9 codes | adc_power, transistors | met |
-| ramp | at most 2 LSB | 0.57 / 0.86 / 0.43 LSB | adc_ramp, transistors | met |
-| model_agreement | at most 1 LSB | 1 / 1 / 1 LSB | adc_ramp, model against transistors | met |
+| ramp | at most 2 LSB | 0.88 / 0.26 / 0.50 LSB (code centres of 2, 1021, 511, 893, 130, 638, 385, 512) | adc_ramp, transistors | met |
+| model_agreement | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 6 of 8 codes equal | adc_ramp, model against transistors | met |
 | logic_bench | 0 failures | 0 failures | logic_bench, model and RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic_reset, RTL in Icarus | met |
 | flow_violations | 0 | 0 | logic_flow, stock ORFS flow | met |
@@ -51,11 +51,13 @@ Project rows, from the same run:
 | device_voltage | at most 1.65 V | 1.39 / 1.36 / 1.50 V | switch |
 | device_voltage_crossing (ss, -40 C, 1.32 V) | at most 1.65 V | 1.56 V | switch |
 | track_settling (12 time constants) | at most 0.0028 LSB | 0.00001 / 0.0018 / 0.0008 LSB | switch |
-| midscale (+-0.5 LSB) | at most 1 LSB | 0 / 0 / 0 LSB | adc_ends |
-| range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 | adc_ends |
+| midscale (+-0.5 LSB) | at most 1 LSB | 0 / 0 / 0 LSB | adc_ramp |
+| range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 (read 5 and 1017, 7 and 1016, 4 and 1019) | adc_ramp |
 | fit_code_error | at most 1 LSB at tt | 0 LSB | adc_power |
 | midscale_sample | at most 0.5 LSB at tt | 0.26 LSB | adc_power |
 | logic_cosim_code, logic_cosim_reset | 960, 1 | 960, 1 | logic_cosim |
+| frame_driver_delay, frame_driver_edge | at most 5 ps each | 0.78 / 1.64 / 0.55 ps, 0.25 / 0.59 / 0.33 ps | frame_driver, against sg13g2_buf_1 |
+| frame_input_delay, frame_input_capacitance | at most 5 ps, 0.2 fF | 0.01 / 0.01 / 0.02 ps, 0 / 0 / 0.01 fF | frame_driver |
 
 Faults, each planted in a copy of the project by signoff:
 
@@ -85,7 +87,7 @@ The offset was split by device class at slow_cold (`python3 scripts/ring_split.p
 
 The model (model/adc_core_model.sv) samples the input with a gain, an offset and kT/C noise, moves both top plates by the measured weight of every bottom-plate group that the logic switches, and decides each slot as the ring does. A residue r from the trip point gives a drift of r times the drift gain each lap, and the ring collapses once the drift has closed the half lap between the edges. The bit is then the settled level. A ring that is still running when lap_limit raises halt at the 24th lap edge gives the bit from phase. Seeded comparator noise is added to every comparison. model/adc_model.sv puts the core model around rtl/adc_logic.sv, so the frame and bit order are the product's own.
 
-Each run of the model bench simulates, at its corner and mismatch sample, the CDAC weights and the array capacitance, the short offset search (trip point, drift gain, lap time) and the comparator noise, then converts 4096 samples of a -1 dBFS tone at 2039/4096 of the sample rate. The span is taken as exactly 1.00 V there, because the sampling gain only scales a record with about 59 LSB of headroom (design review R44). adc_ramp runs the sampling bench too, and compares the model with its sampling gain and held offset against the transistors on the eight ramp inputs that the converter itself sampled. One code in eight differs by 1 LSB at tt and at slow_cold, and three at fast_hot, where the model reads both ends of the ramp 1 LSB wider than the transistors.
+Each run of the model bench simulates, at its corner and mismatch sample, the CDAC weights and the array capacitance, the short offset search (trip point, drift gain, lap time) and the comparator noise, then converts 4096 samples of a -1 dBFS tone at 2039/4096 of the sample rate. The span is taken as exactly 1.00 V there, because the sampling gain only scales a record with about 59 LSB of headroom (design review R44). adc_ramp runs the sampling bench too, with its outer frames at the code centres of 2 and 1021, and gives the model the gain and offset of the sampled charge read near balance. That is the gain the comparisons see, 0.07 to 0.14% below the gain of the level held just after sampling, because the top plate's voltage-dependent load gives back charge as the DAC brings the plate to balance (doc/notes/model_gain.md). The model is then compared with the transistors on the eight ramp inputs that the converter itself sampled, which include the range ends and +-0.5 LSB about mid-scale. 7, 8 and 6 codes of 8 are equal at tt, slow_cold and fast_hot. The others differ by 1 LSB: the code centre of 1021 at tt (1018 for 1017), and at fast_hot the code centre of 2 (3 for 4) and of 638 (638 for 637).
 
 From the tt model run of sample 1 (`make datasheet`), the model's DNL over every code is 0.19 LSB and its INL 0.32 LSB, from a ramp of 16 steps a code.
 
@@ -107,26 +109,33 @@ make datasheet                     # the datasheet's plots from the run folders 
 
 `signoff` is a tool this project needs and does not contain. Only SIGNOFF PASS, its last line, is signed off. CI runs `.ci/run`, which installs the Python packages (and KLayout's Python module where the machine has none), checks that ngspice, Icarus, Yosys, OpenROAD and OpenROAD-flow-scripts (`FLOW_HOME`) are installed, builds the logic and the ring's layout, runs `make test` and then `signoff run` on every configuration in signoff/ (signoff/adc.toml and signoff/epc_ring.toml, each beside its locked limits). Open items stand in signoff/pending, which CI prints. `make layout` needs a Python with the klayout module (`PYTHON_EXE`, else python3).
 
-While designing, one bench at one corner runs with `signoff sim signoff/adc.toml BENCH --corner tt`. `python3 scripts/ring_split.py --corner slow_cold` splits the comparator offset by device class (doc/notes/epc_ring.md).
+While designing, one bench at one corner runs with `signoff sim signoff/adc.toml BENCH --corner tt`. `python3 scripts/ring_split.py --corner slow_cold` splits the comparator offset by device class (doc/notes/epc_ring.md). The frame's driver model is fitted again by running `python3 scripts/frame_driver.py --fit` in the environment of a `signoff sim signoff/adc.toml frame_driver` run (its header, netlist, supply and temperature), and its figures go into benches/frame_drivers.inc (doc/notes/frame_drivers.md).
 
 ## CI budget
 
-The clean-clone run above took 64.4 minutes on 8 cores and 341 core-minutes of CPU time (339.5 user, 1.9 system, from `/usr/bin/time -v` around `.ci/run`). A `signoff run --release` of signoff/adc.toml on 5 cores shared the machine for most of it, so the wall times below are loaded. They are summed over each bench's run folders by `python3 scripts/run_times.py`, and the share is of their total:
+The clean-clone run above took 34.8 minutes on 8 cores and 221.5 core-minutes of CPU time (220.0 user, 1.5 system, from `/usr/bin/time -v` around `.ci/run`), with nothing else running on the machine. The table is written by `python3 scripts/run_times.py` from that run's folders. A run's time is its folder's wall time, which under the full 8-core load is more than its own CPU time, except for adc_ramp and adc_power, which print the CPU time of every simulation they ran (cpu_minutes). The limit is the bench's `minutes`.
 
-| bench | runs in CI | one run (min) | summed (min) | share |
-|---|---|---|---|---|
-| adc_ramp (9 conversions, and the model's block runs) | 3 | 41.6 to 47.3 | 134.0 | 32% |
-| adc_ends (5 conversions) | 3 | 23.1 to 25.5 | 73.7 | 18% |
-| comparator_offset | 90 | 0.6 to 0.9 | 62.7 | 15% |
-| adc_power (10 conversions) | 1 | 45.8 | 45.8 | 11% |
-| model | 30 | 1.1 to 1.9 | 44.8 | 11% |
-| comparator_energy | 4 | 5.7 to 7.6 | 25.5 | 6% |
-| sampling | 4 | 4.3 to 5.2 | 18.6 | 4% |
-| logic_flow | 1 | 3.6 | 3.6 | 1% |
-| logic_cosim, comparator_noise, cdac_weights, switch, logic_bench, logic_reset | 3, 3, 90, 4, 1, 1 | under 1.2 | 6.1 | 1% |
-| all benches | | | 414.9 | |
+| bench | runs | longest run (min) | limit (min) | share of limit | core-minutes | before (summed min, ee795d9) |
+|---|---|---|---|---|---|---|
+| comparator_offset | 90 | 1.0 | 30 | 3% | 68.2 | 62.7 |
+| adc_ramp (9 conversions beside the model's block runs) | 3 | 17.6 | 60 | 29% | 58.1 | 134.0 |
+| model | 30 | 1.5 | 10 | 15% | 38.1 | 44.8 |
+| comparator_energy | 4 | 4.8 | 30 | 16% | 17.9 | 25.5 |
+| adc_power (10 conversions) | 1 | 19.2 | 60 | 32% | 17.8 | 45.8 |
+| sampling | 4 | 3.5 | 30 | 12% | 12.4 | 18.6 |
+| logic_flow | 1 | 4.2 | 10 | 42% | 4.2 | 3.6 |
+| frame_driver | 3 | 0.8 | 30 | 3% | 2.3 | new |
+| logic_cosim, cdac_weights, switch, comparator_noise, logic_bench, logic_reset | 3, 90, 4, 3, 1, 1 | under 0.7 | 30 | under 3% | 5.1 | 6.1 |
+| adc_ends (folded into adc_ramp) | | | | | | 73.7 |
+| all benches of signoff/adc.toml | | | | | 224.2 | 414.9 |
 
-The faults (45 s) and signoff/epc_ring.toml (under a minute) add little. This work added the model (about 45 minutes summed), adc_ramp's block runs (about 6 minutes of each of its runs, the sampling bench most of it), logic_flow and the two Icarus benches. No honest saving was found in the converter benches, whose conversions are set by the ring's laps, so the total grew from 260 to 341 core-minutes. On a machine of 2 cores that is about 170 minutes, over the 120-minute limit for a landing's CI. The item stands in signoff/pending (ci_two_cores). Replacing the 42 kit buffers of the converter frame, which hold about 170 of the converter bench's 540 transistors, by behavioural drivers would change the plan's drive of the core's inputs and was not done.
+The faults (41 s), signoff/epc_ring.toml (under a minute) and the build and tests (under 2 minutes) add little. No run reaches half its limit, and the longest simulation (an adc_ramp converter deck) takes 18 minutes of one core. The whole run took 341 core-minutes before, so the savings are 35%:
+
+- The frame's 42 kit buffers are a model of sg13g2_buf_1 fitted at each corner and checked in every run by the frame_driver bench. A conversion costs 40 to 44% less, with every code of the ramp unchanged at the three corners (doc/notes/frame_drivers.md). The sampling bench's 40 buffers went the same way, which cut its runs by about 40% and moved its figures by at most 0.0003 LSB and 0.0001% of span.
+- The ramp's eight code centres now hold the range ends (2 and 1021) and +-0.5 LSB about mid-scale (511 and 512), so the mid-scale and range-end rows read adc_ramp and the five-conversion adc_ends bench is gone.
+- adc_ramp runs its block runs beside its converter deck, so its wall time is that of the deck.
+
+What remains is over the 200 core-minutes that 2 cores finish in about 100 minutes. 221.5 core-minutes is about 111 minutes on 2 cores with perfect packing, near the 120-minute landing limit, so ci_two_cores stays in signoff/pending. The rest is mostly the comparator: its offset search, in comparator_offset and in each model run, is about 90 core-minutes at its converged 5 ps step, and its benches belong to the comparator's resizing. Splitting adc_power into two decks was tried (each with its own dropped frame) and gave the same figures at tt in 10 instead of about 18 minutes of wall time but one conversion more, so the bench keeps one deck. A shorter sampling run inside adc_ramp would save about 2 core-minutes and was not made.
 
 ## Documents
 
@@ -143,5 +152,5 @@ The faults (45 s) and signoff/epc_ring.toml (under a minute) add little. This wo
 | rtl/ | conversion logic (adc_logic, sar_ctrl, lap_limit) |
 | model/ | the real-number model of the analog core, the model around the logic, and its recording testbench |
 | flow/ | the OpenROAD flow's configuration and the logic's constraints (flow/adc_logic.sdc) |
-| scripts/ | measurements and command benches (Python): adc_model.py and adc_ramp.py with the block runs in adcmeas/blocks.py, logic_flow.py, logic_bench.py, logic_reset.py, gen_cdac.py (writes analog/cdac.spice), crossings.py, ring_split.py (the offset split by device class), datasheet_plots.py and run_times.py |
+| scripts/ | measurements and command benches (Python): adc_model.py, adc_ramp.py and adc_power.py with the block runs in adcmeas/blocks.py, frame_driver.py (the frame's driver model against the kit buffer, and its fit), logic_flow.py, logic_bench.py, logic_reset.py, gen_cdac.py (writes analog/cdac.spice), crossings.py, ring_split.py (the offset split by device class), datasheet_plots.py and run_times.py |
 | tests/ | pytest tests of the scripts, the RTL testbenches in tests/rtl, and the planted faults' patches in tests/faults |

@@ -44,7 +44,7 @@ The lap counter is cleared while the window is closed. 24 laps at the slowest la
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` at commit ee795d9 (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
+Every figure below is from the clean-clone run of `.ci/run` at commit c8851bc (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim, its outputs driving the core through a model of the kit's sg13g2_buf_1. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
 
 | figure | limit | tt / slow_cold / fast_hot | source |
 |---|---|---|---|
@@ -52,12 +52,13 @@ Every figure below is from the clean-clone run of `.ci/run` at commit ee795d9 (`
 | SNDR, -1 dBFS tone at 497.8 kHz | at least 54 dB | 60.61 / 60.64 / 60.57 dB mean, 60.37 / 60.38 / 60.41 dB worst of 10 samples | model |
 | SFDR, same tone | at least 68 dB (stretch) | 79.0 / 78.6 / 79.7 dB mean, 75.9 / 75.1 / 75.2 dB worst | model |
 | SINAD, -1 dBFS tone at 444.4 kHz, 9 conversions | at least 50 dB at tt | 64.7 dB at tt, 66.1 dB at slow_cold | transistors (slow_cold: the note on the slow_cold tone, outside CI) |
-| power at 1 MS/s, reference included, logic excluded | at most 30 uW at tt | 24.50 uW at tt (vdd 21.23, vref 3.27), 21.26 uW at slow_cold | transistors |
+| power at 1 MS/s, reference included, logic excluded | at most 30 uW at tt | 24.62 uW at tt (vdd 21.35, vref 3.27); 21.26 uW at slow_cold with the earlier kit-buffer frame (the note on the slow_cold tone) | transistors |
 | DNL at the major carries | at most 0.8 LSB | 0.336 LSB worst of 30 samples a corner | schematic array |
 | DNL and INL over every code | | 0.19 LSB and 0.32 LSB at tt, sample 1 | model (`make datasheet`) |
-| ramp error from the endpoint line, 8 points | at most 2 LSB | 0.57 / 0.86 / 0.43 LSB | transistors |
-| model against transistors, 8 points | at most 1 LSB | 1 / 1 / 1 LSB | model and transistors |
+| ramp error from the endpoint line, 8 points from the code centre of 2 to that of 1021 | at most 2 LSB | 0.88 / 0.26 / 0.50 LSB | transistors |
+| model against transistors, same 8 points | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 6 codes equal | model and transistors |
 | codes at +0.5 and -0.5 LSB | within 1 LSB | 512 and 511 at every corner | transistors |
+| codes at the code centres of 2 and 1021 | not at a rail | 5 and 1017 / 7 and 1016 / 4 and 1019 | transistors |
 | comparator offset sigma | at most 4 mV | 3.75 / 4.10 / 3.70 mV, 30 samples | extracted ring (unmet at slow_cold) |
 | comparator input-referred noise | at most 900 uV rms | 91.2 / 72.5 / 107.8 uV | extracted ring, .noise estimate |
 | comparison energy ratio, 0.5 LSB over 64 LSB | at least 10 | 11.69 / 11.59 / 10.71, and 8.96 at ff, 85 C, 1.08 V | extracted ring (unmet at that crossing) |

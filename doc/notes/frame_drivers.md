@@ -62,3 +62,21 @@ adc_power at tt with the model read 24.65 uW (vdd 21.38, vref 3.27), SINAD 64.71
 mid-scale sample 0.26 LSB, against 24.50 uW (vdd 21.23), 64.7 dB and 0.26 LSB with the kit
 buffers in the README's earlier run. The 0.15 uW more on vdd is the kit gates inside adc_core,
 whose inputs now see the model's edges.
+
+## Sampling bench
+
+The sampling bench drove its 37 controls from sources with 100 ps edges through the same kit
+buffer, with three more as loads on the sampler's outputs. Its controls now reach the core
+through the model's output resistance from those sources, and the sampler's outputs see the
+model's input capacitance. `signoff sim signoff/adc.toml sampling --corner C` before and after,
+the three corners each with the crossing at 1.08 V beside it:
+
+| corner | span (%) | charge nonlinearity (LSB) | DAC settling (LSB) | run (min), before / after |
+|---|---|---|---|---|
+| tt | 0.6076 / 0.6076 | 0.0235 / 0.0233 | 0.006 / 0.006 | 3.4 / 2.1 |
+| slow_cold | 0.8718 / 0.8717 | 0.0319 / 0.0317 | 0.0011 / 0.0011 | 3.9 / 2.1 |
+| fast_hot | 0.2356 / 0.2356 | 0.0184 / 0.0182 | 0.0372 / 0.0372 | 3.5 / 2.0 |
+
+The release margin and the compensation gap moved by less than 1 ps. Run times are from the
+run folders, six runs side by side each time; in the loaded CI run before the change a sampling
+run took 4.4 to 5.1 minutes.

@@ -49,3 +49,7 @@ drivers (kit buffers). The model was run again on each run's own parameters (ram
 with the sampling gain and offset taken from the same run's -0.9 to 0.9 V sampling record in the
 two ways. At fast_hot the range-end sampling run gives the same codes. The remaining code at fast_hot (3 for 4 at the centre of 2,
 638 for 637) is a shift of about half an LSB, within the row's 1 LSB.
+
+The clean-clone CI run at c8851bc, whose adc_ramp runs take the model's gain from the range-end
+sampling run, read the same transistor and model codes at all three corners: 7, 8 and 6 of 8
+codes equal, model_agreement 1 / 0 / 1 LSB.
