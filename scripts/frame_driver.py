@@ -113,8 +113,8 @@ MEASURES = """meas tran {side}_{load}_delay_{edge} trig v(event) val=$&half {edg
 meas tran {side}_{load}_edge_{edge} trig v({side}_{load}) val=$&{start} {edge}=1 targ v({side}_{load}) val=$&{stop} {edge}=1
 let {side}_{load}_delay_{edge}_ps = {side}_{load}_delay_{edge}*1e12
 let {side}_{load}_edge_{edge}_ps = {side}_{load}_edge_{edge}*1e12
-echo "{side}_{load}_delay_{edge}_ps = ${side}_{load}_delay_{edge}_ps"
-echo "{side}_{load}_edge_{edge}_ps = ${side}_{load}_edge_{edge}_ps"
+echo "{side}_{load}_delay_{edge}_ps = $&{side}_{load}_delay_{edge}_ps"
+echo "{side}_{load}_edge_{edge}_ps = $&{side}_{load}_edge_{edge}_ps"
 """
 
 
@@ -125,8 +125,7 @@ def measures():
             for edge in EDGES:
                 start, stop = ("low", "high") if edge == "rise" else ("high", "low")
                 lines.append(MEASURES.format(side=side, load=load, edge=edge, start=start, stop=stop))
-    # the echo lines name vectors with $&, which the template above writes as $
-    return "".join(lines).replace(" = $", " = $&")
+    return "".join(lines)
 
 
 def drivers_text(values=None):

@@ -201,3 +201,14 @@ def test_sampling_inputs_moved_to_the_range_ends():
         end_inputs(deck.replace(" 0.95 ", " 0.9 "))
     with pytest.raises(ValueError):
         end_inputs("title\nR1 a b 1\n")
+
+
+def test_frame_drivers_take_fitted_values():
+    from frame_driver import FITTED, drivers_text
+
+    text = drivers_text({name: 1e-12 for name in FITTED} | {"frame_resistance": 1500.0})
+    for name in FITTED:
+        assert f".param {name} = 1e-12\n" in text
+    assert ".param frame_resistance = 1500\n" in text
+    with pytest.raises(ValueError):
+        drivers_text({"frame_missing": 1.0})
