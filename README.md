@@ -113,7 +113,7 @@ While designing, one bench at one corner runs with `signoff sim signoff/adc.toml
 
 ## CI budget
 
-The clean-clone run above took 34.8 minutes on 8 cores and 221.5 core-minutes of CPU time (220.0 user, 1.5 system, from `/usr/bin/time -v` around `.ci/run`), with nothing else running on the machine. Two more clean-clone runs, at 133b929 and 5ca422f (a test and docs after c8851bc), gave the same figures in 36.8 and 37.8 minutes and 236.1 and 245.2 core-minutes on the same idle machine. The difference is the host's speed from run to run, most of it in comparator_offset (68.2, 76.7 and 77.2 core-minutes) and adc_ramp (58.1 to 63.7). The table is written by `python3 scripts/run_times.py` from that run's folders. A run's time is its folder's wall time, which under the full 8-core load is more than its own CPU time, except for adc_ramp and adc_power, which print the CPU time of every simulation they ran (cpu_minutes). The limit is the bench's `minutes`.
+The clean-clone run above took 34.8 minutes on 8 cores and 221.5 core-minutes of CPU time (220.0 user, 1.5 system, from `/usr/bin/time -v` around `.ci/run`), with nothing else running on the machine. Three more clean-clone runs, at 133b929, 5ca422f and ff2768f (a test and docs after c8851bc), gave the same figures in 36.8, 37.8 and 39.9 minutes and 236.1, 245.2 and 254.5 core-minutes on the same idle machine, one after another. The difference is the host's speed from run to run, which fell steadily over the session, most of it in comparator_offset (68.2 to 82.0 core-minutes) and adc_ramp (58.1 to 63.7). The longest run in the slowest of them was adc_power's, 21.3 of 60 minutes. The table is written by `python3 scripts/run_times.py` from that run's folders. A run's time is its folder's wall time, which under the full 8-core load is more than its own CPU time, except for adc_ramp and adc_power, which print the CPU time of every simulation they ran (cpu_minutes). The limit is the bench's `minutes`.
 
 | bench | runs | longest run (min) | limit (min) | share of limit | core-minutes | before (summed min, ee795d9) |
 |---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ The faults (41 s), signoff/epc_ring.toml (under a minute) and the build and test
 - The ramp's eight code centres now hold the range ends (2 and 1021) and +-0.5 LSB about mid-scale (511 and 512), so the mid-scale and range-end rows read adc_ramp and the five-conversion adc_ends bench is gone.
 - adc_ramp runs its block runs beside its converter deck, so its wall time is that of the deck.
 
-What remains is over the 200 core-minutes that 2 cores finish in about 100 minutes. 221.5 to 245.2 core-minutes is about 111 to 123 minutes on 2 cores with perfect packing, at or over the 120-minute landing limit, so ci_two_cores stays in signoff/pending. The rest is mostly the comparator: its offset search, in comparator_offset and in each model run, is about 90 core-minutes at its converged 5 ps step, and its benches belong to the comparator's resizing. Splitting adc_power into two decks was tried (each with its own dropped frame) and gave the same figures at tt in 10 instead of about 18 minutes of wall time but one conversion more, so the bench keeps one deck. A shorter sampling run inside adc_ramp would save about 2 core-minutes and was not made.
+What remains is over the 200 core-minutes that 2 cores finish in about 100 minutes. 221.5 to 254.5 core-minutes is about 111 to 127 minutes on 2 cores with perfect packing, at or over the 120-minute landing limit, so ci_two_cores stays in signoff/pending. The rest is mostly the comparator: its offset search, in comparator_offset and in each model run, is about 90 core-minutes at its converged 5 ps step, and its benches belong to the comparator's resizing. Splitting adc_power into two decks was tried (each with its own dropped frame) and gave the same figures at tt in 10 instead of about 18 minutes of wall time but one conversion more, so the bench keeps one deck. A shorter sampling run inside adc_ramp would save about 2 core-minutes and was not made.
 
 ## Documents
 
