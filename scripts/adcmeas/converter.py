@@ -124,11 +124,3 @@ def read_codes(path):
         raise ValueError(f"{path}: no codes")
     return np.array(inputs), np.array(codes)
 
-
-def report(path, figures, number_format):
-    """Print each conversion of a record against its ideal code, then the record's figures."""
-    inputs, codes = read_codes(path)
-    for value, code in zip(inputs, codes):
-        print(f"input {value:+.6f} V  code {code}  ideal {int(ideal_code(value))}")
-    for name, value in figures(inputs, codes).items():
-        print(f"{name} = {value:{number_format}}")

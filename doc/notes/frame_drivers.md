@@ -58,10 +58,10 @@ Every code is the same, and a conversion costs 40 to 44% less. The whole bench, 
 included, took 30.2 / 31.6 / 27.1 core-minutes with the kit buffers and 18.5 / 18.9 / 17.1 with
 the model (user time of `signoff sim` under /usr/bin/time).
 
-adc_power at tt with the model read 24.65 uW (vdd 21.38, vref 3.27), SINAD 64.71 dB and the
-mid-scale sample 0.26 LSB, against 24.50 uW (vdd 21.23), 64.7 dB and 0.26 LSB with the kit
-buffers in the README's earlier run. The 0.15 uW more on vdd is the kit gates inside adc_core,
-whose inputs now see the model's edges.
+adc_power at tt with the model read 24.62 uW (vdd 21.35, vref 3.27), SINAD 64.71 dB and the
+mid-scale sample 0.26 LSB in the clean-clone CI run at c8851bc, against 24.50 uW (vdd 21.23),
+64.7 dB and 0.26 LSB with the kit buffers in the CI run at ee795d9. Where the 0.12 uW more on
+vdd comes from was not traced; the kit buffers sat on vdd_dig, which the power figure never held.
 
 ## Sampling bench
 
@@ -69,7 +69,7 @@ The sampling bench drove its 37 controls from sources with 100 ps edges through 
 buffer, with three more as loads on the sampler's outputs. Its controls now reach the core
 through the model's output resistance from those sources, and the sampler's outputs see the
 model's input capacitance. `signoff sim signoff/adc.toml sampling --corner C` before and after,
-the three corners each with the crossing at 1.08 V beside it:
+the three corners each with a run at 1.08 V beside it:
 
 | corner | span (%) | charge nonlinearity (LSB) | DAC settling (LSB) | run (min), before / after |
 |---|---|---|---|---|

@@ -10,8 +10,8 @@ would reach the limit.
 The model took its sampling gain from the held level, read 30 ns after the sampling edge with
 the top plates still far apart (up to about 0.47 V each side of the common mode). A conversion
 does not compare that level. It moves the plates back to balance, and the top plate's
-voltage-dependent load (the eight starving gates on each plate and the switch junctions) gives
-back part of its charge on the way. The sampling bench already reads each frame again 90 ns
+voltage-dependent load gives back part of its charge on the way. The starving gates and the
+switch junctions are on that node; which of them gives the most was not split. The sampling bench already reads each frame again 90 ns
 after the edge, near balance with four bits on the array, and adds the DAC back in measured MSB
 steps. That sampled charge is what the comparisons see, and its gain is lower than the held
 level's at every corner.
