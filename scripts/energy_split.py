@@ -375,14 +375,19 @@ def summary(slots, groups, vdd):
     return columns
 
 
+def figure(value):
+    text = f"{value:.1f}"
+    return "0.0" if text == "-0.0" else text
+
+
 def table(columns, groups):
     names = list(columns)
     lines = ["| group | " + " | ".join(f"{name} (fJ)" for name in names) + " |",
              "|---|" + "---|" * len(names)]
     for key in groups:
-        lines.append(f"| {LABELS[key]} | " + " | ".join(f"{columns[name][key]:.1f}" for name in names) + " |")
-    lines.append("| sum | " + " | ".join(f"{sum(columns[name][key] for key in groups):.1f}" for name in names) + " |")
-    lines.append("| Vcmp | " + " | ".join(f"{columns[name]['bench']:.1f}" for name in names) + " |")
+        lines.append(f"| {LABELS[key]} | " + " | ".join(figure(columns[name][key]) for name in names) + " |")
+    lines.append("| sum | " + " | ".join(figure(sum(columns[name][key] for key in groups)) for name in names) + " |")
+    lines.append("| Vcmp | " + " | ".join(figure(columns[name]["bench"]) for name in names) + " |")
     return "\n".join(lines)
 
 

@@ -220,3 +220,77 @@ Extracted ring as built (O9a), comparator_energy bench at gear, reltol 1e-3 and 
 | ff, 85 C, 1.08 V | 1.42 | 165 | 446 | 8.96 | 4347 | 485 | 0 | both signs |
 
 At fast_hot halt was low at the closing edge of both 0.5 LSB slots, so both comparisons ended on a collapse before the lap limit, each with the right bit, and F (the slot's energy less 24 e) comes out negative. A linear drift of 0.5 LSB would take far more than 24 laps to close half a lap, so the two edges still pull on each other there at the converged setting, as the note Early collapse at fast_hot with long starving devices found on the earlier rings. The ratio holds its limit at fast_hot only because the early collapse still costs about 23 laps. `signoff sim signoff/adc.toml comparator_energy --corner tt --at vdd=1.08` read 9.54 at tt with the supply at its low end (scratch run, O9a).
+
+## Where the energy goes
+
+We split the supply charge of the comparator_energy bench by the net that each ring device pulls up. `python3 scripts/energy_split.py RUN_FOLDER --out FOLDER` takes a finished run folder of the bench, moves every ring device that touches vdd (source, drain or bulk) onto a supply of its group behind its own zero-volt ammeter, gives the sampler and the extracted wiring capacitance to vdd one ammeter each, and reruns the bench's own deck (gear, reltol 1e-3, 5 ps maximum step, one thread). Each group's charge is integrated over every slot, over the ten laps that the bench takes for e, and before and after the fall of start.
+
+| group | devices |
+|---|---|
+| cell pull-ups | the sixteen pull-ups gated by the previous ring node |
+| NAND pull-ups | input and start pull-ups of both NANDs, and the y1 and y2 reset devices, which share their nets and gate with the start pull-ups |
+| reset and hold-high | run-gated pull-ups on the odd nodes, arm_i-gated pull-ups on the even nodes |
+| run driver, runb stage, armb and arm_i inverters, foot pull-up | the PMOS that pull up that net |
+| hold driver | both PMOS of the NOR (hmid and hold) |
+| tap inverters | the PMOS of ty, tx, tap_y and tap_x |
+
+In every slot of the three runs below, the groups add up to the Vcmp charge of the split deck and of the bench's own run within 0.01% (the script fails above 0.5%). The columns are fJ (charge times vdd). The 64 LSB columns are of slot 0, the largest of the four 64 LSB slots, and a lap (e) is from slot 3, both as the bench takes them. F is the fine slot's energy less 24 e, from the fine slot with the larger F as in the bench (slot 3 on the extraction, slot 4 on the schematic), and "F after start falls" is the part of that slot spent after start falls. The race of the 64 LSB comparison runs from the slot's start to the fall of start, and the return from there to the next slot.
+
+Extracted ring, tt, run folder of `signoff sim signoff/adc.toml comparator_energy --corner tt`, split by `python3 scripts/energy_split.py`:
+
+| group | +0.5 LSB | -0.5 LSB | 64 LSB | +450.56 LSB | a lap | F | F after start falls | 64 LSB race | 64 LSB return |
+|---|---|---|---|---|---|---|---|---|---|
+| cell pull-ups | 3555.5 | 3497.3 | 200.9 | 92.8 | 138.2 | 238.4 | 110.0 | 162.8 | 38.1 |
+| NAND pull-ups | 514.2 | 508.7 | 34.0 | 24.1 | 19.5 | 45.3 | 24.0 | 21.5 | 12.5 |
+| reset and hold-high | 41.9 | 18.3 | 40.6 | 52.2 | 0.0 | 41.7 | 42.6 | -0.7 | 41.3 |
+| run driver | 58.2 | 58.2 | 58.7 | 58.6 | 0.0 | 58.2 | 0.1 | 58.7 | 0.0 |
+| runb stage | 4.1 | 4.1 | 4.1 | 4.1 | 0.0 | 4.1 | 3.9 | 0.2 | 3.9 |
+| hold driver | 28.1 | 28.2 | 28.3 | 28.3 | 0.0 | 28.1 | 27.9 | 0.2 | 28.1 |
+| armb inverter | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| arm_i inverter | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | -0.1 | 28.8 | -28.9 | 28.9 |
+| foot pull-up | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| tap inverters | 296.4 | 291.0 | 16.8 | 6.1 | 11.4 | 21.8 | 10.8 | 14.0 | 2.8 |
+| wiring capacitance to vdd | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | -0.6 | 2.4 | -1.9 | 1.9 |
+| sampler | 745.9 | 733.7 | 56.3 | 30.2 | 28.8 | 54.6 | 29.1 | 43.1 | 13.2 |
+| all groups | 5244.2 | 5139.6 | 439.7 | 296.3 | 198.0 | 491.4 | 279.6 | 269.0 | 170.8 |
+
+Extracted ring, ff, 85 C, 1.08 V, run folder of `signoff sim signoff/adc.toml comparator_energy --corner fast_hot --at vdd=1.08`, split in the same way:
+
+| group | +0.5 LSB | -0.5 LSB | 64 LSB | +450.56 LSB | a lap | F | F after start falls | 64 LSB race | 64 LSB return |
+|---|---|---|---|---|---|---|---|---|---|
+| cell pull-ups | 2954.2 | 2927.2 | 251.5 | 90.6 | 113.9 | 221.1 | 104.3 | 212.1 | 39.4 |
+| NAND pull-ups | 454.5 | 454.5 | 48.8 | 23.4 | 17.2 | 41.9 | 22.7 | 37.2 | 11.5 |
+| reset and hold-high | 41.6 | 28.6 | 32.2 | 38.7 | 0.0 | 41.3 | 41.9 | -0.1 | 32.3 |
+| run driver | 47.4 | 47.4 | 47.8 | 47.8 | 0.0 | 47.5 | 0.2 | 47.7 | 0.1 |
+| runb stage | 3.4 | 3.4 | 3.5 | 3.5 | 0.0 | 3.4 | 3.2 | 0.2 | 3.2 |
+| hold driver | 22.9 | 23.0 | 23.1 | 23.1 | 0.0 | 22.9 | 22.8 | 0.2 | 22.9 |
+| armb inverter | 0.4 | 0.4 | 0.4 | 0.4 | 0.0 | 0.2 | 0.2 | 0.3 | 0.1 |
+| arm_i inverter | 0.1 | 0.1 | 0.1 | 0.1 | 0.0 | 0.0 | 23.5 | -23.3 | 23.4 |
+| foot pull-up | 0.2 | 0.2 | 0.2 | 0.2 | 0.0 | 0.1 | 0.1 | 0.1 | 0.1 |
+| tap inverters | 257.1 | 253.6 | 19.9 | 5.4 | 9.9 | 19.6 | 10.1 | 17.6 | 2.3 |
+| wiring capacitance to vdd | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | -0.2 | 2.0 | -1.6 | 1.6 |
+| sampler | 622.4 | 608.4 | 57.8 | 25.5 | 23.9 | 47.7 | 26.5 | 46.7 | 11.2 |
+| all groups | 4404.4 | 4346.9 | 485.3 | 258.6 | 165.0 | 445.5 | 257.5 | 337.3 | 148.0 |
+
+Schematic ring, tt, run folder of `signoff sim signoff/adc.toml comparator_energy --corner tt --schematic`, split in the same way (this schematic carries no wire estimates, so its F is below the 272 fJ of attempt O8q):
+
+| group | +0.5 LSB | -0.5 LSB | 64 LSB | +450.56 LSB | a lap | F | F after start falls | 64 LSB race | 64 LSB return |
+|---|---|---|---|---|---|---|---|---|---|
+| cell pull-ups | 3397.0 | 3373.0 | 206.0 | 103.5 | 135.3 | 140.7 | 27.8 | 154.2 | 51.8 |
+| NAND pull-ups | 486.3 | 475.5 | 31.6 | 22.1 | 18.9 | 21.6 | 0.3 | 20.3 | 11.3 |
+| reset and hold-high | 4.8 | 4.7 | 33.4 | 37.7 | 0.0 | 4.7 | 5.9 | -1.3 | 34.7 |
+| run driver | 11.9 | 11.9 | 12.4 | 12.3 | 0.0 | 11.8 | -0.2 | 12.6 | -0.2 |
+| runb stage | 2.4 | 2.4 | 2.4 | 2.4 | 0.0 | 2.4 | 2.4 | 0.1 | 2.4 |
+| hold driver | 4.4 | 4.6 | 4.7 | 4.7 | 0.0 | 4.6 | 4.6 | 0.0 | 4.7 |
+| armb inverter | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| arm_i inverter | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.4 | -0.3 | 0.4 |
+| foot pull-up | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| tap inverters | 222.6 | 222.6 | 13.1 | 4.8 | 8.9 | 9.1 | 1.0 | 10.6 | 2.5 |
+| sampler | 721.2 | 724.2 | 56.4 | 30.3 | 28.8 | 48.0 | 12.0 | 43.2 | 13.2 |
+| all groups | 4850.6 | 4818.8 | 360.0 | 217.8 | 192.0 | 243.0 | 54.1 | 239.3 | 120.7 |
+
+At tt the extraction raises F by 248 fJ (491.4 against 243.0), and 226 fJ of that is spent after start falls (279.6 against 54.1). Scratch runs of the two tt split decks with run, hold and s3 saved show why. After start falls, run crosses half supply 0.35 to 0.36 ns later on the extraction (0.10 ns on the schematic) and hold 0.43 to 0.44 ns later (0.06 to 0.07 ns), and in the +0.5 LSB slot s3 still falls once 0.25 ns after start, which it does not on the schematic. The edges in flight run on until run and hold have swung, and the reset devices, the NANDs, the taps and the sampler then have more of the ring to undo.
+
+- E(64 LSB) at tt is 440 fJ. The cell pull-ups take 201 fJ of it, mostly in the race, and the run driver, hold driver and reset devices take 128 fJ, against 50 fJ on the schematic. At the crossing the race itself is longer (337 fJ against 269 fJ at tt).
+- F at tt is 212 fJ before start falls, mostly cell pull-ups beyond the 24 laps that e counts (128 fJ) and the run driver (58 fJ), and 280 fJ after it. arm_i does not switch during a comparison. It only passes 29 fJ back and forth, because 21.6 fF of run's 31.4 fF of wiring is coupling to the arm_i line (the capacitors between the two nets in the run folder's cells.spice).
+- Shorter run and hold lines save their own charge (up to the 46 fJ and 24 fJ by which those drivers exceed the schematic) and also stop the ring sooner, which is where most of the extra F goes. A wider space between the run and arm_i lines helps as well as a shorter run line, and arm_i's own length costs nothing per comparison. run falls through one minimum NMOS (0.15 um) and hold rises through two 0.3 um PMOS in series, so a stronger run pull-down and hold pull-up would also stop the edges sooner, at the cost of their own gate charge. Neither change was tried.
