@@ -46,10 +46,17 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # LAYERS
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (
     (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0))
+VIA4, METAL5 = (66, 0), (67, 0)
 NWELL, PSD = (31, 0), (14, 0)
 PIN = {METAL1: (8, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
-VIA_BELOW = {METAL2: VIA1, METAL3: VIA2, METAL4: VIA3}
+VIA_BELOW = {METAL2: VIA1, METAL3: VIA2, METAL4: VIA3, METAL5: VIA4}
+METALS = (METAL1, METAL2, METAL3, METAL4, METAL5)
+
+# The control lines take one layer each (run Metal3, hold Metal4, arm_i Metal5), so that no line
+# of another control net runs beside them on their own layer.
+LINE_LAYER = {"hold": METAL4, "arm_i": METAL5}
+RISER_PITCH = 1000
 
 # RULES (nm)
 M1_SPACE = 180
@@ -72,7 +79,7 @@ JOG = 160           # Metal1 from a strap to the next bar, at minimum width for 
 
 # VERTICAL PLAN (nm), top row, from the shared foot strap upwards
 FOOT_HALF = 120
-STARVING_LIFT = 120     # starving active above the strap, so the dummies stay clear of it
+STARVING_LIFT = 150     # starving active above the strap, so the dummies stay clear of it
 RAIL_GAP = 240
 RAIL_N = 420
 GAP = 700               # PMOS to NMOS active; two NWell rules
@@ -174,7 +181,7 @@ class Canvas:
         low, high = sorted((y0, y1))
         low, high = low - VIA_END, high + VIA_END
         if high - low < MIN_LENGTH:
-            grow = (MIN_LENGTH - (high - low)) // 2
+            grow = -(-(MIN_LENGTH - (high - low)) // 10) * 5
             low, high = low - grow, high + grow
         self.box(number, x - WIRE // 2, low, x + WIRE // 2, high)
 
@@ -182,13 +189,13 @@ class Canvas:
         low, high = sorted((x0, x1))
         low, high = low - VIA_END, high + VIA_END
         if high - low < MIN_LENGTH:
-            grow = (MIN_LENGTH - (high - low)) // 2
+            grow = -(-(MIN_LENGTH - (high - low)) // 10) * 5
             low, high = low - grow, high + grow
         self.box(number, low, y - WIRE // 2, high, y + WIRE // 2)
 
-    def stack(self, x, y, upper):
-        """Vias from a Metal1 pad at (x, y) up to `upper`, with landing pads between."""
-        for number in (METAL2, METAL3, METAL4):
+    def stack(self, x, y, upper, lower=METAL1):
+        """Vias from `lower` at (x, y) up to `upper`, with landing pads between."""
+        for number in METALS[METALS.index(lower) + 1:]:
             self.via(VIA_BELOW[number], x, y)
             if number == upper:
                 return
@@ -232,8 +239,9 @@ class Plan:
         self.gap_y = self.n1 + GAP // 2
         self.nwell0 = self.n1 + 310
         self.nwell1 = self.vdd1 + 240
-        # Metal3 lines over the rows
-        self.lines = {"run": self.p_finger, "arm_i": self.p_finger + MX_PITCH, "hold": self.n_finger,
+        # Metal3 lines over the rows. arm_i runs over the vdd rail, clear of run, because the two
+        # lines side by side at minimum space doubled the wiring of both.
+        self.lines = {"run": self.p_finger, "arm_i": (self.vdd0 + self.vdd1) // 2, "hold": self.n_finger,
                       "vinm": self.s_finger, "vinp": self.s_finger + MX_PITCH}
 
     def place_y(self, level, variant):
@@ -454,15 +462,53 @@ def mid_bridge(canvas, plan, column, device):
     canvas.riser(x, lower_y, upper_y, METAL1, METAL2)
 
 
+def mid_cross(canvas, plan, left, right, left_device, right_device):
+    """Mid nets of two neighbouring columns whose starving devices have traded places. The left
+    switch reaches the right starving device over a Metal3 leg, and the right switch reaches the
+    left one over a Metal2 leg below it."""
+    def ends(column, device):
+        switch = column.levels["n"][0]
+        x = max(switch.strips[0].left, device.strips[1].left) + PAD
+        upper_y = switch.strips[0].top - PAD
+        lower_y = device.strips[1].bottom + PAD
+        canvas.box(METAL1, x - PAD - 20, upper_y - PAD, x + PAD + 20, switch.strips[0].top)
+        canvas.via(VIA1, x, upper_y)
+        return x, upper_y, lower_y
+
+    left_x, upper_y, lower_y = ends(left, left_device)
+    right_x, _, _ = ends(right, right_device)
+    drop_x = right_x + MX_PITCH
+    low = plan.s1 + 130
+    high = low + 520
+    head_top = max(plan.lines["vinp"] + VIA_END, (plan.s_finger + plan.lines["vinp"]) // 2 + MIN_LENGTH // 2 + 5)
+    if low - WIRE // 2 - MX_SPACE < head_top or \
+            high + WIRE // 2 + MX_SPACE > plan.lines["hold"] - WIRE // 2 or \
+            drop_x + PAD > right_device.strips[1].right:
+        raise RuntimeError("no room for the crossing mid nets")
+    for x, device in ((left_x, left_device), (drop_x, right_device)):
+        canvas.box(METAL1, x - PAD, device.strips[1].bottom, x + PAD, lower_y + PAD)
+        canvas.via(VIA1, x, lower_y)
+
+    # Left switch to the right starving device
+    canvas.vertical(METAL2, left_x, high, upper_y)
+    canvas.via(VIA2, left_x, high)
+    canvas.horizontal(METAL3, high, left_x, drop_x)
+    canvas.via(VIA2, drop_x, high)
+    canvas.vertical(METAL2, drop_x, lower_y, high)
+
+    # Right switch to the left starving device
+    canvas.box(METAL2, right_x - WIRE // 2, low - WIRE // 2, right_x + WIRE // 2, upper_y + VIA_END)
+    canvas.box(METAL2, left_x - WIRE // 2, low - WIRE // 2, right_x + WIRE // 2, low + WIRE // 2)
+    canvas.box(METAL2, left_x - WIRE // 2, min(lower_y - VIA_END, low + WIRE // 2 - MIN_LENGTH), left_x + WIRE // 2,
+               low + WIRE // 2)
+
+
 def line_head(canvas, plan, net, x, y):
     """A gate head on the upper metal line of its net."""
     line = plan.lines[net]
-    if line == y:
-        canvas.stack(x, y, METAL3)
-    else:
-        canvas.via(VIA1, x, y)
-        canvas.vertical(METAL2, x, y, line)
-        canvas.via(VIA2, x, line)
+    canvas.via(VIA1, x, y)
+    canvas.vertical(METAL2, x, y, line)
+    canvas.stack(x, line, LINE_LAYER.get(net, METAL3), METAL2)
 
 
 # TOPOLOGY
@@ -499,13 +545,20 @@ def tap_devices(first, second, node):
         ([("XMT2p", first, "vdd", second)], [("XMT2n", first, second, "vss")])
 
 
-# Control gates, left to right: (p devices, n devices, input, output)
-CONTROL = [
-    ([("XMHps", "start", "hmid", "hold"), ("XMHpa", "armb", "vdd", "hmid")],
-     [("XMHns", "start", "hold", "vss"), ("XMHna", "armb", "hold", "vss")], "start", "hold"),
+# Starving device under each cell column of a row, by cell index. c2 and c3 trade places, and so
+# do c6 and c7, so a row reads vinm vinp vinp vinm vinm vinp vinp vinm and the two inputs share
+# their centroid in x as well as in y.
+STARVING = (0, 1, 3, 2, 4, 5, 7, 6)
+
+# Control gates left of the ring, left to right: (p devices, n devices, input, output)
+CONTROL_UPPER = [
     ([("XMBpa", "arm", "vdd", "runb"), ("XMBps", "start", "vdd", "runb")],
      [("XMBna", "arm", "runb", "bmid"), ("XMBns", "start", "bmid", "vss")], "arm", "runb"),
     ([("XMRp", "runb", "vdd", "run")], [("XMRn", "runb", "run", "vss")], "runb", "run"),
+    ([("XMHps", "start", "hmid", "hold"), ("XMHpa", "armb", "vdd", "hmid")],
+     [("XMHns", "start", "hold", "vss"), ("XMHna", "armb", "hold", "vss")], "start", "hold"),
+]
+CONTROL_LOWER = [
     ([("inv_1.XP0", "arm", "vdd", "armb")], [("inv_1.XN0", "arm", "armb", "vss")], "arm", "armb"),
     ([("inv_1.XP0", "armb", "vdd", "arm_i")], [("inv_1.XN0", "armb", "arm_i", "vss")], "armb", "arm_i"),
     ([("XMFP", "arm_i", "vdd", "foot")], [("XMF", "arm_i", "foot", "vss")], "arm_i", "foot"),
@@ -522,7 +575,7 @@ def all_devices():
         levels += [("p", d[0]) for d in p] + [("n", d[0]) for d in n]
     for pair in tap_devices("ty", "tap_y", "s3"):
         levels += [("p", d[0]) for d in pair[0]] + [("n", d[0]) for d in pair[1]]
-    for p, n, *_ in CONTROL:
+    for p, n, *_ in CONTROL_UPPER + CONTROL_LOWER:
         levels += [("p", d[0]) for d in p] + [("n", d[0]) for d in n]
     return levels
 
@@ -579,7 +632,7 @@ def draw(output):
     plan = Plan(drawing, all_devices())
     dry = Canvas(drawing, dry=True)
     edges, parts = row_columns(dry, plan, 0)
-    pitch = max([parts["nand"].width] + [column.width for column in parts["cells"]])
+    pitch = max(column.width for column in parts["cells"])
 
     # The lower row is the upper one turned about (mirror_x / 2, 0)
     edges, _ = row_columns(dry, plan, 0, pitch)
@@ -593,6 +646,7 @@ def draw(output):
         mirror[f"s{index}"], mirror[f"s{index + 8}"] = f"s{index + 8}", f"s{index}"
     upper = Canvas(drawing)
     lower = Canvas(drawing, db.Trans(mirror_x, 0) * db.Trans.R180, mirror)
+    gates = []          # (input, gate centre) of every starving device
 
     # Ring extents: the dummy right of c7 and its image left of c15
     dummy_x = span + BAR_LEFT + 2 * POLY_PAD + POLY_SPACE
@@ -621,25 +675,42 @@ def draw(output):
         canvas.pad(mirror_x - hop_x, plan.gap_y)
         canvas.riser(hop_x, plan.gap_y, -plan.gap_y, METAL1, METAL2)
 
-        # Gate heads on the row lines
+        # Gate heads on the row lines, which reach from the left end to their farthest head
+        reach = {}
         for column in columns:
             for net, x, y in column.heads:
                 line_head(canvas, plan, net, x, y)
+                reach[net] = max(reach.get(net, line_left), (canvas.frame * db.Point(x, 0)).x + 190)
+        for net, x in reach.items():
+            y = (canvas.frame * db.Point(0, plan.lines[net])).y
+            upper.box(LINE_LAYER.get(net, METAL3), line_left, y - WIRE // 2, x, y + WIRE // 2)
 
-        # Starving devices, mid bridges and dummies
+        # Starving devices, mid nets and dummies
         starving(canvas, plan, nand.xa, None)
-        for index, column in enumerate(cells):
-            device = starving(canvas, plan, column.xa, cell_nets(index)[2])
-            mid_bridge(canvas, plan, column, device)
+        devices = []
+        for column, index in zip(cells, STARVING):
+            vin = cell_nets(index)[2]
+            devices.append(starving(canvas, plan, column.xa, vin))
+            gates.append((canvas.names.get(vin, vin), canvas.frame * devices[-1].finger.center()))
+        index = 0
+        while index < len(cells):
+            if STARVING[index] == index:
+                mid_bridge(canvas, plan, cells[index], devices[index])
+                index += 1
+            elif STARVING[index:index + 2] == (index + 1, index):
+                mid_cross(canvas, plan, cells[index], cells[index + 1], devices[index], devices[index + 1])
+                index += 2
+            else:
+                raise RuntimeError("starving devices may only trade places with a neighbour")
         starving(canvas, plan, dummy_x, None)
 
         # Foot strap, shared with the other row
         canvas.box(METAL1, 0, -FOOT_HALF, mirror_x, FOOT_HALF)
 
         # Row lines
-        for net in ("run", "arm_i", "hold", "vinp", "vinm"):
+        for net in ("vinp", "vinm"):
             y = plan.lines[net]
-            canvas.box(METAL3, line_left, y - WIRE // 2, line_right, y + WIRE // 2)
+            canvas.box(LINE_LAYER.get(net, METAL3), line_left, y - WIRE // 2, line_right, y + WIRE // 2)
         # vinp joins its image at the right end (and vinm at the left)
         x = line_right - 200
         canvas.riser(x, plan.lines["vinp"], -plan.lines["vinm"], METAL3, METAL4)
@@ -649,61 +720,90 @@ def draw(output):
                 canvas.label(METAL3, net, line_left, y - WIRE // 2, line_left + 400, y + WIRE // 2)
 
     # CONTROL
-    # Gates left of the ring in the upper row's levels; their nets run on Metal3 tracks in the
-    # lower row's levels, where nothing else is drawn.
-    control_right = line_left - 300 - 3 * MX_PITCH - 600
-    widths = []
-    for p, n, input_net, gate_output in CONTROL:
-        widths.append(Column(dry, plan, 0, p, n, input_net, gate_output).width)
-    x = control_right - sum(widths)
-    control_left = x
-    gates = []
-    for (p, n, input_net, gate_output), width in zip(CONTROL, widths):
-        gates.append(Column(upper, plan, x, p, n, input_net, gate_output))
-        x += width
-    for column, following in zip(gates, gates[1:]):
-        if following.input == column.output:
-            column.jog(following.bar[0])
-    terminals = {}
-    for column in gates:
-        terminals.setdefault(column.input, []).append(column.bar)
-        for net, hx, hy in column.heads:
-            terminals.setdefault(net, []).append((hx, hy))
-        if column.output in ("run", "hold", "foot"):
-            terminals.setdefault(column.output, []).append(column.terminal())
-    terminals["arm_i"] = [gates[-1].bar]
-    del terminals["runb"]
-    tracks = {"run": -plan.lines["run"], "arm_i": -plan.lines["arm_i"], "hold": -plan.lines["hold"],
-              "arm": -plan.lines["vinm"], "start": -plan.lines["vinp"], "armb": -plan.gap_y, "foot": 0}
+    # The gates stand left of the ring, those of run and hold in the upper row's levels and those
+    # of arm_i and the foot in the lower row's. Each output enters its own row's line at the left
+    # end, next to the Metal4 riser that joins the other row's line, so every driver sits at the
+    # middle of its net. The inputs cross on Metal3 tracks between the rows.
+    flipped = Canvas(drawing, db.Trans.M0)
+    risers = {net: line_left - 600 - step * RISER_PITCH for step, net in enumerate(("hold", "run", "arm_i"))}
+    control_right = min(risers.values()) - 600
+    rows = []
+    for canvas, row in ((upper, CONTROL_UPPER), (flipped, CONTROL_LOWER)):
+        widths = [Column(dry, plan, 0, p, n, input_net, gate_output).width
+                  for p, n, input_net, gate_output in row]
+        x = control_right - sum(widths) if canvas is upper else rows[0][1][0].x
+        columns = []
+        for (p, n, input_net, gate_output), width in zip(row, widths):
+            columns.append(Column(canvas, plan, x, p, n, input_net, gate_output))
+            x += width
+        for column, following in zip(columns, columns[1:]):
+            if following.input == column.output:
+                column.jog(following.bar[0])
+        rows.append((canvas, columns))
+    control_left = min(columns[0].x for canvas, columns in rows)
+
+    def outward(canvas, x, y):
+        point = canvas.frame * db.Point(x, y)
+        return point.x, point.y
+
+    tracks = {"arm": 420, "armb": 1050, "start": 1680}
+    terminals = {}          # net: [(x, y, target y)] in block coordinates
+    for canvas, columns in rows:
+        for column in columns:
+            if column.input in tracks:
+                terminals.setdefault(column.input, []).append(outward(canvas, *column.bar) + (tracks[column.input],))
+            for net, hx, hy in column.heads:
+                terminals.setdefault(net, []).append(outward(canvas, hx, hy) + (tracks[net],))
+            if column.output in ("run", "hold"):
+                terminals[column.output] = [outward(canvas, *column.terminal()) + (plan.lines[column.output],)]
+            if column.output == "foot":
+                terminals["foot"] = [outward(canvas, *column.terminal()) + (0,)]
+                terminals["arm_i"] = [outward(canvas, *column.bar) + (-plan.lines["arm_i"],)]
     verticals = []
     for net, points in terminals.items():
-        y = tracks[net]
-        for px, py in points:
-            for other, ox in verticals:
-                if other != net and abs(ox - px) < WIRE + MX_SPACE:
+        for px, py, y in points:
+            low, high = sorted((py, y))
+            for other, ox, other_low, other_high in verticals:
+                if 0 < abs(ox - px) < WIRE + MX_SPACE and \
+                        low - VIA_END < other_high + VIA_END + MX_SPACE and other_low - VIA_END < high + VIA_END + MX_SPACE:
                     raise RuntimeError(f"control nets {net} and {other} collide on Metal2")
-            verticals.append((net, px))
+            verticals.append((net, px, low, high))
             upper.via(VIA1, px, py)
             upper.vertical(METAL2, px, py, y)
             if net == "foot":
                 upper.via(VIA1, px, y)
                 upper.pad(px, y)
                 upper.box(METAL1, px, -FOOT_HALF, 0, FOOT_HALF)
-            else:
+            elif net in tracks or net == "hold":
                 upper.via(VIA2, px, y)
-        if net != "foot":
-            xs = [px for px, py in points]
-            end = line_left if net in ("run", "arm_i", "hold") else max(xs)
-            upper.horizontal(METAL3, y, min(xs), end)
+            else:
+                upper.stack(px, y, LINE_LAYER.get(net, METAL3), METAL2)
+        if net in tracks:
+            xs = [px for px, py, y in points]
+            upper.horizontal(METAL3, tracks[net], min(xs), max(xs))
+        elif net != "foot":
+            # Metal3 as far as the riser, which is the only Metal4 that the other risers cross
+            px, py, y = points[0]
+            layer = METAL3 if net == "hold" else LINE_LAYER.get(net, METAL3)
+            reach = risers[net] if net == "hold" else line_left
+            upper.horizontal(layer, y, px, reach)
     for net in ("arm", "start"):
-        x = min(px for px, py in terminals[net])
+        x = min(px for px, py, y in terminals[net])
         upper.label(METAL3, net, x - VIA_END, tracks[net] - WIRE // 2, x + VIA_END, tracks[net] + WIRE // 2)
-    # Control lines of both rows meet left of the ring
-    for step, net in enumerate(("run", "arm_i", "hold")):
-        x = line_left - 300 - step * MX_PITCH
+
+    # Row lines meet at the risers
+    for net, x in risers.items():
         y = plan.lines[net]
-        upper.box(METAL3, x - VIA_END, y - WIRE // 2, line_left, y + WIRE // 2)
-        upper.riser(x, y, -y, METAL3, METAL4)
+        layer = LINE_LAYER.get(net, METAL3)
+        for line_y in (y, -y):
+            upper.box(layer, x - VIA_END, line_y - WIRE // 2, line_left, line_y + WIRE // 2)
+        if layer == METAL3:
+            upper.riser(x, y, -y, METAL3, METAL4)
+        else:
+            upper.vertical(layer, x, y, -y)
+    x = risers["hold"]
+    y = plan.lines["hold"]
+    upper.via(VIA3, x, y)
 
     # RAILS, TIES AND WELLS
     x_low = control_left - 800
@@ -731,10 +831,24 @@ def draw(output):
     upper.label(METAL1, "vss", x_low, plan.vss0, x_low + 400, plan.vss1)
 
     drawing.layout.write(output)
-    return drawing
+    return drawing, gates
+
+
+def centroids(gates):
+    """Centroid of each input's starving gates in um."""
+    sums = {}
+    for net, point in gates:
+        x, y, count = sums.get(net, (0, 0, 0))
+        sums[net] = (x + point.x, y + point.y, count + 1)
+    return {net: (x / count / 1000, y / count / 1000) for net, (x, y, count) in sums.items()}
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: epc_ring.py OUTPUT.gds")
-    draw(sys.argv[1])
+    drawing, gates = draw(sys.argv[1])
+    found = centroids(gates)
+    for net in ("vinp", "vinm"):
+        print(f"{net} starving centroid: x {found[net][0]:.4f} um, y {found[net][1]:.4f} um")
+    if found["vinp"] != found["vinm"]:
+        sys.exit("the starving centroids of vinp and vinm differ")
