@@ -56,7 +56,7 @@ METALS = (METAL1, METAL2, METAL3, METAL4, METAL5)
 # The control lines take one layer each (run Metal3, hold Metal4, arm_i Metal5), so that no line
 # of another control net runs beside them on their own layer.
 LINE_LAYER = {"hold": METAL4, "arm_i": METAL5}
-RISER_PITCH = 1000
+CONTROL_GAP = 400       # control gates to the ring's line ends
 
 # RULES (nm)
 M1_SPACE = 180
@@ -721,12 +721,11 @@ def draw(output):
 
     # CONTROL
     # The gates stand left of the ring, those of run and hold in the upper row's levels and those
-    # of arm_i and the foot in the lower row's. Each output enters its own row's line at the left
-    # end, next to the Metal4 riser that joins the other row's line, so every driver sits at the
-    # middle of its net. The inputs cross on Metal3 tracks between the rows.
+    # of arm_i and the foot in the lower row's. A riser from each output joins the lines of both
+    # rows, so every driver sits at the fold of its net with half of the wire on either side. The
+    # inputs cross on Metal3 tracks between the rows.
     flipped = Canvas(drawing, db.Trans.M0)
-    risers = {net: line_left - 600 - step * RISER_PITCH for step, net in enumerate(("hold", "run", "arm_i"))}
-    control_right = min(risers.values()) - 600
+    control_right = line_left - CONTROL_GAP
     rows = []
     for canvas, row in ((upper, CONTROL_UPPER), (flipped, CONTROL_LOWER)):
         widths = [Column(dry, plan, 0, p, n, input_net, gate_output).width
@@ -759,6 +758,8 @@ def draw(output):
             if column.output == "foot":
                 terminals["foot"] = [outward(canvas, *column.terminal()) + (0,)]
                 terminals["arm_i"] = [outward(canvas, *column.bar) + (-plan.lines["arm_i"],)]
+    if terminals["run"][0][0] + WIRE + MX_SPACE > terminals["hold"][0][0]:
+        raise RuntimeError("the run riser must stand left of the hold lines")
     verticals = []
     for net, points in terminals.items():
         for px, py, y in points:
@@ -774,7 +775,7 @@ def draw(output):
                 upper.via(VIA1, px, y)
                 upper.pad(px, y)
                 upper.box(METAL1, px, -FOOT_HALF, 0, FOOT_HALF)
-            elif net in tracks or net == "hold":
+            elif net in tracks:
                 upper.via(VIA2, px, y)
             else:
                 upper.stack(px, y, LINE_LAYER.get(net, METAL3), METAL2)
@@ -782,28 +783,18 @@ def draw(output):
             xs = [px for px, py, y in points]
             upper.horizontal(METAL3, tracks[net], min(xs), max(xs))
         elif net != "foot":
-            # Metal3 as far as the riser, which is the only Metal4 that the other risers cross
+            # The run riser is Metal4 above the Metal3 tracks, so it must stay left of the hold lines
             px, py, y = points[0]
-            layer = METAL3 if net == "hold" else LINE_LAYER.get(net, METAL3)
-            reach = risers[net] if net == "hold" else line_left
-            upper.horizontal(layer, y, px, reach)
+            layer = LINE_LAYER.get(net, METAL3)
+            for line_y in (y, -y):
+                upper.box(layer, px - VIA_END, line_y - WIRE // 2, line_left, line_y + WIRE // 2)
+            if layer == METAL3:
+                upper.riser(px, y, -y, METAL3, METAL4)
+            else:
+                upper.vertical(layer, px, y, -y)
     for net in ("arm", "start"):
         x = min(px for px, py, y in terminals[net])
         upper.label(METAL3, net, x - VIA_END, tracks[net] - WIRE // 2, x + VIA_END, tracks[net] + WIRE // 2)
-
-    # Row lines meet at the risers
-    for net, x in risers.items():
-        y = plan.lines[net]
-        layer = LINE_LAYER.get(net, METAL3)
-        for line_y in (y, -y):
-            upper.box(layer, x - VIA_END, line_y - WIRE // 2, line_left, line_y + WIRE // 2)
-        if layer == METAL3:
-            upper.riser(x, y, -y, METAL3, METAL4)
-        else:
-            upper.vertical(layer, x, y, -y)
-    x = risers["hold"]
-    y = plan.lines["hold"]
-    upper.via(VIA3, x, y)
 
     # RAILS, TIES AND WELLS
     x_low = control_left - 800
