@@ -239,8 +239,7 @@ class Plan:
         self.gap_y = self.n1 + GAP // 2
         self.nwell0 = self.n1 + 310
         self.nwell1 = self.vdd1 + 240
-        # Metal3 lines over the rows. arm_i runs over the vdd rail, clear of run, because the two
-        # lines side by side at minimum space doubled the wiring of both.
+        # Lines over the rows, on the layers of LINE_LAYER; arm_i over the vdd rail, away from run
         self.lines = {"run": self.p_finger, "arm_i": (self.vdd0 + self.vdd1) // 2, "hold": self.n_finger,
                       "vinm": self.s_finger, "vinp": self.s_finger + MX_PITCH}
 
@@ -478,6 +477,8 @@ def mid_cross(canvas, plan, left, right, left_device, right_device):
     left_x, upper_y, lower_y = ends(left, left_device)
     right_x, _, _ = ends(right, right_device)
     drop_x = right_x + MX_PITCH
+
+    # Legs between the vinp gate heads and the hold line, far enough apart for their vias
     low = plan.s1 + 130
     high = low + 520
     head_top = max(plan.lines["vinp"] + VIA_END, (plan.s_finger + plan.lines["vinp"]) // 2 + MIN_LENGTH // 2 + 5)
@@ -710,7 +711,7 @@ def draw(output):
         # Row lines
         for net in ("vinp", "vinm"):
             y = plan.lines[net]
-            canvas.box(LINE_LAYER.get(net, METAL3), line_left, y - WIRE // 2, line_right, y + WIRE // 2)
+            canvas.box(METAL3, line_left, y - WIRE // 2, line_right, y + WIRE // 2)
         # vinp joins its image at the right end (and vinm at the left)
         x = line_right - 200
         canvas.riser(x, plan.lines["vinp"], -plan.lines["vinm"], METAL3, METAL4)
@@ -758,6 +759,7 @@ def draw(output):
             if column.output == "foot":
                 terminals["foot"] = [outward(canvas, *column.terminal()) + (0,)]
                 terminals["arm_i"] = [outward(canvas, *column.bar) + (-plan.lines["arm_i"],)]
+    # The run riser is Metal4, so it must stay clear of the hold lines' left ends
     if terminals["run"][0][0] + WIRE + MX_SPACE > terminals["hold"][0][0]:
         raise RuntimeError("the run riser must stand left of the hold lines")
     verticals = []
@@ -765,8 +767,8 @@ def draw(output):
         for px, py, y in points:
             low, high = sorted((py, y))
             for other, ox, other_low, other_high in verticals:
-                if 0 < abs(ox - px) < WIRE + MX_SPACE and \
-                        low - VIA_END < other_high + VIA_END + MX_SPACE and other_low - VIA_END < high + VIA_END + MX_SPACE:
+                margin = 2 * VIA_END + MX_SPACE
+                if 0 < abs(ox - px) < WIRE + MX_SPACE and low < other_high + margin and other_low < high + margin:
                     raise RuntimeError(f"control nets {net} and {other} collide on Metal2")
             verticals.append((net, px, low, high))
             upper.via(VIA1, px, py)
@@ -783,7 +785,6 @@ def draw(output):
             xs = [px for px, py, y in points]
             upper.horizontal(METAL3, tracks[net], min(xs), max(xs))
         elif net != "foot":
-            # The run riser is Metal4 above the Metal3 tracks, so it must stay left of the hold lines
             px, py, y = points[0]
             layer = LINE_LAYER.get(net, METAL3)
             for line_y in (y, -y):
