@@ -538,3 +538,112 @@ answered here; R52 to R54 concern the comparator and stay with its resizing.
        points that moved the model to 7, 8 and 6 equal codes of 8 at tt, slow_cold and
        fast_hot (the note on the model gain).
      - model_agreement and the count model_equal_codes at three corners on the new ramp
+
+Review of the comparator margin
+-------------------------------
+
+R52 to R54 of the margin review concern the comparator and are answered by the lower comparator
+common mode, the compact ring layout and the energy split by net (the ring note, sections on the
+margin levers and on where the energy goes; the note on the ring layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R52
+     - While armed with start low the NANDs set the reset pattern alone, so reset devices placed
+       only where the pattern needs them would leave c0, c2 ... c14 low after a lap-limited
+       comparison, with their pull-downs ending at the foot. At the foot's vdd in track their
+       starving gates would then conduct from the top plate over the upper input range, about
+       0.5 LSB of charge that depends on the previous bit.
+     - sampled charge the model cannot carry
+     - Every inverter output keeps a device that holds it high while disarmed (run-gated
+       pull-ups on the odd nodes and y1, y2, arm_i-gated pull-ups on the even nodes), all at
+       the kit minimum.
+     - the sampling bench's charge figure with the ring entering track after a lap-limited
+       race and after a collapse of each sign (the note on the ring state at track)
+   * - R53
+     - A 3.2 mV split by more or wider starving devices at the same current density needs about
+       2.2 times the gate area on each top plate, beyond 3% of C_total, and moves C_track; a
+       0.3% span shortfall moves the code centre of 1021 to 1023.
+     - risks span and range_ends
+     - The offset comes from the starving devices' gm/I at a lower gate voltage instead of from
+       area: 1.8/0.64 um at 0.65 V (W·L 1.15 um2, 20% more gate area than 1.1/0.87 um) splits
+       3.28 mV at slow_cold against 4.50 mV. botc was resized at the corner where
+       C_track/C_arr is largest (23 units, was 22), and span, range ends and the charge figure
+       were rerun at three corners and at the passives crossings.
+     - span and range_ends at three corners; the array section of the crossings record
+   * - R54
+     - run, arm_i and hold carry about 0.07 pJ of the 0.2 pJ that extraction added to a
+       comparison's fixed energy, so removing them whole lifts the crossing only to about 10.5.
+     - energy_ratio_crossing stays below 10
+     - The split by net showed that most of the extraction's extra fixed energy is spent after
+       start falls, while run and hold swing slowly and the edges in flight run on. The compact
+       floorplan puts run, hold and arm_i on their own layers with their drivers at the fold of
+       each net (run 31.4 to 10.5 fF, hold 13.5 to 7.6 fF, arm_i 31.0 to 9.6 fF), which cut F
+       at tt from 492 to 362 fJ on the old sizes.
+     - energy_ratio_crossing; the ring note's energy split
+
+Review of the lower comparator common mode
+------------------------------------------
+
+The comparator common mode was lowered from 0.75 V to about 0.65 V: bot5 and bot7 (the ground
+halves of bits 2 and 3, 48 units a side) hold vref while tracking and fall to vss with the lift,
+so the net lift is 80 of 512 units, and the starving devices became 1.8/0.64 um. One fresh
+reviewer read the specification and the changed plan alone and worked these cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R56
+     - The plan's crossing figure is a schematic one (10.84). Scaled by today's extraction loss
+       (8.96 against 9.90) it gives about 9.8 on the extracted ring.
+     - energy_ratio_crossing stays below 10
+     - The row is judged on the extracted ring only. With the compact floorplan the extracted
+       ring reads 10.27 at ff, 85 C, 1.08 V (the ring note, margin levers).
+     - energy_ratio_crossing
+   * - R57
+     - At track_late vref delivers 88 unit-volts a side where it delivered 64, and bot5 and
+       bot7 are recharged to vref in every track phase, about a sixth more reference charge a
+       conversion.
+     - risks the power row
+     - None needed if the power row holds; the power bench integrates the vref current.
+     - power at tt (adc_power)
+   * - R58
+     - The drop path from track_late was one gate (nor2b) driving 32 or 16 units, the lift path
+       two (or2) driving 128. A drop that finishes first takes a plate sampled at 0 V to about
+       -94 mV, which forward-biases the sampling switch's junction while it holds.
+     - sampled charge lost at the range end
+     - The drop is an and2 of ctl and an inverted track_late, one stage more than the lift, so
+       the lift always leads. The switch bench models the 128-unit lift and the 48-unit drop as
+       separate capacitors with their own drivers, the drop a gate delay later.
+     - device_voltage and droop (switch bench); range_ends at three corners
+   * - R59
+     - TRACK_PLATES in sar_ctrl and in the model still lists bot5 and bot7 at vss in track,
+       while the core holds them at vref. The differential is unaffected, but an absolute
+       plate voltage read from the model is 0.094 V too high, and the side-to-side mismatch of
+       the 48-unit groups is not a separate term.
+     - bookkeeping
+     - Not mended. The logic's track state is unchanged and the core makes the drop, so the
+       model carries it inside held_offset, which the sampling run inside adc_ramp measures
+       with the drop made. No check reads an absolute plate voltage from the model.
+     - model_agreement at three corners
+
+Cases the reviewer could not decide from the two documents, each with the bench that decides it:
+the range ends at slow_cold, where the cells on a plate near 0.15 V are far below threshold
+(adc_ramp's code centres of 2 and 1021 and the energy bench's +-0.88 V comparisons); the extracted
+lap at slow_cold against the window (comparator_energy); noise and the offset at tt and fast_hot
+(noise and offset_sigma rows); the sampled gate charge of the larger starving devices
+(charge_nonlinearity); kickback through the larger overlap (the converter benches drive the
+gates through the arrays, not through sources).
