@@ -40,6 +40,13 @@ Vplate_n4 plate_n4_source 0 pwl(0 0 296.25n 0 296.35n {vdd} 356.25n {vdd} 356.35
 Vplate_n5 plate_n5_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85n {vdd} 783.75n {vdd} 783.85n 0 843.75n 0 843.85n {vdd})
 Vplate_n6 plate_n6_source 0 pwl(0 0 296.25n 0 296.35n {vdd} 356.25n {vdd} 356.35n 0 621.25n 0 621.35n {vdd} 681.25n {vdd} 681.35n 0 946.25n 0 946.35n {vdd} 1006.25n {vdd} 1006.35n 0)
 Vplate_n7 plate_n7_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85n {vdd} 783.75n {vdd} 783.85n 0 843.75n 0 843.85n {vdd})
+* Start is high from 40 to 75 ns after the sampling edges of frames 0 to 5, once the bits are on
+* and clear of both readings, so every frame tracks after a race of the ring that ended 25 ns
+* before arm fell. Frame 0 holds 0 V without bits, so its edges still race when start falls, as at
+* the lap limit. Frames 1 to 5 collapse on the side of their residues (+19, -19, -6, +6 and -32 LSB).
+* Frame 1 thus tracks after the lap limit, frames 2 and 5 after a collapse with top_p ahead, and
+* frames 3, 4 and the step frame after one with top_n ahead. The step frame does not race.
+Vstart start_source 0 pwl(0 0 142.5n 0 142.6n {vdd} 177.5n {vdd} 177.6n 0 305n 0 305.1n {vdd} 340n {vdd} 340.1n 0 467.5n 0 467.6n {vdd} 502.5n {vdd} 502.6n 0 630n 0 630.1n {vdd} 665n {vdd} 665.1n 0 792.5n 0 792.6n {vdd} 827.5n {vdd} 827.6n 0 955n 0 955.1n {vdd} 990n {vdd} 990.1n 0)
 Vhigh high_source 0 {vdd}
 Vlow low_source 0 0
 
@@ -49,7 +56,7 @@ Vlow low_source 0 0
 * (control high), ref halves at vref.
 Rdrive_track track_source track {frame_resistance}
 Rdrive_arm arm_source arm {frame_resistance}
-Rdrive_start low_source start {frame_resistance}
+Rdrive_start start_source start {frame_resistance}
 Rdrive_p0 plate_p0_source ctl_p0 {frame_resistance}
 Rdrive_p1 plate_p1_source ctl_p1 {frame_resistance}
 Rdrive_p2 plate_p2_source ctl_p2 {frame_resistance}
@@ -102,7 +109,7 @@ Clap_load lap 0 {frame_input_capacitance}
 .control
 set num_threads=1
 option method=gear reltol=1e-4 vntol=1e-7
-save v(xcore.top_p) v(xcore.top_n) v(vinp_source) v(vinn_source) v(xcore.track_late) v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) v(xcore.xcompensation_p.xswitch.gate) v(xcore.xcompensation_p.enable) v(xcore.xcompensation_n.xswitch.gate) v(xcore.xcompensation_n.enable) v(vdd) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7)
+save v(xcore.top_p) v(xcore.top_n) v(vinp_source) v(vinn_source) v(xcore.track_late) v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) v(xcore.xcompensation_p.xswitch.gate) v(xcore.xcompensation_p.enable) v(xcore.xcompensation_n.xswitch.gate) v(xcore.xcompensation_n.enable) v(vdd) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7) v(xcore.tap_x) v(xcore.tap_y) v(phase) v(lap)
 tran 50p 1178n
 
 * HELD LEVELS
@@ -136,6 +143,33 @@ while frame < 6
   meas tran line_n7 find v(ctl_n7) at=$&balance_time
   echo "hold $&frame $&sampled_input $&held_level" >> sampling.txt
   echo "balance $&frame $&balance_level $&line_p0 $&line_p1 $&line_p2 $&line_p3 $&line_p4 $&line_p5 $&line_p6 $&line_p7 $&line_n0 $&line_n1 $&line_n2 $&line_n3 $&line_n4 $&line_n5 $&line_n6 $&line_n7" >> sampling.txt
+  let frame = frame + 1
+end
+
+* RACES
+* Both taps toggle once a lap while the edges race, and a collapse leaves one of them low, so
+* their lowest and highest levels over the last 5 ns before start falls give the end state.
+* The laps are the lap output's rising edges while start is high, counted on the raw points.
+let lap_high = v(lap) gt mean(v(vdd))/2
+let points = length(lap_high)
+let lap_rise = lap_high[1,points-1] gt lap_high[0,points-2]
+let frame = 0
+while frame < 6
+  let race_start = 142.55e-9 + 162.5e-9*frame
+  let race_end = race_start + 35e-9
+  let window_start = race_end - 5e-9
+  let window_end = race_end - 0.2e-9
+  let settled_time = race_end + 10e-9
+  meas tran tap_x_low min v(xcore.tap_x) from=$&window_start to=$&window_end
+  meas tran tap_x_high max v(xcore.tap_x) from=$&window_start to=$&window_end
+  meas tran tap_y_low min v(xcore.tap_y) from=$&window_start to=$&window_end
+  meas tran tap_y_high max v(xcore.tap_y) from=$&window_start to=$&window_end
+  meas tran phase_level find v(phase) at=$&settled_time
+  let first = mean(time lt race_start)*points
+  let last = mean(time lt race_end)*points
+  let race_rises = lap_rise[first,last-1]
+  let laps = mean(race_rises)*length(race_rises)
+  echo "race $&frame $&tap_x_low $&tap_x_high $&tap_y_low $&tap_y_high $&laps $&phase_level" >> sampling.txt
   let frame = frame + 1
 end
 

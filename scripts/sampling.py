@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Span and sampled-charge nonlinearity from the held top-plate levels of benches/sampling.sp."""
+"""Span, sampled-charge nonlinearity and the ring's state at each track, from the record of benches/sampling.sp."""
 
 import os
 import sys
@@ -15,11 +15,16 @@ LEADING_BITS = 4
 LINES = 16  # ctl_p0..7, then ctl_n0..7
 LINE_MARGIN = 0.2  # a line level within this fraction of the supply from either rail
 BALANCE_LSB = 33  # residue left by four bits, plus one LSB
+RACE_FIELDS = 6  # tap_x low and high, tap_y low and high, laps, phase
+DECIDED_LSB = 2  # a collapse against a near-balance level beyond this is a wrong decision
+LAP_LIMIT = "lap limit"
+TOP_P_AHEAD = "collapse, top_p ahead"
+TOP_N_AHEAD = "collapse, top_n ahead"
 
 
-def read_record(text):
-    """Inputs, held levels, near-balance levels, line levels and the MSB step from the bench's file."""
-    holds, balances, steps = {}, {}, []
+def parse_record(text):
+    """Held, near-balance, step and race lines of the bench's file, each checked for its length."""
+    holds, balances, steps, races = {}, {}, [], {}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -34,8 +39,16 @@ def read_record(text):
             balances[values[0]] = values[1:]
         elif fields[0] == "step" and len(values) == 3:
             steps.append(values)
+        elif fields[0] == "race" and len(values) == 1 + RACE_FIELDS and values[0] not in races:
+            races[values[0]] = values[1:]
         else:
             raise ValueError(f"line {number}: unexpected {line!r}")
+    return holds, balances, steps, races
+
+
+def read_record(text):
+    """Inputs, held levels, near-balance levels, line levels and the MSB step from the bench's file."""
+    holds, balances, steps, _ = parse_record(text)
     if len(holds) < MIN_HOLDS:
         raise ValueError(f"{len(holds)} held levels, at least {MIN_HOLDS} needed")
     if sorted(holds) != sorted(balances):
@@ -53,6 +66,53 @@ def read_record(text):
     if np.ptp(inputs) < 0.5 * NOMINAL_SPAN_V:
         raise ValueError("inputs cover less than half the span")
     return inputs, held, balance, lines, tuple(steps[0])
+
+
+def end_state(taps, supply):
+    """End state of one race from the taps' lowest and highest levels just before start falls."""
+    x_low, x_high, y_low, y_high = taps
+    high, low = (1 - LINE_MARGIN) * supply, LINE_MARGIN * supply
+    if x_low < low and x_high > high and y_low < low and y_high > high:
+        return LAP_LIMIT
+    if x_low > high and y_high < low:
+        return TOP_P_AHEAD
+    if x_high < low and y_low > high:
+        return TOP_N_AHEAD
+    raise ValueError(f"taps at {x_low:.3g}..{x_high:.3g} and {y_low:.3g}..{y_high:.3g} V fit no end state")
+
+
+def track_entries(text):
+    """End state, laps and phase of the race before each frame's track, by the frame that follows.
+
+    The races before the frames with a held level must hold all three end states, and a collapse
+    must take the side of the near-balance level of its own frame.
+    """
+    holds, balances, _, races = parse_record(text)
+    if not races:
+        raise ValueError("no race in the record")
+    values = np.array(list(races.values()))
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a race holds a value that is not finite")
+    supply = np.max(values[:, [1, 3]])
+    if supply <= 0:
+        raise ValueError("no tap is high")
+
+    entries = {}
+    for frame, race in sorted(races.items()):
+        state = end_state(race[:4], supply)
+        if frame in balances and abs(balances[frame][0]) > DECIDED_LSB * INPUT_LSB_V:
+            ahead = TOP_P_AHEAD if balances[frame][0] > 0 else TOP_N_AHEAD
+            if state not in (LAP_LIMIT, ahead):
+                raise ValueError(f"frame {frame:g}: {state} against a near-balance level of {balances[frame][0]:.4g} V")
+        entries[frame + 1] = (state, int(round(race[4])), race[5] > supply / 2)
+
+    missing = [frame for frame in holds if frame not in entries]
+    if missing:
+        raise ValueError(f"no race before the track of frames {missing}")
+    unreached = {LAP_LIMIT, TOP_P_AHEAD, TOP_N_AHEAD} - {entries[frame][0] for frame in holds}
+    if unreached:
+        raise ValueError(f"no frame with a held level tracks after {' or '.join(sorted(unreached))}")
+    return entries
 
 
 def leading_bits(lines):
@@ -149,8 +209,11 @@ def main():
         record = Path(sys.argv[1])
     else:
         record = Path(os.environ["SIGNOFF_DIR"]) / "sampling.txt"
-    for name, value in figures(*read_record(record.read_text())).items():
+    text = record.read_text()
+    for name, value in figures(*read_record(text)).items():
         print(f"{name} = {value:.4f}")
+    for frame, (state, laps, phase) in track_entries(text).items():
+        print(f"frame {frame:g} tracks after {state}, {laps} laps, phase {'high' if phase else 'low'}")
 
 
 if __name__ == "__main__":

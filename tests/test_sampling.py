@@ -29,11 +29,27 @@ LINE_LEVELS = np.array([plate_lines(code) for code in CODES])
 DAC_VOLTS = np.array([sum((1 if bit == "1" else -1) * 0.5 ** (k + 1) for k, bit in enumerate(code)) for code in CODES])
 
 
-def record(held, balance, step, inputs=INPUTS, lines=LINE_LEVELS):
+RACING = (0.0, SUPPLY, 0.0, SUPPLY)
+P_AHEAD = (SUPPLY, SUPPLY, 0.0, 0.0)
+N_AHEAD = (0.0, 0.0, SUPPLY, SUPPLY)
+# frame 0 races at zero residue, frames 1 to 5 collapse on the side of their residues
+RACES = [(RACING, 24), (P_AHEAD, 3), (N_AHEAD, 3), (N_AHEAD, 6), (P_AHEAD, 6), (N_AHEAD, 2)]
+
+
+def race_lines(races):
+    text = []
+    for frame, (taps, laps) in enumerate(races):
+        phase = SUPPLY if taps == P_AHEAD else 0.0
+        text.append(f"race {frame} " + " ".join(f"{tap:.6g}" for tap in taps) + f" {laps} {phase:.6g}")
+    return text
+
+
+def record(held, balance, step, inputs=INPUTS, lines=LINE_LEVELS, races=RACES):
     text = []
     for frame, (value, level, near, levels) in enumerate(zip(inputs, held, balance, lines), 1):
         text.append(f"hold {frame} {value:.9g} {level:.9g}")
         text.append(f"balance {frame} {near:.9g} " + " ".join(f"{line:.6g}" for line in levels))
+    text += race_lines(races)
     text.append("step " + " ".join(f"{value:.9g}" for value in step))
     return "\n".join(text) + "\n"
 
@@ -165,6 +181,66 @@ def test_record_round_trip():
     assert read_step == pytest.approx(step)
 
 
+def test_end_states_are_read_from_the_taps():
+    assert sampling.end_state(RACING, SUPPLY) == sampling.LAP_LIMIT
+    assert sampling.end_state(P_AHEAD, SUPPLY) == sampling.TOP_P_AHEAD
+    assert sampling.end_state(N_AHEAD, SUPPLY) == sampling.TOP_N_AHEAD
+    assert sampling.end_state((0.05, 1.15, 0.1, 1.18), SUPPLY) == sampling.LAP_LIMIT
+
+
+@pytest.mark.parametrize("taps", [
+    (SUPPLY, SUPPLY, SUPPLY, SUPPLY),  # reset pattern, the ring never raced
+    (0.0, SUPPLY, 0.0, 0.0),  # collapse inside the window
+    (0.0, 0.0, 0.0, 0.0),
+    (0.0, SUPPLY, 0.0, 0.5 * SUPPLY),
+])
+def test_taps_that_fit_no_end_state_fail(taps):
+    with pytest.raises(ValueError):
+        sampling.end_state(taps, SUPPLY)
+
+
+def linear_record(races=RACES):
+    held, balance, _, step = linear_case(0.9, 1.0)
+    return record(held, balance, step, races=races)
+
+
+def test_each_frame_tracks_after_the_race_before_it():
+    entries = sampling.track_entries(linear_record())
+    assert sorted(entries) == [1, 2, 3, 4, 5, 6]
+    assert [entries[frame][0] for frame in range(1, 7)] == [
+        sampling.LAP_LIMIT, sampling.TOP_P_AHEAD, sampling.TOP_N_AHEAD,
+        sampling.TOP_N_AHEAD, sampling.TOP_P_AHEAD, sampling.TOP_N_AHEAD]
+    assert entries[1][1] == 24 and entries[6][1] == 2
+    assert entries[2][2] and not entries[3][2]
+
+
+def test_record_with_races_reads_as_without():
+    held, balance, lines, step = linear_case(0.9, 1.0)
+    with_races = sampling.read_record(record(held, balance, step))
+    without = sampling.read_record(record(held, balance, step, races=[]))
+    for first, second in zip(with_races, without):
+        assert np.allclose(first, second)
+
+
+@pytest.mark.parametrize("races", [
+    [],
+    RACES[1:],  # frame 1 has no race before its track
+    [(P_AHEAD, 3)] + RACES[1:],  # no lap limit before a held frame
+    [RACES[0], (P_AHEAD, 3), (P_AHEAD, 3)] + RACES[3:5] + [(N_AHEAD, 2)],  # frame 2 against its residue
+    RACES[:3] + [(N_AHEAD, 6), (N_AHEAD, 6), (N_AHEAD, 2)],  # frame 4 against its residue
+    RACES[:5] + [(RACING[:3] + (float("nan"),), 2)],
+])
+def test_races_that_do_not_show_every_end_state_fail(races):
+    with pytest.raises(ValueError):
+        sampling.track_entries(linear_record(races))
+
+
+def test_lap_limit_only_before_the_step_frame_is_not_enough():
+    races = [(P_AHEAD, 3), (P_AHEAD, 3), (N_AHEAD, 3), (N_AHEAD, 6), (P_AHEAD, 6), (RACING, 24)]
+    with pytest.raises(ValueError):
+        sampling.track_entries(linear_record(races))
+
+
 GOOD = record(*[linear_case(0.9, 1.0)[index] for index in (0, 1, 3)])
 MIDWAY = LINE_LEVELS.copy()
 MIDWAY[2, 5] = SUPPLY / 2
@@ -184,6 +260,9 @@ TRACKING[3] = plate_lines("")
     GOOD + "step 0 -0.4 -0.4\n",
     GOOD + GOOD.splitlines()[1] + "\n",
     GOOD.splitlines()[0] * 5,
+    GOOD.replace("race 2 ", "race 2 0.1 "),
+    GOOD.replace("race 3 ", "race 3 x "),
+    GOOD + [line for line in GOOD.splitlines() if line.startswith("race 1")][0] + "\n",
     record(*[linear_case(0.9, 1.0)[index] for index in (0, 1, 3)], lines=MIDWAY),
     record(*[linear_case(0.9, 1.0)[index] for index in (0, 1, 3)], lines=TRACKING),
 ])
@@ -201,6 +280,16 @@ def test_script_prints_figures(tmp_path):
     assert "span_error_pct = 0.4000" in result.stdout
     assert "charge_nonlinearity_lsb = 0.0000" in result.stdout
     assert "release_nonlinearity_lsb = 0.0000" in result.stdout
+    assert "frame 1 tracks after lap limit, 24 laps, phase low" in result.stdout
+    assert "frame 2 tracks after collapse, top_p ahead, 3 laps, phase high" in result.stdout
+
+
+def test_script_fails_when_the_races_miss_an_end_state(tmp_path):
+    path = tmp_path / "sampling.txt"
+    path.write_text(linear_record([(P_AHEAD, 3)] + RACES[1:]))
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/sampling.py"), str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "lap limit" in result.stderr
 
 
 def test_script_fails_without_record(tmp_path):
