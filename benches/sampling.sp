@@ -40,13 +40,13 @@ Vplate_n4 plate_n4_source 0 pwl(0 0 296.25n 0 296.35n {vdd} 356.25n {vdd} 356.35
 Vplate_n5 plate_n5_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85n {vdd} 783.75n {vdd} 783.85n 0 843.75n 0 843.85n {vdd})
 Vplate_n6 plate_n6_source 0 pwl(0 0 296.25n 0 296.35n {vdd} 356.25n {vdd} 356.35n 0 621.25n 0 621.35n {vdd} 681.25n {vdd} 681.35n 0 946.25n 0 946.35n {vdd} 1006.25n {vdd} 1006.35n 0)
 Vplate_n7 plate_n7_source 0 pwl(0 {vdd} 458.75n {vdd} 458.85n 0 518.75n 0 518.85n {vdd} 783.75n {vdd} 783.85n 0 843.75n 0 843.85n {vdd})
-* Start is high from 40 to 75 ns after the sampling edges of frames 0 to 5, once the bits are on
-* and clear of both readings, so every frame tracks after a race of the ring that ended 25 ns
+* Start is high from 37.5 to 77.5 ns after the sampling edges of frames 0 to 5, once the bits are
+* on and clear of both readings, so every frame tracks after a race of the ring that ended 22.5 ns
 * before arm fell. Frame 0 holds 0 V without bits, so its edges still race when start falls, as at
 * the lap limit. Frames 1 to 5 collapse on the side of their residues (+19, -19, -6, +6 and -32 LSB).
 * Frame 1 thus tracks after the lap limit, frames 2 and 5 after a collapse with top_p ahead, and
 * frames 3, 4 and the step frame after one with top_n ahead. The step frame does not race.
-Vstart start_source 0 pwl(0 0 142.5n 0 142.6n {vdd} 177.5n {vdd} 177.6n 0 305n 0 305.1n {vdd} 340n {vdd} 340.1n 0 467.5n 0 467.6n {vdd} 502.5n {vdd} 502.6n 0 630n 0 630.1n {vdd} 665n {vdd} 665.1n 0 792.5n 0 792.6n {vdd} 827.5n {vdd} 827.6n 0 955n 0 955.1n {vdd} 990n {vdd} 990.1n 0)
+Vstart start_source 0 pwl(0 0 140n 0 140.1n {vdd} 180n {vdd} 180.1n 0 302.5n 0 302.6n {vdd} 342.5n {vdd} 342.6n 0 465n 0 465.1n {vdd} 505n {vdd} 505.1n 0 627.5n 0 627.6n {vdd} 667.5n {vdd} 667.6n 0 790n 0 790.1n {vdd} 830n {vdd} 830.1n 0 952.5n 0 952.6n {vdd} 992.5n {vdd} 992.6n 0)
 Vhigh high_source 0 {vdd}
 Vlow low_source 0 0
 
@@ -148,16 +148,16 @@ end
 
 * RACES
 * Both taps toggle once a lap while the edges race, and a collapse leaves one of them low, so
-* their lowest and highest levels over the last 5 ns before start falls give the end state.
+* their lowest and highest levels over the last 4 ns before start falls give the end state.
 * The laps are the lap output's rising edges while start is high, counted on the raw points.
 let lap_high = v(lap) gt mean(v(vdd))/2
 let points = length(lap_high)
 let lap_rise = lap_high[1,points-1] gt lap_high[0,points-2]
 let frame = 0
 while frame < 6
-  let race_start = 142.55e-9 + 162.5e-9*frame
-  let race_end = race_start + 35e-9
-  let window_start = race_end - 5e-9
+  let race_start = 140.05e-9 + 162.5e-9*frame
+  let race_end = race_start + 40e-9
+  let window_start = race_end - 4e-9
   let window_end = race_end - 0.2e-9
   let settled_time = race_end + 10e-9
   meas tran tap_x_low min v(xcore.tap_x) from=$&window_start to=$&window_end
