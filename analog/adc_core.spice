@@ -22,15 +22,25 @@ Xarm_gate arm_core track_late arm vdd vss sg13g2_nor2b_1   ; arm and not track_l
 Xlift_p lift_p ctl_p0 track_late vdd vss sg13g2_or2_1
 Xlift_n lift_n ctl_n0 track_late vdd vss sg13g2_or2_1
 
+* COMMON-MODE DROP
+* bot5 and bot7 hold vref while tracking and fall to vss with the lift, so the top plates
+* rise by 80 of 512 units and the ring works at about 0.65 V. The drop path has one stage
+* more than the lift's, so the larger lift always leads and no plate dips below its input.
+Xtrack_lateb track_lateb track_late vdd vss sg13g2_inv_1
+Xdrop_p5 drop_p5 ctl_p5 track_lateb vdd vss sg13g2_and2_1
+Xdrop_p7 drop_p7 ctl_p7 track_lateb vdd vss sg13g2_and2_1
+Xdrop_n5 drop_n5 ctl_n5 track_lateb vdd vss sg13g2_and2_1
+Xdrop_n7 drop_n7 ctl_n7 track_lateb vdd vss sg13g2_and2_1
+
 * BOTTOM-PLATE DRIVERS
 Xdriver_p0 lift_p bot_p0 vref vdd vss cdac_driver units=128
-Xdriver_p1 ctl_p1 bot_p1 vref vdd vss cdac_driver units=106
+Xdriver_p1 ctl_p1 bot_p1 vref vdd vss cdac_driver units=105
 Xdriver_p2 ctl_p2 bot_p2 vref vdd vss cdac_driver units=64
 Xdriver_p3 ctl_p3 bot_p3 vref vdd vss cdac_driver units=64
 Xdriver_p4 ctl_p4 bot_p4 vref vdd vss cdac_driver units=32
-Xdriver_p5 ctl_p5 bot_p5 vref vdd vss cdac_driver units=32
+Xdriver_p5 drop_p5 bot_p5 vref vdd vss cdac_driver units=32
 Xdriver_p6 ctl_p6 bot_p6 vref vdd vss cdac_driver units=16
-Xdriver_p7 ctl_p7 bot_p7 vref vdd vss cdac_driver units=16
+Xdriver_p7 drop_p7 bot_p7 vref vdd vss cdac_driver units=16
 Xdriver_p8 ctl_p8 bot_p8 vref vdd vss cdac_driver units=8
 Xdriver_p9 ctl_p9 bot_p9 vref vdd vss cdac_driver units=8
 Xdriver_p10 ctl_p10 bot_p10 vref vdd vss cdac_driver units=4
@@ -41,13 +51,13 @@ Xdriver_p14 ctl_p14 bot_p14 vref vdd vss cdac_driver units=1
 Xdriver_p15 ctl_p15 bot_p15 vref vdd vss cdac_driver units=1
 Xdriver_p16 ctl_p16 bot_p16 vref vdd vss cdac_driver units=1
 Xdriver_n0 lift_n bot_n0 vref vdd vss cdac_driver units=128
-Xdriver_n1 ctl_n1 bot_n1 vref vdd vss cdac_driver units=106
+Xdriver_n1 ctl_n1 bot_n1 vref vdd vss cdac_driver units=105
 Xdriver_n2 ctl_n2 bot_n2 vref vdd vss cdac_driver units=64
 Xdriver_n3 ctl_n3 bot_n3 vref vdd vss cdac_driver units=64
 Xdriver_n4 ctl_n4 bot_n4 vref vdd vss cdac_driver units=32
-Xdriver_n5 ctl_n5 bot_n5 vref vdd vss cdac_driver units=32
+Xdriver_n5 drop_n5 bot_n5 vref vdd vss cdac_driver units=32
 Xdriver_n6 ctl_n6 bot_n6 vref vdd vss cdac_driver units=16
-Xdriver_n7 ctl_n7 bot_n7 vref vdd vss cdac_driver units=16
+Xdriver_n7 drop_n7 bot_n7 vref vdd vss cdac_driver units=16
 Xdriver_n8 ctl_n8 bot_n8 vref vdd vss cdac_driver units=8
 Xdriver_n9 ctl_n9 bot_n9 vref vdd vss cdac_driver units=8
 Xdriver_n10 ctl_n10 bot_n10 vref vdd vss cdac_driver units=4

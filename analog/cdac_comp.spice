@@ -16,10 +16,10 @@ Xenable_gate enable lateb lateb_delayed vdd vss sg13g2_and2_1
 Xenable_inverter enableb enable vdd vss sg13g2_inv_1
 
 * THREE-STATE DRIVER
-XMup_in up in vref vref sg13_lv_pmos w=1.4u l=0.13u ad=0.406p as=0.406p pd=3.38u ps=3.38u ; two in series, each about twice a plain driver for 22 units
-XMup_enable out enableb up vref sg13_lv_pmos w=1.4u l=0.13u ad=0.406p as=0.406p pd=3.38u ps=3.38u ; two in series, each about twice a plain driver for 22 units
-XMdown_enable out enable down vss sg13_lv_nmos w=0.56u l=0.13u ad=0.1624p as=0.1624p pd=1.7u ps=1.7u ; two in series, each about twice a plain driver for 22 units
-XMdown_in down in vss vss sg13_lv_nmos w=0.56u l=0.13u ad=0.1624p as=0.1624p pd=1.7u ps=1.7u ; two in series, each about twice a plain driver for 22 units
+XMup_in up in vref vref sg13_lv_pmos w=1.4u l=0.13u ad=0.406p as=0.406p pd=3.38u ps=3.38u ; two in series, each about twice a plain driver for 23 units
+XMup_enable out enableb up vref sg13_lv_pmos w=1.4u l=0.13u ad=0.406p as=0.406p pd=3.38u ps=3.38u ; two in series, each about twice a plain driver for 23 units
+XMdown_enable out enable down vss sg13_lv_nmos w=0.56u l=0.13u ad=0.1624p as=0.1624p pd=1.7u ps=1.7u ; two in series, each about twice a plain driver for 23 units
+XMdown_in down in vss vss sg13_lv_nmos w=0.56u l=0.13u ad=0.1624p as=0.1624p pd=1.7u ps=1.7u ; two in series, each about twice a plain driver for 23 units
 
 * WIRES
 Cup up vss 0.5f ; wire estimate

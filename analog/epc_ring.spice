@@ -22,7 +22,7 @@ XMHns hold start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0
 * edges' currents undamped, like the tail of a pair, and it narrows the lap time across
 * corners. A stronger foot shortens the lap but lowers the drift gain, and with it the
 * weight of the starving devices against every other device in the offset.
-XMF foot arm_i vss vss sg13_lv_nmos w=1.0u l=0.2u ad=0.29p as=0.29p pd=2.58u ps=2.58u    ; sets the lap, 2.0 ns at slow_cold as drawn
+XMF foot arm_i vss vss sg13_lv_nmos w=1.0u l=0.2u ad=0.29p as=0.29p pd=2.58u ps=2.58u    ; sets the lap, 1.89 ns at slow_cold as drawn
 XMFP foot arm_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u     ; holds the starving sources high while disarmed
 
 * RING

@@ -1,6 +1,6 @@
 comparator energy, ring and sampler with the lap limit
 
-.param vcm=0.75 lsb={1/512}
+.param vcm=0.65 lsb={1/512}
 .param d0={64*lsb} d1={-64*lsb} d2={64*lsb} d3={0.5*lsb} d4={-0.5*lsb} d5=0.88 d6=-0.88 d7={64*lsb}
 
 * SUPPLIES

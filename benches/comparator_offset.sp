@@ -1,6 +1,6 @@
 comparator offset, secant search on the phase drift near the trip point
 
-.param vcm=0.75
+.param vcm=0.65
 
 * SUPPLIES
 Vdig vdd_dig 0 {vdd}
@@ -54,7 +54,7 @@ set wr_vecnames
 * Every transient opens a plot of its own, so the search keeps its state in the const plot
 * and carries each new value over through a shell variable.
 setplot const
-let vcm = 0.75
+let vcm = 0.65
 let lsb = 1/512
 let laps = 12
 let comparisons = 4

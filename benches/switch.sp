@@ -16,9 +16,12 @@ rinn vinn_source vinn 50
 * TRACK AND LIFT
 vtrack track_source 0 pwl(0 0 40n 0 40.1n {vdd} 102.5n {vdd} 102.6n 0 1040n 0 1040.1n {vdd} 1102.5n {vdd} 1102.6n 0)
 xtrack track track_source vdd 0 sg13g2_buf_1
-* The lift moves 1.5 ns after the track edge, after both switch gates are low.
+* The lift moves 1.5 ns after the track edge, after both switch gates are low, and the drop
+* follows it by a gate delay as in adc_core.
 vlift lift_source 0 pwl(0 {vdd} 104n {vdd} 104.1n 0 1040n 0 1040.1n {vdd})
 xlift lift lift_source vdd 0 sg13g2_buf_1
+vdrop drop_source 0 pwl(0 0 104.05n 0 104.15n {vdd} 1040n {vdd} 1040.1n 0)
+xdrop drop drop_source vdd 0 sg13g2_buf_1
 
 * SWITCHES
 xswp vinp top_p vinn track vdd 0 bootstrap_switch
@@ -27,14 +30,18 @@ xswn vinn top_n vinp track vdd 0 bootstrap_switch
 * LUMPED ARRAYS
 xdrivep lift lift_p vref vdd 0 cdac_driver wn=1u wp=2u
 xdriven lift lift_n vref vdd 0 cdac_driver wn=1u wp=2u
+xdrivedp drop drop_p vref vdd 0 cdac_driver wn=1u wp=2u
+xdrivedn drop drop_n vref vdd 0 cdac_driver wn=1u wp=2u
 xliftp top_p lift_p cap_cmim w=21.5u l=21.5u
 xliftn top_n lift_n cap_cmim w=21.5u l=21.5u
-xrestp1 top_p 0 cap_cmim w=21.5u l=21.5u
-xrestp2 top_p 0 cap_cmim w=21.5u l=21.5u
-xrestp3 top_p 0 cap_cmim w=21.5u l=21.5u
-xrestn1 top_n 0 cap_cmim w=21.5u l=21.5u
-xrestn2 top_n 0 cap_cmim w=21.5u l=21.5u
-xrestn3 top_n 0 cap_cmim w=21.5u l=21.5u
+xdropp top_p drop_p cap_cmim w=13.17u l=13.17u       ; 48 of 512 units
+xdropn top_n drop_n cap_cmim w=13.17u l=13.17u
+xrestp1 top_p 0 cap_cmim w=20.12u l=20.12u
+xrestp2 top_p 0 cap_cmim w=20.12u l=20.12u
+xrestp3 top_p 0 cap_cmim w=20.12u l=20.12u
+xrestn1 top_n 0 cap_cmim w=20.12u l=20.12u
+xrestn2 top_n 0 cap_cmim w=20.12u l=20.12u
+xrestn3 top_n 0 cap_cmim w=20.12u l=20.12u
 xgatesp top_p 0 cap_cmim w=6.6u l=6.6u
 xgatesn top_n 0 cap_cmim w=6.6u l=6.6u
 ctopp top_p 0 40f

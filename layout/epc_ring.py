@@ -8,7 +8,7 @@ import sys
 SIZES = {
     "cell.XMP": (0.8, 0.13),
     "cell.XMN": (0.8, 0.2),
-    "cell.XMS": (1.1, 0.87),       # also the row-end dummies
+    "cell.XMS": (1.8, 0.64),       # also the row-end dummies
     "nand.XMPA": (1.2, 0.13),
     "nand.XMPS": (0.4, 0.13),
     "nand.XMNA": (1.0, 0.13),
@@ -223,7 +223,9 @@ class Plan:
         below, above = extents("nmos", ["cell.XMS"])
         self.s0 = FOOT_HALF + STARVING_LIFT
         self.s_finger = self.s0 + below
-        self.s1 = self.s_finger + above
+        # A short starving device still leaves the crossing mid-net legs room above the vinp heads
+        leg_room = max(MX_PITCH + VIA_END, MX_PITCH // 2 + MIN_LENGTH // 2 + 5) + WIRE // 2 + MX_SPACE - 130
+        self.s1 = self.s_finger + max(above, leg_room)
         self.vss0 = self.s1 + RAIL_GAP
         self.vss1 = self.vss0 + RAIL_N
         below, above = extents("nmos", [size for level, size in devices if level == "n"])

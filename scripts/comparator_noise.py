@@ -16,7 +16,7 @@ import numpy as np
 from adcmeas.comparator import decision_noise, lap_averaged_variance
 from adcmeas.decks import KIT_LIBRARY, kit_cells, printed, run_deck  # noqa: F401
 
-VCM = 0.75
+VCM = 0.65
 LAPS = 24
 CELLS_PER_EDGE = 8
 NOISE_START_HZ = 1e3

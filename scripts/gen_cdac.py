@@ -11,9 +11,9 @@ BOTTOM_WIRE_FF_PER_UNIT = 0.5
 BOTTOM_WIRE_FF_FIXED = 5.0
 
 # Units of the bot1 half moved onto botc. With the drawn ring the span spreads over 0.8% between
-# ss with bcs capacitors (lowest) and ff with wcs capacitors (highest), and 22 is the only count
-# that keeps both inside 0 to +1%.
-COMPENSATION_UNITS = 22
+# ss with bcs capacitors (lowest) and ff with wcs capacitors (highest), and with the comparator at
+# 0.65 V 23 is the only count that keeps both inside 0 to +1%.
+COMPENSATION_UNITS = 23
 COMPENSATED_GROUP = 1
 
 

@@ -22,7 +22,7 @@ from adcmeas.comparator import race_drift  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 LSB_V = 1.0 / 512
-VCM = 0.75
+VCM = 0.65
 
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", "dio_tt", 27, 1.2),

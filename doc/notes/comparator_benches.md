@@ -7,7 +7,7 @@ Both benches hold epc_ring with the ports only, so they follow any resizing insi
 The deck described in this section, two comparisons at -1 and +1 LSB with the trip point interpolated between them, has been replaced by a secant search near the trip point at a converged integration setting (the note Integration settings of the timing benches). The figures below are kept as the record of the earlier rings.
 
 
-The comparator_offset bench (benches/comparator_offset.sp) runs the ring and its sampler with the lap limit in Icarus through d_cosim, as the comparator energy bench does. Each top plate is a lumped array of four 21.6 x 21.6 um cap_cmim units (2.8 pF) fed through 50 ohm, and arm, window and start reach the ring through kit buffers. The ring makes two comparisons, at -1 LSB and then at +1 LSB (1 LSB = 1.953 mV differential) about the 0.75 V common mode. Each comparison has the converter's 62.5 ns window, and the input steps in the reset half-cycle between them.
+The comparator_offset bench (benches/comparator_offset.sp) runs the ring and its sampler with the lap limit in Icarus through d_cosim, as the comparator energy bench does. Each top plate is a lumped array of four 21.6 x 21.6 um cap_cmim units (2.8 pF) fed through 50 ohm, and arm, window and start reach the ring through kit buffers. The ring makes two comparisons, at -1 LSB and then at +1 LSB (1 LSB = 1.953 mV differential) about the 0.65 V common mode. Each comparison has the converter's 62.5 ns window, and the input steps in the reset half-cycle between them.
 
 The post script (scripts/comparator_offset.py) reads tap_x and tap_y and measures the drift of each comparison as follows:
 
@@ -56,8 +56,8 @@ ngspice has no periodic noise analysis, so comparator_noise gives an estimate fr
 
 | deck | content | result |
 |---|---|---|
-| noise_level | DC transfer of one epc_cell with its starving gate at 0.75 V | switching level, where the output equals the input |
-| noise_timing | the ring at 0.75 V on both inputs (50 ohm, lumped arrays, kit buffers on arm, start and the taps), and beside it a chain of four epc_cells driven by a kit buffer | lap time from tap_y, and the starved fall time of the second cell (input at vdd/2 to output at the switching level) |
+| noise_level | DC transfer of one epc_cell with its starving gate at 0.65 V | switching level, where the output equals the input |
+| noise_timing | the ring at 0.65 V on both inputs (50 ohm, lumped arrays, kit buffers on arm, start and the taps), and beside it a chain of four epc_cells driven by a kit buffer | lap time from tap_y, and the starved fall time of the second cell (input at vdd/2 to output at the switching level) |
 | noise_bias | one epc_cell with its input high and its output held at the switching level by a source, whose current is read through a current-controlled voltage source | drain noise current density and the small-signal transconductance from the starving gate |
 
 A fall has no DC operating point, so the held output freezes the starved fall where it meets the next stage. The drain noise is referred to the starving gate by the transconductance at low frequency. Above a few GHz the gate capacitance raises the small-signal gain, but the delay answers to the held current, and the input moves that current through its static transconductance.

@@ -8,13 +8,13 @@ The ring is nand1, c0 to c7, nand2 and c8 to c15, closed from c15 back to nand1.
 |---|---|---|
 | pull-up PMOS | 0.8/0.13 | a fast rise raises the drift gain, which scales down every trip-point offset |
 | switching NMOS | 0.8/0.2 | its threshold was the largest offset; at 0.2 um its lower threshold keeps the starving drain high enough to saturate the starving device |
-| starving NMOS | 1.1/0.87 | W·L = 0.96 um2, 2.5 mV of the offset at slow_cold by the split; the length is the one the lap and ratio were tuned at, and longer devices were not tried at the converged setting |
+| starving NMOS | 1.8/0.64 | W·L = 1.15 um2 at a 0.65 V gate; wide and short for a high gm/I, so every device off the starving path weighs less (attempt C1d below), 2.1 mV of the offset at slow_cold by the split |
 | NAND | pull-ups 1.2/0.13 (input) and 0.4/0.13 (start), stack 1.0/0.13 | the input pull-up and the stack time the returns; the start pull-up acts only at injection and reset |
 | reset devices | 0.15/0.13 | every ring node, least load |
 | foot NMOS | 1.0/0.2 | shared source resistance, sets the lap |
 | tap inverters | PMOS/NMOS widths 0.15/0.15, then 0.3/0.15, L 0.13 | least crowbar on the slow starved fall |
 
-These sizes come from the offset split and the resizing attempts below (attempt O9). The ring is drawn (see the note on the ring layout), so the figures of the comparator rows are taken on its extraction, and the schematic carries no wire estimates.
+These sizes come from the offset split and the resizing attempts below (attempt O9), with the starving devices of the margin levers (attempt C1d) at the lower comparator common mode. The ring is drawn (see the note on the ring layout), so the figures of the comparator rows are taken on its extraction, and the schematic carries no wire estimates.
 
 ## Foot
 
