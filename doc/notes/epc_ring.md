@@ -294,3 +294,33 @@ At tt the extraction raises F by 248 fJ (491.4 against 243.0), and 226 fJ of tha
 - E(64 LSB) at tt is 440 fJ. The cell pull-ups take 201 fJ of it, mostly in the race, and the run driver, hold driver and reset devices take 128 fJ, against 50 fJ on the schematic. At the crossing the race itself is longer (337 fJ against 269 fJ at tt).
 - F at tt is 212 fJ before start falls, mostly cell pull-ups beyond the 24 laps that e counts (128 fJ) and the run driver (58 fJ), and 280 fJ after it. arm_i does not switch during a comparison. It only passes 29 fJ back and forth, because 21.6 fF of run's 31.4 fF of wiring is coupling to the arm_i line (the capacitors between the two nets in the run folder's cells.spice).
 - Shorter run and hold lines save their own charge (up to the 46 fJ and 24 fJ by which those drivers exceed the schematic) and also stop the ring sooner, which is where most of the extra F goes. A wider space between the run and arm_i lines helps as well as a shorter run line, and arm_i's own length costs nothing per comparison. run falls through one minimum NMOS (0.15 um) and hold rises through two 0.3 um PMOS in series, so a stronger run pull-down and hold pull-up would also stop the edges sooner, at the cost of their own gate charge. Neither change was tried.
+
+## Margin levers
+
+The ring met its offset and energy ratio rows only at the edge (4.10 mV at slow_cold and 8.96 at ff, 85 C, 1.08 V on the extracted O9a ring), so each lever of the trade was tried on its own. Splits are from `python3 scripts/ring_split.py --corner slow_cold --sizes FILE` on the schematic ring without wire estimates (attempts with a dash in the split column ran with `--classes ""`, which gives lap and gain only). The C attempts ran a copy of the script with the input common mode at 0.65 V. Energy ratios are from `signoff sim signoff/adc.toml comparator_energy --corner fast_hot --schematic` (fast_hot and the crossing, both printed by that command) on a copy of the tree with the sizes changed, and at 0.65 V in the C attempts. The gate area is that of the eight starving devices on each top plate.
+
+| attempt | lever | change from O9a | split, slow_cold (mV) | gain (ps a lap per LSB) | lap, slow_cold (ns) | ratio, crossing / fast_hot | gate area a plate (um2) | result |
+|---|---|---|---|---|---|---|---|---|
+| base | | O9a, 0.75 V | 4.50 | 20.9 | 1.90 | 9.90 / 13.14 | 7.66 | |
+| G1a | starving gm/I, weaker foot | starving 1.5/0.64, foot 0.7/0.2 | - | 22.0 | 1.72 | | 7.68 | lap shorter, gain about the same |
+| G1b | same | starving 1.5/0.64, foot 0.5/0.2 | 4.92 | 26.8 | 1.94 | 9.11 / 13.03 | 7.68 | every off-path device weighs more, not kept |
+| G1c | same | starving 1.5/0.64, foot 0.4/0.2 | - | 30.8 | 2.15 | | 7.68 | lap near the window |
+| G2a | same | starving 2.2/0.87, foot 0.6/0.2 | - | 12.2 | 1.66 | | 15.3 | gain falls |
+| G2b | same | starving 2.2/0.87, foot 0.4/0.2 | - | 17.0 | 1.98 | | 15.3 | gain falls, not kept |
+| G3a | same | starving 2.0/0.48, foot 0.5/0.2 | - | 24.7 | 1.75 | | 7.68 | |
+| G3b | same | starving 2.0/0.48, foot 0.42/0.2 | 5.71 | 28.6 | 1.90 | | 7.68 | switch and pull-up shares rise, not kept |
+| C1a | starving gm/I, common mode 0.65 V | starving 1.6/0.87 | - | 29.8 | 2.04 | | 11.1 | lap long |
+| C1b | same | starving 2.2/0.87 | - | 22.6 | 1.71 | | 15.3 | |
+| C1c | same | starving 2.0/0.64 | 3.38 | 28.8 | 1.74 | | 10.2 | |
+| C1d | same | starving 1.8/0.64 | 3.28 | 31.2 | 1.83 | 10.84 / 14.46 | 9.2 | chosen |
+
+A weaker foot holds the current at a lower overdrive, but the foot then behaves like a current source shared by both edges, and the pull-ups, switches and NANDs weigh more against the input rather than less (G1b, G3b). A wider starving device at its old length loses gain with any foot (G2), because the larger mid node and the switch then set more of the fall. A lower gate voltage at the same strong foot raises gm/I where it belongs: in C1d every device off the starving path weighs about a third less than in the base ring (switching 2.19 to 1.34 mV, pull-up 2.76 to 1.83 mV, NAND stack 1.00 to 0.72 mV), the starving share falls with the larger area (2.43 to 2.14 mV), and the 64 LSB comparison collapses sooner, so the ratio rises (fast_hot and the crossing on the schematic). The lap at slow_cold stays inside the window (1.83 ns). The lower common mode comes from two ground halves that hold vref in track and drop with the lift (the design review, section on the lower comparator common mode).
+
+The other levers were taken from figures already measured, without a new ring:
+
+| lever | figures | result |
+|---|---|---|
+| stage count N | 24 stages with L = 16 keeps the same starved falls a comparison, so at fixed cell sizes the offset falls as 1/sqrt(1.5) (4.50 to 3.67 mV) and the lap window holds, but the 64 LSB comparison cannot collapse in less than one lap of 24 stages, the run and hold nets grow by half, and the gate area on each plate by half (11.5 um2); the plan's estimate is 9.8 at tt | not built |
+| fixed energy by floorplan | the compact floorplan (the note on the ring layout) on the O9a sizes: F at tt 492 to 362 fJ, ratio 11.69 to 12.79 at tt and 8.96 to 9.57 at ff, 85 C, 1.08 V, extracted | kept |
+| lap limit L | on the extracted C1d ring at ff, 85 C, 1.08 V (e 160.5 fJ, E(0.5 LSB) 4260 fJ, E(64 LSB) 415 fJ): L = 26 gives about 11.0 and L = 28 about 11.8, while 26 laps of the 1.891 ns slow_cold lap take 49.2 ns and 28 laps 52.9 ns against the 52.8 ns budget | not built: the ratio meets its row at L = 24, and 26 would move the logic, the model, the flow and every lap-limited run |
+| run pull-down and hold pull-up | the energy split shows the extracted return spending most of F after start falls | not tried |
