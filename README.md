@@ -8,7 +8,7 @@ satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 
                           |
                           +--> epc_ring --tap_x, tap_y--> epc_sampler --> phase, level, lap
  clk, rst_n --> adc_logic (sar_ctrl + lap_limit) --> track, arm, start, ctl_p, ctl_n, data[9:0], valid
- track --> five delay gates --> track_late: releases arm, the common-mode lift (bot0) and botc
+ track --> five delay gates --> track_late: releases arm, the common-mode lift (bot0 up, bot5 and bot7 down) and botc
 ```
 
 | supply | reference | input | LSB | clock | corners |

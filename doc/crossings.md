@@ -6,36 +6,36 @@ The corners of the sign-off run hold supply, temperature and passives together. 
 
 ## Sampling switch
 
-Bench switch, run at commit 577a399. Budgets: device voltage (V) at most 1.65, droop (LSB) at most 0.25.
+Bench switch, run at commit 998aa9e. Budgets: device voltage (V) at most 1.65, droop (LSB) at most 0.25.
 
 | crossing | device voltage (V) | droop (LSB) | status | netlists | command |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.08 V | 1.362 | 0.0001549 | met | every cell from its schematic | `signoff sim signoff/adc.toml switch --corner slow_cold --out build/crossings/switch/ss_cold_1v08 -j 1` |
-| ss, -40 C, 1.32 V | 1.562 | 0.0001549 | met | every cell from its schematic | `signoff sim signoff/adc.toml switch --corner slow_cold --at vdd=1.32 --out build/crossings/switch/ss_cold_1v32 -j 1` |
-| ff, 85 C, 1.08 V | 1.277 | 0.235 | met | every cell from its schematic | `signoff sim signoff/adc.toml switch --corner fast_hot --at vdd=1.08 --out build/crossings/switch/ff_hot_1v08 -j 1` |
-| ss with bcs passives, -40 C, 1.08 V | 1.332 | 0.0001549 | met | every cell from its schematic | `signoff sim build/crossings/passives.toml switch --corner slow_cold_bcs --out build/crossings/switch/ss_bcs -j 1` |
-| ff with wcs passives, 85 C, 1.32 V | 1.499 | 0.1931 | met | every cell from its schematic | `signoff sim build/crossings/passives.toml switch --corner fast_hot_wcs --out build/crossings/switch/ff_wcs -j 1` |
+| ss, -40 C, 1.08 V | 1.357 | 5.162e-05 | met | every cell from its schematic | `signoff sim signoff/adc.toml switch --corner slow_cold --out build/crossings/switch/ss_cold_1v08 -j 1` |
+| ss, -40 C, 1.32 V | 1.551 | 0.0001032 | met | every cell from its schematic | `signoff sim signoff/adc.toml switch --corner slow_cold --at vdd=1.32 --out build/crossings/switch/ss_cold_1v32 -j 1` |
+| ff, 85 C, 1.08 V | 1.258 | 0.2432 | met | every cell from its schematic | `signoff sim signoff/adc.toml switch --corner fast_hot --at vdd=1.08 --out build/crossings/switch/ff_hot_1v08 -j 1` |
+| ss with bcs passives, -40 C, 1.08 V | 1.332 | 0.0001032 | met | every cell from its schematic | `signoff sim build/crossings/passives.toml switch --corner slow_cold_bcs --out build/crossings/switch/ss_bcs -j 1` |
+| ff with wcs passives, 85 C, 1.32 V | 1.499 | 0.1998 | met | every cell from its schematic | `signoff sim build/crossings/passives.toml switch --corner fast_hot_wcs --out build/crossings/switch/ff_wcs -j 1` |
 
 ## Capacitor array
 
-Bench sampling, run at commit 577a399. Budgets: span (%) 0 to 1.
+Bench sampling, run at commit 998aa9e. Budgets: span (%) 0 to 1.
 
 | crossing | span (%) | status | netlists | command |
 |---|---|---|---|---|
-| ss, -40 C, 1.08 V | 0.8718 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner slow_cold --out build/crossings/array/ss_cold_1v08 -j 1` |
-| ss, -40 C, 1.32 V | 0.8775 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner slow_cold --at vdd=1.32 --out build/crossings/array/ss_cold_1v32 -j 1` |
-| ff, 85 C, 1.08 V | 0.2319 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner fast_hot --at vdd=1.08 --out build/crossings/array/ff_hot_1v08 -j 1` |
-| ss with bcs passives, -40 C, 1.08 V | 0.1436 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml sampling --corner slow_cold_bcs --out build/crossings/array/ss_bcs -j 1` |
-| ff with wcs passives, 85 C, 1.32 V | 0.9472 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml sampling --corner fast_hot_wcs --out build/crossings/array/ff_wcs -j 1` |
+| ss, -40 C, 1.08 V | 0.8488 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner slow_cold --out build/crossings/array/ss_cold_1v08 -j 1` |
+| ss, -40 C, 1.32 V | 0.8693 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner slow_cold --at vdd=1.32 --out build/crossings/array/ss_cold_1v32 -j 1` |
+| ff, 85 C, 1.08 V | 0.1767 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner fast_hot --at vdd=1.08 --out build/crossings/array/ff_hot_1v08 -j 1` |
+| ss with bcs passives, -40 C, 1.08 V | 0.0745 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml sampling --corner slow_cold_bcs --out build/crossings/array/ss_bcs -j 1` |
+| ff with wcs passives, 85 C, 1.32 V | 0.9377 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml sampling --corner fast_hot_wcs --out build/crossings/array/ff_wcs -j 1` |
 
 ## Comparator ring
 
-Bench comparator_energy, run at commit 577a399 with uncommitted changes. Budgets: energy ratio at least 10, lap time (ns) 0.8 to 2.2, bit errors at most 0.
+Bench comparator_energy, run at commit 998aa9e. Budgets: energy ratio at least 10, lap time (ns) 0.8 to 2.2, bit errors at most 0.
 
 | crossing | energy ratio | lap time (ns) | bit errors | status | netlists | command |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.08 V | 11.59 | 1.963 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner slow_cold --out build/crossings/ring/ss_cold_1v08 -j 1` |
-| ss, -40 C, 1.32 V | 13.28 | 1.637 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner slow_cold --at vdd=1.32 --out build/crossings/ring/ss_cold_1v32 -j 1` |
-| ff, 85 C, 1.08 V | **8.957** (missed) | 1.423 | 0 | missed: energy ratio (signoff sim exited 1: comparator_energy fast_hot vdd=1.08: q_slot=2.3089e-13..4.0781e-12, level_slot=4.8979e-06..1.08, phase_slot=4.8979e-06..1.08, halt_slot=0..1.08, lap_begin=3.1887e-07..4.1261e-07, lap_end=3.3311e-07..4.2681e-07, q_laps=1.5206e-12..1.5272e-12, lap_first=3.1603e-07, lap_last=3.3026e-07, lap_time_ns=1.423, energy_ratio=8.957, energy_fine_fj=4347, energy_coarse_fj=485.3, energy_lap_fj=164.9, energy_fixed_fj=445.8, bit_slot0=1, bit_slot1=0, bit_slot2=1, bit_slot3=1, bit_slot4=0, bit_slot5=1, bit_slot6=0, bit_slot7=1, bit_errors=0) | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner fast_hot --at vdd=1.08 --out build/crossings/ring/ff_hot_1v08 -j 1` |
-| ss with bcs passives, -40 C, 1.08 V | 11.59 | 1.963 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml comparator_energy --corner slow_cold_bcs --out build/crossings/ring/ss_bcs -j 1` |
-| ff with wcs passives, 85 C, 1.32 V | 10.7 | 1.329 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml comparator_energy --corner fast_hot_wcs --out build/crossings/ring/ff_wcs -j 1` |
+| ss, -40 C, 1.08 V | 15.29 | 1.891 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner slow_cold --out build/crossings/ring/ss_cold_1v08 -j 1` |
+| ss, -40 C, 1.32 V | 16.15 | 1.583 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner slow_cold --at vdd=1.32 --out build/crossings/ring/ss_cold_1v32 -j 1` |
+| ff, 85 C, 1.08 V | 10.27 | 1.226 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner fast_hot --at vdd=1.08 --out build/crossings/ring/ff_hot_1v08 -j 1` |
+| ss with bcs passives, -40 C, 1.08 V | 15.29 | 1.891 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml comparator_energy --corner slow_cold_bcs --out build/crossings/ring/ss_bcs -j 1` |
+| ff with wcs passives, 85 C, 1.32 V | 11.78 | 1.136 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml comparator_energy --corner fast_hot_wcs --out build/crossings/ring/ff_wcs -j 1` |

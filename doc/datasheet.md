@@ -35,7 +35,7 @@ A conversion takes 32 half-cycles of 31.25 ns. Slots run MSB first, slot 0 givin
 |---|---|
 | 0 to 1 | track (62.5 ns), ring disarmed |
 | end of 1 | sampling instant (falling edge of track) |
-| 2 | slot 0 reset: arm, the common-mode lift (bot0) and the compensation group are released after both switch gates are low |
+| 2 | slot 0 reset: arm, the common-mode lift (bot0 up to vref, bot5 and bot7 down to vss, which puts the comparator at about 0.65 V) and the compensation group are released after both switch gates are low |
 | 2 + 3k (k > 0) | slot k reset: bit of slot k-1 captured, DAC updated, start low |
 | 3 + 3k to 4 + 3k | slot k comparison window (62.5 ns), start high until a collapse or the lap limit |
 | end of 31 | bit 0 captured, data and valid updated, next track begins |
