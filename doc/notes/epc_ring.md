@@ -323,4 +323,4 @@ The other levers were taken from figures already measured, without a new ring:
 | stage count N | 24 stages with L = 16 keeps the same starved falls a comparison, so at fixed cell sizes the offset falls as 1/sqrt(1.5) (4.50 to 3.67 mV) and the lap window holds, but the 64 LSB comparison cannot collapse in less than one lap of 24 stages, the run and hold nets grow by half, and the gate area on each plate by half (11.5 um2); the plan's estimate is 9.8 at tt | not built |
 | fixed energy by floorplan | the compact floorplan (the note on the ring layout) on the O9a sizes: F at tt 492 to 362 fJ, ratio 11.69 to 12.79 at tt and 8.96 to 9.57 at ff, 85 C, 1.08 V, extracted | kept |
 | lap limit L | on the extracted C1d ring at ff, 85 C, 1.08 V (e 160.5 fJ, E(0.5 LSB) 4260 fJ, E(64 LSB) 415 fJ): L = 26 gives about 11.0 and L = 28 about 11.8, while 26 laps of the 1.891 ns slow_cold lap take 49.2 ns and 28 laps 52.9 ns against the 52.8 ns budget | not built: the ratio meets its row at L = 24, and 26 would move the logic, the model, the flow and every lap-limited run |
-| run pull-down and hold pull-up | the energy split shows the extracted return spending most of F after start falls | not tried |
+| run pull-down and hold pull-up | the energy split shows the extracted return spending most of F after start falls; attempt R1 on the C1d ring, drawn and extracted, with the run pull-down at 0.45/0.13 um (was 0.15) and the series hold pull-ups at 0.6/0.13 um (was 0.3), read 10.03 at ff, 85 C, 1.08 V and 11.68 at fast_hot against 10.27 and 11.78 (`signoff sim signoff/adc.toml comparator_energy --corner fast_hot` on a copy of the tree) | not kept: the larger gates cost more charge than the faster return saves |
