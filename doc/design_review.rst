@@ -647,3 +647,9 @@ lap at slow_cold against the window (comparator_energy); noise and the offset at
 (noise and offset_sigma rows); the sampled gate charge of the larger starving devices
 (charge_nonlinearity); kickback through the larger overlap (the converter benches drive the
 gates through the arrays, not through sources).
+
+Found by the first CI run after the change, not by the review: the switch bench's droop frame (one
+input at 0 V) no longer tells the planted switch_dummy fault from the design (0.223 against 0.243
+LSB at fast_hot), because the lower plates shrink the leakage that the fault doubles more than the
+difference that the dummy leaves. The fault stands in signoff/pending (the note on the switch dummy
+at 0.65 V).

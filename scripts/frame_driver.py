@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -170,9 +171,11 @@ def errors(values):
 def fit(folder, corner, kit, start, rounds=4):
     """Model figures that match the kit cell's delays and edges on both loads.
 
-    The series resistance is the mean of the kit cell's output resistance high and low. Each
+    The series resistance starts at the mean of the kit cell's output resistance high and low. Each
     round scales the bridge edges by the ratio of the kit cell's mean edge to the model's, then
     moves the digital delays by the mean difference in delay, which adds to the delay one for one.
+    A least-squares pass then moves the delays, the edges and the resistance together, because the
+    light load's edge follows the resistance and the heavy load's the bridge edge.
     """
     target = figures_of(run_deck(folder, "frame_driver", deck(corner, kit)))
     values = dict(zip(FITTED, start))
@@ -187,7 +190,21 @@ def fit(folder, corner, kit, start, rounds=4):
             values[f"frame_edge_{edge}"] *= kit_edge / model_edge
             values[f"frame_delay_{edge}"] = max(values[f"frame_delay_{edge}"] + (kit_delay - model_delay) * 1e-12,
                                                 1e-12)
-    return values, target
+
+    # JOINT FIT
+    names = FITTED + ("frame_resistance",)
+    scale = np.array([1e-12, 1e-12, 1e-12, 1e-12, 1e3])
+    kinds = [(kind, load, edge) for kind in ("delay", "edge") for load in LOADS for edge in EDGES]
+
+    def residuals(x):
+        trial = dict(zip(names, x * scale))
+        got = figures_of(run_deck(folder, "frame_driver_fit", deck(corner, kit, trial)))
+        return np.array([got[f"model_{load}_{kind}_{edge}_ps"] - target[f"kit_{load}_{kind}_{edge}_ps"]
+                         for kind, load, edge in kinds])
+
+    first = np.array([values[name] for name in names]) / scale
+    result = least_squares(residuals, first, bounds=(first * 0 + 1e-3, np.inf), diff_step=0.02, max_nfev=30)
+    return dict(zip(names, result.x * scale)), target
 
 
 def main():

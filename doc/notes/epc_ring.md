@@ -208,9 +208,9 @@ Each row is one candidate, run with `python3 scripts/ring_split.py --corner slow
 
 O9a is the ring as built. The energy ratio at ff, 85 C, 1.08 V stays below 10 (8.96 extracted, 9.85 on the schematic), and the offset split at slow_cold (4.7 mV on the schematic) stays above the 3.2 mV target and the 4 mV limit. A further step down the split costs gate area on every ring node, which the lap window turns into current and the power row cannot pay for (design review R47).
 
-## Results
+## Results of O9a
 
-Extracted ring as built (O9a), comparator_energy bench at gear, reltol 1e-3 and a 5 ps maximum step, from the clean-clone CI run at commit b9917f1 (`signoff run signoff/adc.toml`; the crossing is the row energy_ratio_crossing, fast_hot at vdd 1.08):
+Extracted ring of attempt O9a, comparator_energy bench at gear, reltol 1e-3 and a 5 ps maximum step, from the clean-clone CI run at commit b9917f1 (`signoff run signoff/adc.toml`; the crossing is the row energy_ratio_crossing, fast_hot at vdd 1.08):
 
 | corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | wrong bits | limit fired at 0.5 LSB |
 |---|---|---|---|---|---|---|---|---|
@@ -324,3 +324,18 @@ The other levers were taken from figures already measured, without a new ring:
 | fixed energy by floorplan | the compact floorplan (the note on the ring layout) on the O9a sizes: F at tt 492 to 362 fJ, ratio 11.69 to 12.79 at tt and 8.96 to 9.57 at ff, 85 C, 1.08 V, extracted | kept |
 | lap limit L | on the extracted C1d ring at ff, 85 C, 1.08 V (e 160.5 fJ, E(0.5 LSB) 4260 fJ, E(64 LSB) 415 fJ): L = 26 gives about 11.0 and L = 28 about 11.8, while 26 laps of the 1.891 ns slow_cold lap take 49.2 ns and 28 laps 52.9 ns against the 52.8 ns budget | not built: the ratio meets its row at L = 24, and 26 would move the logic, the model, the flow and every lap-limited run |
 | run pull-down and hold pull-up | the energy split shows the extracted return spending most of F after start falls; attempt R1 on the C1d ring, drawn and extracted, with the run pull-down at 0.45/0.13 um (was 0.15) and the series hold pull-ups at 0.6/0.13 um (was 0.3), read 10.03 at ff, 85 C, 1.08 V and 11.68 at fast_hot against 10.27 and 11.78 (`signoff sim signoff/adc.toml comparator_energy --corner fast_hot` on a copy of the tree) | not kept: the larger gates cost more charge than the faster return saves |
+
+## Results
+
+The ring as built is C1d on the compact floorplan: starving devices 1.8/0.64 um at a 0.65 V common mode, every other size as O9a. Figures from the clean-clone CI run at commit af15a3b (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), extracted ring, gear, reltol 1e-3 and a 5 ps maximum step:
+
+| corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | limit fired at 0.5 LSB | offset sigma, 30 samples (mV) | noise (uV rms) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.342 | 195.7 | 453.6 | 14.62 | 5059 | 346.1 | both signs | 2.33 | 68.2 |
+| slow_cold | 1.891 | 156.8 | 267.0 | 15.29 | 3949 | 258.3 | both signs | 2.02 | 51.8 |
+| fast_hot | 1.136 | 263.4 | 573.2 | 11.78 | 5894 | 500.3 | -0.5 LSB only | 2.70 | 80.3 |
+| ff, 85 C, 1.08 V | 1.226 | 160.5 | 420.3 | 10.27 | 4260 | 415.0 | both signs | | |
+
+On the schematic the split at slow_cold reads 3.20 mV with a drift gain of 31.4 ps a lap per LSB and a 1.84 ns lap (`python3 scripts/ring_split.py --corner slow_cold` at commit 998aa9e), against 4.50 mV, 20.9 ps and 1.90 ns for O9a. Every bit of the energy bench is right at every corner. At fast_hot the +0.5 LSB comparison still collapses a little before the lap limit with the right bit, as the note Early collapse at fast_hot with long starving devices describes, and the -0.5 LSB one runs to the limit. 24 laps of the slow_cold lap take 45.4 ns of the 52.8 ns budget, and the fastest lap of any corner or crossing (1.136 ns at fast_hot and at ff with wcs passives, crossings record) stays above the logic's 0.8 ns lap clock.
+
+Met against the targets of the margin work: the split at slow_cold (3.2 mV), offset sigma at every corner (at most 3.6 mV), the energy ratio of 10 at every corner and at the crossing, the lap window, noise (at most 150 uV) and power (23.44 uW at tt in the same run, aim 27 uW). Not met: the aim of 11 for the energy ratio at ff, 85 C, 1.08 V (10.27); L = 26 would give about 11.0 (Margin levers) and was not built.
