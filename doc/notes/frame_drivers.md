@@ -22,24 +22,34 @@ arm gate and the lift gates inside adc_core stay kit cells, because they are par
 `scripts/frame_driver.py --fit`, run once at each corner with the header and netlist of a
 `signoff sim signoff/adc.toml frame_driver` run, drives the heaviest core input (a 128-unit
 bottom-plate driver with its 128-unit array share) and the lightest (the ring's start, with the
-sampler) from one digital event with the kit cell and with the model. It measures the kit cell's
-output resistance with a 10 uA step on an output held high and one held low, then scales the
-model's edges and moves its delays until both loads agree. The two loads differ by only 2 ps in
-the kit cell's delay, so the resistance is taken from the direct measurement and not from the
-loads.
+sampler) from one digital event with the kit cell and with the model. It starts the resistance
+at the mean of the kit cell's output resistance high and low (measured with a 10 uA step on an
+output held high and one held low), scales the model's edges and moves its delays until the mean
+of both loads agrees, and then fits the delays, the edges and the resistance together by least
+squares on both loads.
 
 | corner | delay rise / fall (ps) | edge rise / fall (ps) | resistance (ohm) | input delay (ps) | input capacitance (fF) |
 |---|---|---|---|---|---|
-| tt | 93.1 / 101 | 51.9 / 40.8 | 1360 | 61.0 | 2.80 |
-| slow_cold | 113 / 124 | 73.3 / 61.1 | 1710 | 87.4 | 2.66 |
-| fast_hot | 81.3 / 84.8 | 40.4 / 34.4 | 1140 | 45.1 | 2.93 |
+| tt | 95.5 / 105.7 | 33.46 / 20.32 | 3035 | 61.0 | 2.80 |
+| slow_cold | 116.8 / 129.8 | 44.55 / 30.43 | 4489 | 87.4 | 2.66 |
+| fast_hot | 82.78 / 87.33 | 28.23 / 21.67 | 2240 | 45.1 | 2.93 |
+
+The resistance is an effective one for the switching edge, two to three times the kit cell's
+resistance at the rails. The first fit took the resistance from the rails and a slow bridge edge
+(tt 51.9 / 40.8 ps, 1360 ohm), which matched both loads within 1.7 ps of delay and 0.6 ps of edge
+on the ring of attempt O9a. The compact ring layout and the 0.65 V comparator lightened the ring's
+start: in the clean-clone CI run at commit af15a3b the kit cell's edge on it fell from 43.4 to
+34.8 ps at tt, while the model's, set mostly by its slow bridge edge, fell only from 43.6 to 42.6
+ps, so frame_driver_edge read 7.81 / 11.53 / 5.03 ps against its 5 ps. A faster bridge edge behind
+a larger resistance follows the load as the cell does. The delays and edges were taken from the
+fit's iterate when it was stopped, checked by a run of the model deck at each corner (edge within
+2.2 ps and delay within 3.8 ps); the slow_cold rise delay was then moved by the mean rise error
+(-2.3 ps). The figures of the sign-off run are in the README.
 
 The delays include the 100 ps edge of the bridge that fed each kit cell before. The frame picks
 the corner's set from the supply, since the converter benches run at the three corners only.
 The frame_driver bench checks the model against the kit cell at every corner in every sign-off
 run (rows frame_driver_delay, frame_driver_edge, frame_input_delay, frame_input_capacitance).
-After the fit it read 0.78 / 1.64 / 0.55 ps of delay and 0.25 / 0.59 / 0.33 ps of edge at
-tt / slow_cold / fast_hot.
 
 ## Kit cells against the model
 
