@@ -6,9 +6,10 @@ adc_power: whole converter on a -1 dBFS tone at 4/9 of the sample rate
 * 444.44 kHz gives 4 cycles in 9 conversions, and 0.4456 V a side is -1 dBFS of the 2 Vpp range.
 * The phase puts the first kept sample on mid-scale. Track falls at 1188.76 ns, and the tracking lag
 * (about 3.1 ns, 0.5 degree) and the converter's offset were taken from a run's fit, last with the
-* comparator at 0.65 V, whose fit placed the first sample 0.70 LSB above mid-scale (0.088 degree).
-Vinput_p vinp_source 0 sin(0.5 0.4456 444.4444k 0 0 170.243)
-Vinput_n vinn_source 0 sin(0.5 -0.4456 444.4444k 0 0 170.243)
+* comparator at 0.65 V and the refitted frame drivers, whose fit placed the first sample 0.55 LSB
+* below mid-scale (0.069 degree).
+Vinput_p vinp_source 0 sin(0.5 0.4456 444.4444k 0 0 170.312)
+Vinput_n vinn_source 0 sin(0.5 -0.4456 444.4444k 0 0 170.312)
 
 .control
 set num_threads=1

@@ -17,71 +17,71 @@ satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 
 
 ## Results
 
-A run of `.ci/run` on a clean clone with an empty HOME at commit c8851bc passed in 34.8 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (34 of 36 rows pass, the two others stand in signoff/pending with their reasons and attempts) and SIGNOFF PASS for signoff/epc_ring.toml. Every figure below is from that run unless its line names another. An earlier `signoff run --release` ended SIGNOFF PASS for signoff/epc_ring.toml and, at commit 99290dc, SIGNOFF FAIL for signoff/adc.toml on the same two open rows, offset_sigma (4.10 mV at slow_cold) and energy_ratio_crossing (8.96), which hold no out_of_reach entry, and a release admits no open item. The release runs were not repeated at c8851bc. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim, its outputs reaching the core through a model of the kit's sg13g2_buf_1 fitted at each corner (doc/notes/frame_drivers.md). "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
+A run of `.ci/run` on a clean clone with an empty HOME at commit 0ac3442 passed in 42.2 minutes on 8 cores and ended SIGNOFF FAIL for signoff/adc.toml on one row, midscale_sample (0.546 LSB against 0.5 at tt), with the switch_dummy fault open in signoff/pending, and SIGNOFF PASS for signoff/epc_ring.toml. The adc_power tone was then rephased (doc/notes/adc_power_phase.md), and `signoff sim signoff/adc.toml adc_power --corner tt` on that phase read every adc_power row met. Every figure below is from the CI run at 0ac3442 except the adc_power rows, which are from that adc_power run; the only differences between the two trees are the tone's phase and documents. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim, its outputs reaching the core through a model of the kit's sg13g2_buf_1 fitted at each corner (doc/notes/frame_drivers.md). "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| offset_sigma | at most 4 mV | 3.75 / 4.10 / 3.70 mV (30 samples a corner) | comparator_offset, extracted ring | pending, missed at slow_cold |
-| noise | at most 900 uV rms | 91.2 / 72.5 / 107.8 uV, estimate from .noise | comparator_noise, extracted ring | met |
-| energy_ratio | at least 10 | 11.69 / 11.59 / 10.71 | comparator_energy, extracted ring | met |
-| dnl | at most 0.8 LSB | 0.336 LSB worst of 30 samples at each corner | cdac_weights, schematic | met |
-| sndr | at least 54 dB | 60.61 / 60.64 / 60.57 dB mean, 60.37 / 60.38 / 60.41 dB worst of 10 samples a corner | model | met |
-| sfdr (stretch) | at least 68 dB | 79.0 / 78.6 / 79.7 dB mean, 75.9 / 75.1 / 75.2 dB worst | model | met |
-| power | at most 30 uW at tt | 24.62 uW (vdd 21.35, vref 3.27) | adc_power, transistors | met |
-| sinad_typical | at least 50 dB at tt | 64.7 dB, 9 codes | adc_power, transistors | met |
-| ramp | at most 2 LSB | 0.88 / 0.26 / 0.50 LSB (code centres of 2, 1021, 511, 893, 130, 638, 385, 512) | adc_ramp, transistors | met |
-| model_agreement | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 6 of 8 codes equal | adc_ramp, model against transistors | met |
+| offset_sigma | at most 4 mV | 2.33 / 2.02 / 2.70 mV (30 samples a corner) | comparator_offset, extracted ring | met |
+| noise | at most 900 uV rms | 68.2 / 51.8 / 80.3 uV, estimate from .noise | comparator_noise, extracted ring | met |
+| energy_ratio | at least 10 | 14.62 / 15.29 / 11.78 | comparator_energy, extracted ring | met |
+| dnl | at most 0.8 LSB | 0.335 LSB worst of 30 samples at each corner | cdac_weights, schematic | met |
+| sndr | at least 54 dB | 60.66 / 60.70 / 60.62 dB mean, 60.47 / 60.48 / 60.42 dB worst of 10 samples a corner | model | met |
+| sfdr (stretch) | at least 68 dB | 78.6 / 78.8 / 78.8 dB mean, 74.8 / 74.8 / 75.3 dB worst | model | met |
+| power | at most 30 uW at tt | 23.40 uW (vdd 19.43, vref 3.97) | adc_power, transistors | met |
+| sinad_typical | at least 50 dB at tt | 59.4 dB, 9 codes | adc_power, transistors | met |
+| ramp | at most 2 LSB | 0.01 / 0.26 / 0.50 LSB (code centres of 2, 1021, 511, 893, 130, 638, 385, 512) | adc_ramp, transistors | met |
+| model_agreement | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 7 of 8 codes equal | adc_ramp, model against transistors | met |
 | logic_bench | 0 failures | 0 failures | logic_bench, model and RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic_reset, RTL in Icarus | met |
 | flow_violations | 0 | 0 | logic_flow, stock ORFS flow | met |
 | setup and hold slack, slow | at least 0 ns | setup 0.134 ns, hold 0.231 ns | logic_flow, 5% derate | met |
 | setup and hold slack, fast | at least 0 ns | setup 0.526 ns, hold 0.077 ns | logic_flow, 5% derate | met |
 
-Project rows, from the same run:
+Project rows, from the same runs:
 
 | row | budget | figure | bench |
 |---|---|---|---|
-| energy_ratio_crossing (ff, 85 C, 1.08 V) | at least 10 | 8.96 | comparator_energy, extracted ring, pending |
+| energy_ratio_crossing (ff, 85 C, 1.08 V) | at least 10 | 10.27 | comparator_energy, extracted ring |
 | bit_errors | 0 | 0 / 0 / 0 | comparator_energy |
-| span | 0 to +1% | +0.61 / +0.87 / +0.24% | sampling |
-| span_crossing (ff, 85 C, 1.08 V) | 0 to +1% | +0.23% | sampling |
-| charge_nonlinearity (sampled charge, read near balance) | at most 0.25 LSB | 0.024 / 0.032 / 0.018 LSB | sampling |
-| dac_settling (MSB step, 31 ns) | at most 0.1 LSB | 0.006 / 0.001 / 0.037 LSB | sampling |
-| droop (one input at 0 V, 937.5 ns) | at most 0.25 LSB | 0.004 / 0.0002 / 0.235 LSB | switch |
+| span | 0 to +1% | +0.52 / +0.85 / +0.18% | sampling |
+| span_crossing (ff, 85 C, 1.08 V) | 0 to +1% | +0.18% | sampling |
+| charge_nonlinearity (sampled charge, read near balance) | at most 0.25 LSB | 0.051 / 0.067 / 0.043 LSB | sampling |
+| dac_settling (MSB step, 31 ns) | at most 0.1 LSB | 0.004 / 0.0005 / 0.025 LSB | sampling |
+| droop (one input at 0 V, 937.5 ns) | at most 0.25 LSB | 0.004 / 0.0001 / 0.243 LSB | switch |
 | device_voltage | at most 1.65 V | 1.39 / 1.36 / 1.50 V | switch |
-| device_voltage_crossing (ss, -40 C, 1.32 V) | at most 1.65 V | 1.56 V | switch |
-| track_settling (12 time constants) | at most 0.0028 LSB | 0.00001 / 0.0018 / 0.0008 LSB | switch |
+| device_voltage_crossing (ss, -40 C, 1.32 V) | at most 1.65 V | 1.55 V | switch |
+| track_settling (12 time constants) | at most 0.0028 LSB | 0.00001 / 0.0019 / 0.0008 LSB | switch |
 | midscale (+-0.5 LSB) | at most 1 LSB | 0 / 0 / 0 LSB | adc_ramp |
-| range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 (read 5 and 1017, 7 and 1016, 4 and 1019) | adc_ramp |
-| fit_code_error | at most 1 LSB at tt | 0 LSB | adc_power |
-| midscale_sample | at most 0.5 LSB at tt | 0.26 LSB | adc_power |
+| range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 (read 6 and 1017, 7 and 1016, 4 and 1019) | adc_ramp |
+| fit_code_error | at most 1 LSB at tt | 1 LSB | adc_power |
+| midscale_sample | at most 0.5 LSB at tt | 0.32 LSB (0.546 in the CI run, before the rephasing) | adc_power |
 | logic_cosim_code, logic_cosim_reset | 960, 1 | 960, 1 | logic_cosim |
-| frame_driver_delay, frame_driver_edge | at most 5 ps each | 0.78 / 1.64 / 0.55 ps, 0.25 / 0.59 / 0.33 ps | frame_driver, against sg13g2_buf_1 |
-| frame_input_delay, frame_input_capacitance | at most 5 ps, 0.2 fF | 0.01 / 0.01 / 0.02 ps, 0 / 0 / 0.01 fF | frame_driver |
+| frame_driver_delay, frame_driver_edge | at most 5 ps each | 1.00 / 1.52 / 0.64 ps, 1.49 / 2.21 / 0.87 ps | frame_driver, against sg13g2_buf_1 |
+| frame_input_delay, frame_input_capacitance | at most 5 ps, 0.2 fF | 0.02 / 0.01 / 0.02 ps, 0 / 0 / 0 fF | frame_driver |
+
+The sampling bench now races the ring in each frame's hold, so every frame's charge is taken with the ring entering track after a lap-limited race or a collapse of either sign (doc/notes/ring_state_at_track.md).
 
 Faults, each planted in a copy of the project by signoff:
 
 | fault | planted slip | caught by |
 |---|---|---|
-| switch_dummy | the switch's dummy on its own input | droop |
+| switch_dummy | the switch's dummy on its own input | not caught: droop reads 0.223 LSB under the fault against 0.243 LSB as designed at fast_hot, open in signoff/pending (doc/notes/switch_dummy_lower_common_mode.md) |
 | cdac_slip | the last unit of bot0 wired to vss | dnl (0.88 to 1.34 LSB at slow_cold in a trial run); one model run under the patch at slow_cold moved SNDR to 55.3 to 56.8 dB and SFDR to 60.1 to 62.7 dB (doc/notes/cdac_slip.md) |
 | logic_slip | halt decoded one Johnson state early (23rd lap edge) | logic_bench (1129 failures in a trial run, codes still right) |
 | layout_reset_gate | a reset device's gate wired to the wrong net in the layout script | lvs (signoff/epc_ring.toml) |
 
-The drawn ring (signoff/epc_ring.toml): DRC clean, LVS match (106 devices), 714.8 um2, 125.4 fF of extracted wiring.
+The drawn ring (signoff/epc_ring.toml): DRC clean, LVS match (106 devices), 591.5 um2, 103.6 fF of extracted wiring.
 
 Comparator, comparator_energy bench in the same run, extracted ring:
 
 | corner | lap time (ns) | energy a lap (fJ) | energy ratio |
 |---|---|---|---|
-| tt | 1.49 | 198 | 11.69 |
-| slow_cold | 1.96 | 157 | 11.59 |
-| fast_hot | 1.33 | 275 | 10.71 |
-| ff, 85 C, 1.08 V | 1.42 | 165 | 8.96 (unmet, listed) |
+| tt | 1.342 | 196 | 14.62 |
+| slow_cold | 1.891 | 157 | 15.29 |
+| fast_hot | 1.136 | 263 | 11.78 |
+| ff, 85 C, 1.08 V | 1.226 | 161 | 10.27 |
 
-At fast_hot both 0.5 LSB comparisons ended on a collapse a little before the lap limit fired, each with the right bit, so the ratio there rests on an early collapse (doc/notes/epc_ring_early_collapse.md). 24 laps at the slow_cold lap time take 47.0 ns, inside the 62.5 ns window, which is the margin between the lap limit and the closing clock edge that the logic's timing leaves to the frame.
-
-The offset was split by device class at slow_cold (`python3 scripts/ring_split.py --corner slow_cold`) and the ring resized from that split (doc/notes/epc_ring.md, attempts O1 to O11). Reaching 4 mV at slow_cold with margin needs more gate area on every ring node, which the 2.2 ns lap window turns into current that the power row cannot pay for (design review R47), so the row stays open with its best figure. The energy ratio at ff, 85 C, 1.08 V stays open for the same trade (attempts H1 to H18 and O1 to O11).
+The comparator works at about 0.65 V: bot5 and bot7 hold vref while tracking and fall to vss with the lift, so the top plates rise by 80 of 512 units, and the starving devices are 1.8/0.64 um. The lower gate voltage raises the starving devices' gm/I, so every device off the starving path weighs about a third less in the offset (split at slow_cold 3.20 mV on the schematic, against 4.50 mV at 0.75 V) and the 64 LSB comparison collapses sooner. The ring is drawn on a compact floorplan with each control net on its own layer and the starving devices in an exact common centroid. The levers that were tried, with their figures, are in doc/notes/epc_ring.md (Margin levers), and the supply charge of a comparison split by net in the same note (Where the energy goes). At fast_hot the +0.5 LSB comparison ends on a collapse a little before the lap limit fired, with the right bit, and the -0.5 LSB one runs to the limit. 24 laps at the slow_cold lap time take 45.4 ns, inside the 62.5 ns window, which is the margin between the lap limit and the closing clock edge that the logic's timing leaves to the frame.
 
 ### Model
 
@@ -109,7 +109,7 @@ make datasheet                     # the datasheet's plots from the run folders 
 
 `signoff` is a tool this project needs and does not contain. Only SIGNOFF PASS, its last line, is signed off. CI runs `.ci/run`, which installs the Python packages (and KLayout's Python module where the machine has none), checks that ngspice, Icarus, Yosys, OpenROAD and OpenROAD-flow-scripts (`FLOW_HOME`) are installed, builds the logic and the ring's layout, runs `make test` and then `signoff run` on every configuration in signoff/ (signoff/adc.toml and signoff/epc_ring.toml, each beside its locked limits). Open items stand in signoff/pending, which CI prints. `make layout` needs a Python with the klayout module (`PYTHON_EXE`, else python3).
 
-While designing, one bench at one corner runs with `signoff sim signoff/adc.toml BENCH --corner tt`. `python3 scripts/ring_split.py --corner slow_cold` splits the comparator offset by device class (doc/notes/epc_ring.md). The frame's driver model is fitted again by running `python3 scripts/frame_driver.py --fit` in the environment of a `signoff sim signoff/adc.toml frame_driver` run (its header, netlist, supply and temperature), and its figures go into benches/frame_drivers.inc (doc/notes/frame_drivers.md).
+While designing, one bench at one corner runs with `signoff sim signoff/adc.toml BENCH --corner tt`. `python3 scripts/ring_split.py --corner slow_cold` splits the comparator offset by device class, and `python3 scripts/energy_split.py RUN_FOLDER --out FOLDER` splits the supply charge of a comparator_energy run by net (doc/notes/epc_ring.md). The frame's driver model is fitted again by running `python3 scripts/frame_driver.py --fit` in the environment of a `signoff sim signoff/adc.toml frame_driver` run (its header, netlist, supply and temperature), and its figures go into benches/frame_drivers.inc (doc/notes/frame_drivers.md).
 
 ## CI budget
 
@@ -152,5 +152,5 @@ What remains is over the 200 core-minutes that 2 cores finish in about 100 minut
 | rtl/ | conversion logic (adc_logic, sar_ctrl, lap_limit) |
 | model/ | the real-number model of the analog core, the model around the logic, and its recording testbench |
 | flow/ | the OpenROAD flow's configuration and the logic's constraints (flow/adc_logic.sdc) |
-| scripts/ | measurements and command benches (Python): adc_model.py, adc_ramp.py and adc_power.py with the block runs in adcmeas/blocks.py, frame_driver.py (the frame's driver model against the kit buffer, and its fit), logic_flow.py, logic_bench.py, logic_reset.py, gen_cdac.py (writes analog/cdac.spice), crossings.py, ring_split.py (the offset split by device class), datasheet_plots.py and run_times.py |
+| scripts/ | measurements and command benches (Python): adc_model.py, adc_ramp.py and adc_power.py with the block runs in adcmeas/blocks.py, frame_driver.py (the frame's driver model against the kit buffer, and its fit), logic_flow.py, logic_bench.py, logic_reset.py, gen_cdac.py (writes analog/cdac.spice), crossings.py, ring_split.py (the offset split by device class), energy_split.py (a comparison's supply charge split by net), ring_wiring.py (the drawn ring's wiring per net), datasheet_plots.py and run_times.py |
 | tests/ | pytest tests of the scripts, the RTL testbenches in tests/rtl, and the planted faults' patches in tests/faults |

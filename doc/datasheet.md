@@ -40,7 +40,7 @@ A conversion takes 32 half-cycles of 31.25 ns. Slots run MSB first, slot 0 givin
 | 3 + 3k to 4 + 3k | slot k comparison window (62.5 ns), start high until a collapse or the lap limit |
 | end of 31 | bit 0 captured, data and valid updated, next track begins |
 
-The lap counter is cleared while the window is closed. 24 laps at the slowest lap time (1.96 ns at slow_cold) take 47.0 ns, inside the 62.5 ns window, so the lap limit always fires before the closing edge. The logic's own timing at the slow and fast library corners, with clk and lap as asynchronous clocks and lap at the 0.8 ns floor, is given below.
+The lap counter is cleared while the window is closed. 24 laps at the slowest lap time (1.891 ns at slow_cold) take 45.4 ns, inside the 62.5 ns window, so the lap limit always fires before the closing edge. The logic's own timing at the slow and fast library corners, with clk and lap as asynchronous clocks and lap at the 0.8 ns floor, is given below.
 
 ## Results
 
@@ -59,16 +59,16 @@ Every figure below is from the clean-clone run of `.ci/run` at commit c8851bc (`
 | model against transistors, same 8 points | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 6 codes equal | model and transistors |
 | codes at +0.5 and -0.5 LSB | within 1 LSB | 512 and 511 at every corner | transistors |
 | codes at the code centres of 2 and 1021 | not at a rail | 5 and 1017 / 7 and 1016 / 4 and 1019 | transistors |
-| comparator offset sigma | at most 4 mV | 3.75 / 4.10 / 3.70 mV, 30 samples | extracted ring (unmet at slow_cold) |
-| comparator input-referred noise | at most 900 uV rms | 91.2 / 72.5 / 107.8 uV | extracted ring, .noise estimate |
-| comparison energy ratio, 0.5 LSB over 64 LSB | at least 10 | 11.69 / 11.59 / 10.71, and 8.96 at ff, 85 C, 1.08 V | extracted ring (unmet at that crossing) |
-| ring lap time | 0.8 to 2.2 ns | 1.49 / 1.96 / 1.33 ns | extracted ring |
+| comparator offset sigma | at most 4 mV | 2.33 / 2.02 / 2.70 mV, 30 samples | extracted ring |
+| comparator input-referred noise | at most 900 uV rms | 68.2 / 51.8 / 80.3 uV | extracted ring, .noise estimate |
+| comparison energy ratio, 0.5 LSB over 64 LSB | at least 10 | 14.62 / 15.29 / 11.78, and 10.27 at ff, 85 C, 1.08 V | extracted ring |
+| ring lap time | 0.8 to 2.2 ns | 1.342 / 1.891 / 1.136 ns | extracted ring |
 | span over 1.00 V | 0 to +1% | +0.61 / +0.87 / +0.24 % | schematic |
 | hold droop over 937.5 ns | at most 0.25 LSB | 0.004 / 0.0002 / 0.235 LSB | schematic switch |
 | sampled kT/C noise, differential | | 52.8 / 44.5 / 60.6 uV rms | array capacitance of the model's block runs |
-| ring area | | 714.8 um2, DRC clean, LVS match | drawn ring |
+| ring area | | 591.5 um2, DRC clean, LVS match | drawn ring |
 
-Not met: offset_sigma at slow_cold and the energy ratio at ff, 85 C, 1.08 V. Both are listed in signoff/pending with their attempts. The supply is not split between blocks, and the logic's power is not simulated.
+Every row above is met. Open in signoff/pending: the planted switch_dummy fault, which the droop row no longer catches at the 0.65 V comparator common mode, and the CI budget. The hold droop at fast_hot has 0.007 LSB of margin. The supply is not split between blocks, and the logic's power is not simulated.
 
 ## Logic timing
 
@@ -107,4 +107,4 @@ Energy of one comparison against the input's distance from the trip point, from 
 
 ![Comparator ring layout](epc_ring_layout.png)
 
-The drawn comparator ring, 714.8 um2.
+The drawn comparator ring, 591.5 um2.
