@@ -57,10 +57,13 @@ setplot const
 let vcm = 0.65
 let lsb = 1/512
 let laps = 12
-let comparisons = 4
+let comparisons = 3
 let pilot_time = 30n
-* Some LSB from the trip point a lap drifts by about 0.0045 of a lap per LSB, and by more near it.
-let gain_guess = 0.0045
+* Some LSB from the trip point a lap drifts by 0.010 to 0.017 of a lap per LSB, and by more near it
+* (0.012 to 0.030). A guess at the low end of the far chord lands the first step near the trip
+* point, so that three comparisons give the trip point of four within 0.05 mV rms (the note Integration settings of the
+* timing benches, section Three comparisons).
+let gain_guess = 0.010
 let step_limit = 40*lsb
 let diff = 0
 let diff_before = 0

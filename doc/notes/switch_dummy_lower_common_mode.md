@@ -10,4 +10,4 @@ In the droop frame one input is at 0 V and the other at 1 V, and after the lift 
 
 ## Status
 
-Not fixed. The fault stays in signoff/pending. The dummy no longer makes the hold leakage common mode at the range end, and the droop as designed has 0.007 LSB of margin at fast_hot and at ff, 85 C, 1.08 V (crossings record). A switch with less drain-induced leakage (a longer channel, within the tracking budget at slow_cold) would restore both the margin and the fault's signature. It was not tried.
+Not fixed. The fault stays in signoff/pending. The dummy no longer makes the hold leakage common mode at the range end, and the droop as designed has 0.007 LSB of margin at fast_hot and at ff, 85 C, 1.08 V (crossings record). A switch with less drain-induced leakage (a longer channel, within the tracking budget at slow_cold) would restore the design's margin, but not the fault's signature: under the fault the droop is twice one device's leakage across 0.156 V, and a switch that leaks less gives less of it, so at this input the droop row cannot tell the fault from the design for any switch that leaks no more than this one. This follows from the cause above and was not simulated. The dummy's cancellation works where both plates sit near the same voltage above the 0 V input, as they do near balance late in a conversion; the droop row holds the plates at their lifted levels for the whole hold. Neither a longer switch nor a droop case near balance was run.

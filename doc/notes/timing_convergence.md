@@ -40,9 +40,9 @@ The comparator_offset bench (benches/comparator_offset.sp) finds the trip point 
 
 - The first comparison (the pilot) is at zero input and runs 30 ns after start.
 - The lap time is read from each comparison, and every later comparison runs for 13.5 laps after start, so 12 laps after lap 0 are measured.
-- Each next input comes from the secant through the last two comparisons. The pilot's step uses a far-field gain of 0.0045 of a lap per LSB (the fine steps below give 0.0048 at 4 LSB), and a later chord flatter than that gives way to it, because far from the trip point the drift flattens and a chord there overshoots. A step is never larger than 40 LSB.
+- Each next input comes from the secant through the last two comparisons. The pilot's step uses a far-field gain, first 0.0045 of a lap per LSB (the fine steps below give 0.0048 at 4 LSB) and 0.010 since the comparator at 0.65 V (section Three comparisons), and a later chord flatter than that gives way to it, because far from the trip point the drift flattens and a chord there overshoots. A step is never larger than 40 LSB.
 - The deck counts the edges on the samples before it measures any, so no measure asks for an edge that a collapse took away. A ring that collapses within a lap steps away from the side that its level settled on.
-- Four comparisons are made in all.
+- Four comparisons were made in all, and three since the comparator at 0.65 V (section Three comparisons).
 
 The deck's drift estimate only steers the search. The post script (scripts/comparator_offset.py) measures the drift of every comparison from its waveforms as before (gaps at both taps from lap 1 on, up to the lap at which the gap has moved by an eighth of a lap, half the difference of the two slopes). The trip point is interpolated between the two comparisons of smallest drift, one from each side where both sides hold one. A comparison that collapsed too soon for a drift takes no part in the figure, and the script counts it (short_comparisons), while a collapse in one of the last two comparisons fails the run. The script prints offset_mv and, for the pair it rests on, laps, lap_time_ns and gain_ps_lsb (the drift change per LSB between the two).
 
@@ -81,6 +81,19 @@ Every final pair bracketed its trip point, and no comparison collapsed too soon 
 At tt, sample 5 stopped with 'timestep too small' at 23.5375 ns, which was the stop time of its second comparison (start plus 13.5 laps, off the 100 ps print step). Rerun by hand under the same header (build/work/timing/s5) it failed again at the same time, and with the stop time rounded up to the 100 ps print step it ran through and read 7.90 mV. The bench now rounds every stop time up in this way, and the tt row above holds that rerun of sample 5 with the other 29 samples of the run. The rounding lengthens a comparison by less than a tenth of a lap, so it leaves the laps of a fit unchanged. The slow_cold run was made before the change.
 
 The deck's cost follows the simulated time, about 104 ns at tt, 132 ns at slow_cold and 93 ns at fast_hot. Sample 5 at tt took 43 s of one core when run alone. At fast_hot the final deck took 37 s with no mismatch and read -0.001 mV (`signoff sim build/work/timing/search/search.toml comparator_offset --corner fast_hot --samples 0 -j 1 --out build/work/timing/off_check`). With about 64 s a sample at slow_cold, the 90 runs in CI will cost about 75 core-minutes, more than the 60 we aimed for. A shorter pilot (20 ns instead of 30) or ten measured laps in place of twelve would each save about 7 core-minutes; neither has been tried.
+
+### Three comparisons
+
+On the ring at 0.65 V the drift is steeper than the far-field gain of 0.0045 of a lap per LSB. Over the row's 30 samples (`signoff sim signoff/adc.toml comparator_offset --corner C` at commit a80cb7e, four comparisons) the chord from the pilot to the first step was 0.0103 to 0.0172 of a lap per LSB at slow_cold (median 0.0122) and 0.0100 to 0.0142 at fast_hot (median 0.0118), and the chord of the last two comparisons 0.0166 to 0.0298 and 0.0120 to 0.0259. The pilot's step therefore landed about twice as far past the trip point as it lay from zero, and the fourth comparison still moved the trip point: computed from the first three comparisons of the same runs, single trip points moved by up to 0.23 mV at slow_cold and 0.39 mV at fast_hot, and the sigma from 2.022 to 2.040 mV and from 2.702 to 2.625 mV.
+
+With the far-field gain at 0.010, the low end of those chords, the first step lands near the trip point. The same command, with that gain and still four comparisons, gave against the four-comparison figures of the old gain, sample by sample:
+
+| corner | sigma, old gain, 4 comparisons (mV) | sigma, gain 0.010, 3 comparisons (mV) | the same, 4 comparisons (mV) | rms and largest change of a trip point, 3 comparisons (mV) | the same, 4 comparisons (mV) |
+|---|---|---|---|---|---|
+| slow_cold | 2.0222 | 2.0233 | 2.0232 | 0.043, 0.149 | 0.035, 0.146 |
+| fast_hot | 2.7023 | 2.7039 | 2.7078 | 0.017, 0.070 | 0.013, 0.045 |
+
+The three-comparison trip point is nearly as close to the old four-comparison one as the new four-comparison one is, so the fourth comparison refines the trip point by less than the search's own spread between two paths, and the bench makes three. The figures from the first three comparisons are computed by the bench's post script on the first three rows and waveforms of each run. tt was not run with the new gain before the change; its figures are those of the CI run. A comparison is about a quarter of a run's simulated time, so the change saves about a quarter of the offset search in comparator_offset and in every model run. The run times of 30 samples on the idle machine, eight at a time, were 32.4 core-minutes at slow_cold and 22.4 at fast_hot with four comparisons.
 
 ### Sample 16 at slow_cold
 
