@@ -3,7 +3,8 @@
 
 Writes doc/model_spectrum.png, doc/model_linearity.png, doc/ramp_model.png and
 doc/comparison_energy.png, and prints the figures that it reads or computes. The model's
-DNL and INL come from a ramp over every code, run here with the parameters of one model run.
+DNL and INL come from a ramp over every code and 16 codes past each end, run here with the
+parameters of one model run.
 """
 
 import argparse
@@ -24,6 +25,9 @@ from adcmeas.model import TONE_CYCLES, build_model, code_density, convert  # noq
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_cold", "fast_hot")
 STEPS_PER_CODE = 16
+# The ramp runs this many codes past each end of the range, so that an offset or a span above
+# 1.00 V moves its excess into codes 0 and 1023 and codes 1 to 1022 are each crossed whole.
+OVERRANGE_CODES = 16
 SIZE = (6.0, 3.4)
 RAMP_LINE = re.compile(r"^input\s+(\S+)\s+V\s+code\s+(\d+)\s+model\s+(\d+)\s+ideal\s+(\d+)\s*$")
 
@@ -54,11 +58,16 @@ def spectrum(run, out):
     plt.close(figure)
 
 
+def every_code_inputs(vref):
+    """A uniform ramp of STEPS_PER_CODE inputs a code, OVERRANGE_CODES past each end of the range."""
+    steps = np.arange(-OVERRANGE_CODES * STEPS_PER_CODE, (1024 + OVERRANGE_CODES) * STEPS_PER_CODE)
+    return ((steps + 0.5) / STEPS_PER_CODE - 512) / 512 * vref
+
+
 def linearity(run, out, work):
     work.mkdir(parents=True, exist_ok=True)
     parameters = read_parameters(run / "tone_params.txt")
-    steps = np.arange(1024 * STEPS_PER_CODE)
-    inputs = ((steps + 0.5) / STEPS_PER_CODE - 512) / 512 * parameters["vref"]
+    inputs = every_code_inputs(parameters["vref"])
     codes = convert(work, build_model(work), inputs, parameters, "every_code")
     dnl, inl = code_density(codes, STEPS_PER_CODE)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5), sharex=True)

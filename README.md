@@ -17,16 +17,16 @@ satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 
 
 ## Results
 
-A run of `.ci/run` on a clean clone with an empty HOME at commit 0ac3442 passed in 42.2 minutes on 8 cores and ended SIGNOFF FAIL for signoff/adc.toml on one row, midscale_sample (0.546 LSB against 0.5 at tt), with the switch_dummy fault open in signoff/pending, and SIGNOFF PASS for signoff/epc_ring.toml. The adc_power tone was then rephased (doc/notes/adc_power_phase.md), and `signoff sim signoff/adc.toml adc_power --corner tt` on that phase read every adc_power row met. Every figure below is from the CI run at 0ac3442 except the adc_power rows, which are from that adc_power run; the only differences between the two trees are the tone's phase and documents. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim, its outputs reaching the core through a model of the kit's sg13g2_buf_1 fitted at each corner (doc/notes/frame_drivers.md). "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
+A run of `.ci/run` on a clean clone with an empty HOME at commit ccc0c5b passed in 35.6 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (every row met; the planted switch_dummy fault is not caught and stands in signoff/pending with its reason) and SIGNOFF PASS for signoff/epc_ring.toml. Every figure below is from that run unless its line names another. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim, its outputs reaching the core through a model of the kit's sg13g2_buf_1 fitted at each corner (doc/notes/frame_drivers.md). "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | offset_sigma | at most 4 mV | 2.33 / 2.02 / 2.70 mV (30 samples a corner) | comparator_offset, extracted ring | met |
 | noise | at most 900 uV rms | 68.2 / 51.8 / 80.3 uV, estimate from .noise | comparator_noise, extracted ring | met |
 | energy_ratio | at least 10 | 14.62 / 15.29 / 11.78 | comparator_energy, extracted ring | met |
-| dnl | at most 0.8 LSB | 0.335 LSB worst of 30 samples at each corner | cdac_weights, schematic | met |
-| sndr | at least 54 dB | 60.66 / 60.70 / 60.62 dB mean, 60.47 / 60.48 / 60.42 dB worst of 10 samples a corner | model | met |
-| sfdr (stretch) | at least 68 dB | 78.6 / 78.8 / 78.8 dB mean, 74.8 / 74.8 / 75.3 dB worst | model | met |
+| dnl | at most 0.8 LSB | 0.334 / 0.335 / 0.334 LSB, worst of 30 samples a corner | cdac_weights, schematic | met |
+| sndr | at least 54 dB | 60.65 / 60.70 / 60.62 dB mean, 60.47 / 60.48 / 60.43 dB worst of 10 samples a corner | model | met |
+| sfdr (stretch) | at least 68 dB | 78.6 / 78.7 / 78.8 dB mean, 74.8 / 74.9 / 75.4 dB worst | model | met |
 | power | at most 30 uW at tt | 23.40 uW (vdd 19.43, vref 3.97) | adc_power, transistors | met |
 | sinad_typical | at least 50 dB at tt | 59.4 dB, 9 codes | adc_power, transistors | met |
 | ramp | at most 2 LSB | 0.01 / 0.26 / 0.50 LSB (code centres of 2, 1021, 511, 893, 130, 638, 385, 512) | adc_ramp, transistors | met |
@@ -37,7 +37,7 @@ A run of `.ci/run` on a clean clone with an empty HOME at commit 0ac3442 passed 
 | setup and hold slack, slow | at least 0 ns | setup 0.134 ns, hold 0.231 ns | logic_flow, 5% derate | met |
 | setup and hold slack, fast | at least 0 ns | setup 0.526 ns, hold 0.077 ns | logic_flow, 5% derate | met |
 
-Project rows, from the same runs:
+Project rows, from the same run:
 
 | row | budget | figure | bench |
 |---|---|---|---|
@@ -54,7 +54,7 @@ Project rows, from the same runs:
 | midscale (+-0.5 LSB) | at most 1 LSB | 0 / 0 / 0 LSB | adc_ramp |
 | range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 (read 6 and 1017, 7 and 1016, 4 and 1019) | adc_ramp |
 | fit_code_error | at most 1 LSB at tt | 1 LSB | adc_power |
-| midscale_sample | at most 0.5 LSB at tt | 0.32 LSB (0.546 in the CI run, before the rephasing) | adc_power |
+| midscale_sample | at most 0.5 LSB at tt | 0.32 LSB | adc_power |
 | logic_cosim_code, logic_cosim_reset | 960, 1 | 960, 1 | logic_cosim |
 | frame_driver_delay, frame_driver_edge | at most 5 ps each | 1.00 / 1.52 / 0.64 ps, 1.49 / 2.21 / 0.87 ps | frame_driver, against sg13g2_buf_1 |
 | frame_input_delay, frame_input_capacitance | at most 5 ps, 0.2 fF | 0.02 / 0.01 / 0.02 ps, 0 / 0 / 0 fF | frame_driver |
@@ -87,9 +87,9 @@ The comparator works at about 0.65 V: bot5 and bot7 hold vref while tracking and
 
 The model (model/adc_core_model.sv) samples the input with a gain, an offset and kT/C noise, moves both top plates by the measured weight of every bottom-plate group that the logic switches, and decides each slot as the ring does. A residue r from the trip point gives a drift of r times the drift gain each lap, and the ring collapses once the drift has closed the half lap between the edges. The bit is then the settled level. A ring that is still running when lap_limit raises halt at the 24th lap edge gives the bit from phase. Seeded comparator noise is added to every comparison. model/adc_model.sv puts the core model around rtl/adc_logic.sv, so the frame and bit order are the product's own.
 
-Each run of the model bench simulates, at its corner and mismatch sample, the CDAC weights and the array capacitance, the short offset search (trip point, drift gain, lap time) and the comparator noise, then converts 4096 samples of a -1 dBFS tone at 2039/4096 of the sample rate. The span is taken as exactly 1.00 V there, because the sampling gain only scales a record with about 59 LSB of headroom (design review R44). adc_ramp runs the sampling bench too, with its outer frames at the code centres of 2 and 1021, and gives the model the gain and offset of the sampled charge read near balance. That is the gain the comparisons see, 0.07 to 0.14% below the gain of the level held just after sampling, because the top plate's voltage-dependent load gives back charge as the DAC brings the plate to balance (doc/notes/model_gain.md). The model is then compared with the transistors on the eight ramp inputs that the converter itself sampled, which include the range ends and +-0.5 LSB about mid-scale. 7, 8 and 6 codes of 8 are equal at tt, slow_cold and fast_hot. The others differ by 1 LSB: the code centre of 1021 at tt (1018 for 1017), and at fast_hot the code centre of 2 (3 for 4) and of 638 (638 for 637).
+Each run of the model bench simulates, at its corner and mismatch sample, the CDAC weights and the array capacitance, the short offset search (trip point, drift gain, lap time) and the comparator noise, then converts 4096 samples of a -1 dBFS tone at 2039/4096 of the sample rate. The span is taken as exactly 1.00 V there, because the sampling gain only scales a record with about 59 LSB of headroom (design review R44). adc_ramp runs the sampling bench too, with its outer frames at the code centres of 2 and 1021, and gives the model the gain and offset of the sampled charge read near balance. That is the gain the comparisons see, 0.07 to 0.14% below the gain of the level held just after sampling, because the top plate's voltage-dependent load gives back charge as the DAC brings the plate to balance (doc/notes/model_gain.md). The model is then compared with the transistors on the eight ramp inputs that the converter itself sampled, which include the range ends and +-0.5 LSB about mid-scale. 7, 8 and 7 codes of 8 are equal at tt, slow_cold and fast_hot. The others differ by 1 LSB: the code centre of 1021 at tt (1018 for 1017), and the code centre of 130 at fast_hot (131 for 132).
 
-From the tt model run of sample 1 (`make datasheet`), the model's DNL over every code is 0.19 LSB and its INL 0.32 LSB, from a ramp of 16 steps a code.
+From the tt model run of sample 1 (`make datasheet`), the model's DNL over every code is 0.19 LSB and its INL 0.19 LSB, from a ramp of 16 steps a code that runs 16 codes past each end of the range (doc/notes/datasheet_ramp_range.md).
 
 ### Logic
 
@@ -113,29 +113,27 @@ While designing, one bench at one corner runs with `signoff sim signoff/adc.toml
 
 ## CI budget
 
-The clean-clone run above took 34.8 minutes on 8 cores and 221.5 core-minutes of CPU time (220.0 user, 1.5 system, from `/usr/bin/time -v` around `.ci/run`), with nothing else running on the machine. Three more clean-clone runs, at 133b929, 5ca422f and ff2768f (a test and docs after c8851bc), gave the same figures in 36.8, 37.8 and 39.9 minutes and 236.1, 245.2 and 254.5 core-minutes on the same idle machine, one after another. The difference is the host's speed from run to run, which fell steadily over the session, most of it in comparator_offset (68.2 to 82.0 core-minutes) and adc_ramp (58.1 to 63.7). The longest run in the slowest of them was adc_power's, 21.3 of 60 minutes. The table is written by `python3 scripts/run_times.py` from that run's folders. A run's time is its folder's wall time, which under the full 8-core load is more than its own CPU time, except for adc_ramp and adc_power, which print the CPU time of every simulation they ran (cpu_minutes). The limit is the bench's `minutes`.
+The clean-clone run above took 35.6 minutes on 8 cores and 225.4 core-minutes of CPU time (223.8 user, 1.7 system, from `/usr/bin/time -v` around `.ci/run`), with nothing else running on the machine. The table is written by `python3 scripts/run_times.py build/signoff/adc/spec` from that run's folders. A run's time is its folder's wall time, which under the full 8-core load is more than its own CPU time, except for adc_ramp and adc_power, which print the CPU time of every simulation they ran (cpu_minutes). The limit is the bench's `minutes`. The column before is the clean-clone run at 0ac3442 (four comparisons in the offset search, 261.0 core-minutes with other runs on the machine beside it).
 
-| bench | runs | longest run (min) | limit (min) | share of limit | core-minutes | before (summed min, ee795d9) |
+| bench | runs | longest run (min) | limit (min) | share of limit | core-minutes | before (0ac3442) |
 |---|---|---|---|---|---|---|
-| comparator_offset | 90 | 1.0 | 30 | 3% | 68.2 | 62.7 |
-| adc_ramp (9 conversions beside the model's block runs) | 3 | 17.6 | 60 | 29% | 58.1 | 134.0 |
-| model | 30 | 1.5 | 10 | 15% | 38.1 | 44.8 |
-| comparator_energy | 4 | 4.8 | 30 | 16% | 17.9 | 25.5 |
-| adc_power (10 conversions) | 1 | 19.2 | 60 | 32% | 17.8 | 45.8 |
-| sampling | 4 | 3.5 | 30 | 12% | 12.4 | 18.6 |
-| logic_flow | 1 | 4.2 | 10 | 42% | 4.2 | 3.6 |
-| frame_driver | 3 | 0.8 | 30 | 3% | 2.3 | new |
-| logic_cosim, cdac_weights, switch, comparator_noise, logic_bench, logic_reset | 3, 90, 4, 3, 1, 1 | under 0.7 | 30 | under 3% | 5.1 | 6.1 |
-| adc_ends (folded into adc_ramp) | | | | | | 73.7 |
-| all benches of signoff/adc.toml | | | | | 224.2 | 414.9 |
+| adc_ramp (9 conversions beside the model's block runs) | 3 | 19.0 | 60 | 32% | 65.3 | 72.4 |
+| comparator_offset | 90 | 0.9 | 30 | 3% | 58.7 | 86.6 |
+| model | 30 | 1.5 | 10 | 15% | 33.5 | 45.8 |
+| sampling | 4 | 6.1 | 30 | 20% | 21.2 | 23.7 |
+| comparator_energy | 4 | 5.2 | 30 | 17% | 19.7 | 22.7 |
+| adc_power (10 conversions) | 1 | 20.9 | 60 | 35% | 19.2 | 20.6 |
+| logic_flow | 1 | 4.8 | 10 | 48% | 4.8 | 4.4 |
+| frame_driver | 3 | 0.9 | 30 | 3% | 2.4 | |
+| logic_cosim, switch, cdac_weights, comparator_noise, logic_bench, logic_reset | 3, 4, 90, 3, 1, 1 | under 0.6 | 30 | under 2% | 5.6 | |
+| all benches of signoff/adc.toml | | | | | 230.4 | |
 
-The faults (41 s), signoff/epc_ring.toml (under a minute) and the build and tests (under 2 minutes) add little. No run reaches half its limit, and the longest simulation (an adc_ramp converter deck) takes 18 minutes of one core. The whole run took 341 core-minutes before, so the savings are 35%:
+The faults (1.1 core-minutes), signoff/epc_ring.toml (under a minute) and the build and tests (under 2 minutes) add little. No run reaches half its limit; logic_flow comes nearest (48%).
 
-- The frame's 42 kit buffers are a model of sg13g2_buf_1 fitted at each corner and checked in every run by the frame_driver bench. A conversion costs 40 to 44% less, with every code of the ramp unchanged at the three corners (doc/notes/frame_drivers.md). The sampling bench's 40 buffers went the same way, which cut its runs by about 40% and moved its figures by at most 0.0003 LSB and 0.0001% of span.
-- The ramp's eight code centres now hold the range ends (2 and 1021) and +-0.5 LSB about mid-scale (511 and 512), so the mid-scale and range-end rows read adc_ramp and the five-conversion adc_ends bench is gone.
-- adc_ramp runs its block runs beside its converter deck, so its wall time is that of the deck.
+- The offset search makes three comparisons instead of four, with a far-field gain that lands its first step near the trip point. On the row's samples at slow_cold and fast_hot its trip points are within 0.043 and 0.017 mV rms of the four-comparison search's, and the sigma within 0.1% (doc/notes/timing_convergence.md, Three comparisons). comparator_offset and the model's block runs fell by 40 core-minutes together (part of that is the loaded machine of the run before).
+- The comparator at 0.65 V made the sampling bench longer (the ring now races in every frame's hold, doc/notes/ring_state_at_track.md) and the energy bench's 0.5 LSB comparisons run to the lap limit at more corners.
 
-What remains is over the 200 core-minutes that 2 cores finish in about 100 minutes. 221.5 to 254.5 core-minutes is about 111 to 127 minutes on 2 cores with perfect packing, at or over the 120-minute landing limit, so ci_two_cores stays in signoff/pending. The rest is mostly the comparator: its offset search, in comparator_offset and in each model run, is about 90 core-minutes at its converged 5 ps step, and its benches belong to the comparator's resizing. Splitting adc_power into two decks was tried (each with its own dropped frame) and gave the same figures at tt in 10 instead of about 18 minutes of wall time but one conversion more, so the bench keeps one deck. A shorter sampling run inside adc_ramp would save about 2 core-minutes and was not made.
+225.4 core-minutes is over the budget of 200, and about 113 minutes on 2 cores with perfect packing, inside the 120-minute landing limit with little room, so ci_two_cores stays in signoff/pending. The largest parts are the three converter decks of adc_ramp (20.6 to 22.5 CPU minutes each, beside their block runs) and the offset search.
 
 ## Documents
 

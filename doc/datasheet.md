@@ -44,27 +44,27 @@ The lap counter is cleared while the window is closed. 24 laps at the slowest la
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` at commit c8851bc (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim, its outputs driving the core through a model of the kit's sg13g2_buf_1. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
+Every figure below is from the clean-clone run of `.ci/run` at commit ccc0c5b (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim, its outputs driving the core through a model of the kit's sg13g2_buf_1. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
 
 | figure | limit | tt / slow_cold / fast_hot | source |
 |---|---|---|---|
 | resolution | 10 bits | 10 bits, no missing code in the model's ramp | RTL, model |
-| SNDR, -1 dBFS tone at 497.8 kHz | at least 54 dB | 60.61 / 60.64 / 60.57 dB mean, 60.37 / 60.38 / 60.41 dB worst of 10 samples | model |
-| SFDR, same tone | at least 68 dB (stretch) | 79.0 / 78.6 / 79.7 dB mean, 75.9 / 75.1 / 75.2 dB worst | model |
-| SINAD, -1 dBFS tone at 444.4 kHz, 9 conversions | at least 50 dB at tt | 64.7 dB at tt, 66.1 dB at slow_cold | transistors (slow_cold: the note on the slow_cold tone, outside CI) |
-| power at 1 MS/s, reference included, logic excluded | at most 30 uW at tt | 24.62 uW at tt (vdd 21.35, vref 3.27); 21.26 uW at slow_cold with the earlier kit-buffer frame (the note on the slow_cold tone) | transistors |
-| DNL at the major carries | at most 0.8 LSB | 0.336 LSB worst of 30 samples a corner | schematic array |
-| DNL and INL over every code | | 0.19 LSB and 0.32 LSB at tt, sample 1 | model (`make datasheet`) |
-| ramp error from the endpoint line, 8 points from the code centre of 2 to that of 1021 | at most 2 LSB | 0.88 / 0.26 / 0.50 LSB | transistors |
-| model against transistors, same 8 points | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 6 codes equal | model and transistors |
+| SNDR, -1 dBFS tone at 497.8 kHz | at least 54 dB | 60.65 / 60.70 / 60.62 dB mean, 60.47 / 60.48 / 60.43 dB worst of 10 samples | model |
+| SFDR, same tone | at least 68 dB (stretch) | 78.6 / 78.7 / 78.8 dB mean, 74.8 / 74.9 / 75.4 dB worst | model |
+| SINAD, -1 dBFS tone at 444.4 kHz, 9 conversions | at least 50 dB at tt | 59.4 dB at tt | transistors |
+| power at 1 MS/s, reference included, logic excluded | at most 30 uW at tt | 23.40 uW at tt (vdd 19.43, vref 3.97) | transistors |
+| DNL at the major carries | at most 0.8 LSB | 0.335 LSB worst of 30 samples a corner | schematic array |
+| DNL and INL over every code | | 0.19 LSB and 0.19 LSB at tt, sample 1 | model (`make datasheet`) |
+| ramp error from the endpoint line, 8 points from the code centre of 2 to that of 1021 | at most 2 LSB | 0.01 / 0.26 / 0.50 LSB | transistors |
+| model against transistors, same 8 points | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 7 codes equal | model and transistors |
 | codes at +0.5 and -0.5 LSB | within 1 LSB | 512 and 511 at every corner | transistors |
-| codes at the code centres of 2 and 1021 | not at a rail | 5 and 1017 / 7 and 1016 / 4 and 1019 | transistors |
+| codes at the code centres of 2 and 1021 | not at a rail | 6 and 1017 / 7 and 1016 / 4 and 1019 | transistors |
 | comparator offset sigma | at most 4 mV | 2.33 / 2.02 / 2.70 mV, 30 samples | extracted ring |
 | comparator input-referred noise | at most 900 uV rms | 68.2 / 51.8 / 80.3 uV | extracted ring, .noise estimate |
 | comparison energy ratio, 0.5 LSB over 64 LSB | at least 10 | 14.62 / 15.29 / 11.78, and 10.27 at ff, 85 C, 1.08 V | extracted ring |
 | ring lap time | 0.8 to 2.2 ns | 1.342 / 1.891 / 1.136 ns | extracted ring |
-| span over 1.00 V | 0 to +1% | +0.61 / +0.87 / +0.24 % | schematic |
-| hold droop over 937.5 ns | at most 0.25 LSB | 0.004 / 0.0002 / 0.235 LSB | schematic switch |
+| span over 1.00 V | 0 to +1% | +0.52 / +0.85 / +0.18 % | schematic |
+| hold droop over 937.5 ns | at most 0.25 LSB | 0.004 / 0.0001 / 0.243 LSB | schematic switch |
 | sampled kT/C noise, differential | | 52.8 / 44.5 / 60.6 uV rms | array capacitance of the model's block runs |
 | ring area | | 591.5 um2, DRC clean, LVS match | drawn ring |
 
@@ -95,7 +95,7 @@ The model's output spectrum at tt, mismatch sample 1, for 4096 samples of a -1 d
 
 ![Model DNL and INL](model_linearity.png)
 
-DNL and INL of the model with the same parameters, from a ramp of 16 steps a code over every code.
+DNL and INL of the model with the same parameters, from a ramp of 16 steps a code over every code and 16 codes past each end of the range.
 
 ![Transistor ramp against the model](ramp_model.png)
 

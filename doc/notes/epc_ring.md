@@ -327,7 +327,7 @@ The other levers were taken from figures already measured, without a new ring:
 
 ## Results
 
-The ring as built is C1d on the compact floorplan: starving devices 1.8/0.64 um at a 0.65 V common mode, every other size as O9a. Figures from the clean-clone CI run at commit af15a3b (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), extracted ring, gear, reltol 1e-3 and a 5 ps maximum step:
+The ring as built is C1d on the compact floorplan: starving devices 1.8/0.64 um at a 0.65 V common mode, every other size as O9a. Figures from the clean-clone CI run at commit ccc0c5b (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`; the run at af15a3b gave the same figures to the digits shown, its offset search with four comparisons), extracted ring, gear, reltol 1e-3 and a 5 ps maximum step:
 
 | corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | limit fired at 0.5 LSB | offset sigma, 30 samples (mV) | noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -338,4 +338,4 @@ The ring as built is C1d on the compact floorplan: starving devices 1.8/0.64 um 
 
 On the schematic the split at slow_cold reads 3.20 mV with a drift gain of 31.4 ps a lap per LSB and a 1.84 ns lap (`python3 scripts/ring_split.py --corner slow_cold` at commit 998aa9e), against 4.50 mV, 20.9 ps and 1.90 ns for O9a. Every bit of the energy bench is right at every corner. At fast_hot the +0.5 LSB comparison still collapses a little before the lap limit with the right bit, as the note Early collapse at fast_hot with long starving devices describes, and the -0.5 LSB one runs to the limit. 24 laps of the slow_cold lap take 45.4 ns of the 52.8 ns budget, and the fastest lap of any corner or crossing (1.136 ns at fast_hot and at ff with wcs passives, crossings record) stays above the logic's 0.8 ns lap clock.
 
-Met against the targets of the margin work: the split at slow_cold (3.2 mV), offset sigma at every corner (at most 3.6 mV), the energy ratio of 10 at every corner and at the crossing, the lap window, noise (at most 150 uV) and power (23.44 uW at tt in the same run, aim 27 uW). Not met: the aim of 11 for the energy ratio at ff, 85 C, 1.08 V (10.27); L = 26 would give about 11.0 (Margin levers) and was not built.
+Met against the targets of the margin work: the split at slow_cold (3.2 mV), offset sigma at every corner (at most 3.6 mV), the energy ratio of 10 at every corner and at the crossing, the lap window, noise (at most 150 uV) and power (23.40 uW at tt in the same run, aim 27 uW). Not met: the aim of 11 for the energy ratio at ff, 85 C, 1.08 V (10.27); L = 26 would give about 11.0 (Margin levers) and was not built.
