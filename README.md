@@ -133,7 +133,7 @@ The faults (1.1 core-minutes), signoff/epc_ring.toml (under a minute) and the bu
 - The offset search makes three comparisons instead of four, with a far-field gain that lands its first step near the trip point. On the row's samples at slow_cold and fast_hot its trip points are within 0.043 and 0.017 mV rms of the four-comparison search's, and the sigma within 0.1% (doc/notes/timing_convergence.md, Three comparisons). comparator_offset and the model's block runs fell by 40 core-minutes together (part of that is the loaded machine of the run before).
 - The comparator at 0.65 V made the sampling bench longer (the ring now races in every frame's hold, doc/notes/ring_state_at_track.md) and the energy bench's 0.5 LSB comparisons run to the lap limit at more corners.
 
-225.4 core-minutes is over the budget of 200, and about 113 minutes on 2 cores with perfect packing, inside the 120-minute landing limit with little room, so ci_two_cores stays in signoff/pending. The largest parts are the three converter decks of adc_ramp (20.6 to 22.5 CPU minutes each, beside their block runs) and the offset search.
+A second clean-clone run, at b4e832b (documents, pending, the datasheet's plots and its ramp script changed), gave the same figures in 32.8 minutes and 197.4 core-minutes (196.0 user, 1.4 system) on the same idle machine, with comparator_offset at 48.0, model 28.7 and adc_ramp 60.2 core-minutes by the same script. The spread between the two runs is the host's, and larger than the margin to the budget. 225.4 core-minutes is over the budget of 200, and about 113 minutes on 2 cores with perfect packing, inside the 120-minute landing limit with little room, so ci_two_cores stays in signoff/pending. The largest parts are the three converter decks of adc_ramp (20.6 to 22.5 CPU minutes each, beside their block runs) and the offset search.
 
 ## Documents
 
