@@ -93,7 +93,7 @@ With the far-field gain at 0.010, the low end of those chords, the first step la
 | slow_cold | 2.0222 | 2.0233 | 2.0232 | 0.043, 0.149 | 0.035, 0.146 |
 | fast_hot | 2.7023 | 2.7039 | 2.7078 | 0.017, 0.070 | 0.013, 0.045 |
 
-The three-comparison trip point is nearly as close to the old four-comparison one as the new four-comparison one is, so the fourth comparison refines the trip point by less than the search's own spread between two paths, and the bench makes three. The figures from the first three comparisons are computed by the bench's post script on the first three rows and waveforms of each run. tt was not run with the new gain before the change; its figures are those of the CI run. A comparison is about a quarter of a run's simulated time, so the change saves about a quarter of the offset search in comparator_offset and in every model run. The run times of 30 samples on the idle machine, eight at a time, were 32.4 core-minutes at slow_cold and 22.4 at fast_hot with four comparisons.
+The three-comparison trip point is nearly as close to the old four-comparison one as the new four-comparison one is, so the fourth comparison refines the trip point by less than the search's own spread between two paths, and the bench makes three. The figures from the first three comparisons are computed by the bench's post script on the first three rows and waveforms of each run. At tt the same command with the new gain and three comparisons read 2.3284 mV, against 2.33 mV from four comparisons in the clean-clone CI run at 0ac3442; no sample-by-sample comparison was made at tt. A comparison is about a quarter of a run's simulated time, so the change saves about a quarter of the offset search in comparator_offset and in every model run. The run times of 30 samples on the idle machine, eight at a time, were 32.4 core-minutes at slow_cold and 22.4 at fast_hot with four comparisons.
 
 ### Sample 16 at slow_cold
 
