@@ -125,7 +125,7 @@ The clean-clone run above took 35.6 minutes on 8 cores and 225.4 core-minutes of
 | adc_power (10 conversions) | 1 | 20.9 | 60 | 35% | 19.2 | 20.6 |
 | logic_flow | 1 | 4.8 | 10 | 48% | 4.8 | 4.4 |
 | frame_driver | 3 | 0.9 | 30 | 3% | 2.4 | |
-| logic_cosim, switch, cdac_weights, comparator_noise, logic_bench, logic_reset | 3, 4, 90, 3, 1, 1 | under 0.6 | 30 | under 2% | 5.6 | |
+| logic_cosim, switch, cdac_weights, comparator_noise, logic_bench, logic_reset | 3, 4, 90, 3, 1, 1 | 0.6 or less | 30 | 2% or less | 5.6 | |
 | all benches of signoff/adc.toml | | | | | 230.4 | |
 
 The faults (1.1 core-minutes), signoff/epc_ring.toml (under a minute) and the build and tests (under 2 minutes) add little. No run reaches half its limit; logic_flow comes nearest (48%).
