@@ -6,13 +6,13 @@ import sys
 # them, because LVS allows 1%. Every device is one finger, so a column widens with W.
 # The kit inverter is sg13g2_inv_1.
 SIZES = {
-    "cell.XMP": (0.8, 0.13),
+    "cell.XMP": (1.2, 0.13),
     "cell.XMN": (0.8, 0.2),
     "cell.XMS": (1.8, 0.64),       # also the row-end dummies
-    "nand.XMPA": (1.2, 0.13),
+    "nand.XMPA": (1.8, 0.13),
     "nand.XMPS": (0.4, 0.13),
-    "nand.XMNA": (1.0, 0.13),
-    "nand.XMNS": (1.0, 0.13),
+    "nand.XMNA": (1.5, 0.13),
+    "nand.XMNS": (1.5, 0.13),
     "inv_1.XP0": (1.12, 0.13),
     "inv_1.XN0": (0.74, 0.13),
     "XMBpa": (0.15, 0.13),
