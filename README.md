@@ -21,16 +21,16 @@ A run of `.ci/run` on a clean clone with an empty HOME at commit ccc0c5b passed 
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| offset_sigma | at most 4 mV | 2.33 / 2.02 / 2.70 mV (30 samples a corner) | comparator_offset, extracted ring | met |
-| noise | at most 900 uV rms | 68.2 / 51.8 / 80.3 uV, estimate from .noise | comparator_noise, extracted ring | met |
-| energy_ratio | at least 10 | 14.62 / 15.29 / 11.78 | comparator_energy, extracted ring | met |
+| offset_sigma | at most 4 mV | 1.96 / 1.91 / 2.03 mV (30 samples a corner), and 3.15 mV at ff, 85 C, 1.08 V (project row offset_sigma_crossing) | comparator_offset, extracted ring | met |
+| noise | at most 900 uV rms | 62.7 / 48.4 / 73.2 uV, estimate from .noise | comparator_noise, extracted ring | met |
+| energy_ratio | at least 10 | 14.94 / 15.94 / 11.31 | comparator_energy, extracted ring | met |
 | dnl | at most 0.8 LSB | 0.334 / 0.335 / 0.334 LSB, worst of 30 samples a corner | cdac_weights, schematic | met |
-| sndr | at least 54 dB | 60.65 / 60.70 / 60.62 dB mean, 60.47 / 60.48 / 60.43 dB worst of 10 samples a corner | model | met |
-| sfdr (stretch) | at least 68 dB | 78.6 / 78.7 / 78.8 dB mean, 74.8 / 74.9 / 75.4 dB worst | model | met |
-| power | at most 30 uW at tt | 23.40 uW (vdd 19.43, vref 3.97) | adc_power, transistors | met |
-| sinad_typical | at least 50 dB at tt | 59.4 dB, 9 codes | adc_power, transistors | met |
-| ramp | at most 2 LSB | 0.01 / 0.26 / 0.50 LSB (code centres of 2, 1021, 511, 893, 130, 638, 385, 512) | adc_ramp, transistors | met |
-| model_agreement | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 7 of 8 codes equal | adc_ramp, model against transistors | met |
+| sndr | at least 54 dB | 60.67 / 60.69 / 60.62 dB mean, 60.41 / 60.44 / 60.42 dB worst of 10 samples a corner | model | met |
+| sfdr (stretch) | at least 68 dB | 79.2 / 78.4 / 78.8 dB mean, 76.1 / 75.5 / 74.9 dB worst | model | met |
+| power | at most 30 uW at tt | 24.78 uW (vdd 20.81, vref 3.97) | adc_power, transistors | met |
+| sinad_typical | at least 50 dB at tt | 62.6 dB, 9 codes | adc_power, transistors | met |
+| ramp | at most 2 LSB | 0.63 / 0.26 / 0.50 LSB (code centres of 2, 1021, 511, 893, 130, 638, 385, 512) | adc_ramp, transistors | met |
+| model_agreement | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 5 of 8 codes equal | adc_ramp, model against transistors | met |
 | logic_bench | 0 failures | 0 failures | logic_bench, model and RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic_reset, RTL in Icarus | met |
 | flow_violations | 0 | 0 | logic_flow, stock ORFS flow | met |
@@ -41,20 +41,21 @@ Project rows, from the same run:
 
 | row | budget | figure | bench |
 |---|---|---|---|
-| energy_ratio_crossing (ff, 85 C, 1.08 V) | at least 10 | 10.27 | comparator_energy, extracted ring |
+| energy_ratio_crossing (ff, 85 C, 1.08 V) | at least 10 | 11.62 | comparator_energy, extracted ring |
+| offset_sigma_crossing (ff, 85 C, 1.08 V) | at most 4 mV | 3.15 mV (30 samples) | comparator_offset, extracted ring |
 | bit_errors | 0 | 0 / 0 / 0 | comparator_energy |
-| span | 0 to +1% | +0.52 / +0.85 / +0.18% | sampling |
-| span_crossing (ff, 85 C, 1.08 V) | 0 to +1% | +0.18% | sampling |
-| charge_nonlinearity (sampled charge, read near balance) | at most 0.25 LSB | 0.051 / 0.067 / 0.043 LSB | sampling |
+| span | 0 to +1% | +0.48 / +0.82 / +0.15% | sampling |
+| span_crossing (ff, 85 C, 1.08 V) | 0 to +1% | +0.14% | sampling |
+| charge_nonlinearity (sampled charge, read near balance) | at most 0.25 LSB | 0.051 / 0.067 / 0.042 LSB | sampling |
 | dac_settling (MSB step, 31 ns) | at most 0.1 LSB | 0.004 / 0.0005 / 0.025 LSB | sampling |
 | droop (one input at 0 V, 937.5 ns) | at most 0.25 LSB | 0.004 / 0.0001 / 0.243 LSB | switch |
 | device_voltage | at most 1.65 V | 1.39 / 1.36 / 1.50 V | switch |
 | device_voltage_crossing (ss, -40 C, 1.32 V) | at most 1.65 V | 1.55 V | switch |
 | track_settling (12 time constants) | at most 0.0028 LSB | 0.00001 / 0.0019 / 0.0008 LSB | switch |
 | midscale (+-0.5 LSB) | at most 1 LSB | 0 / 0 / 0 LSB | adc_ramp |
-| range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 (read 6 and 1017, 7 and 1016, 4 and 1019) | adc_ramp |
-| fit_code_error | at most 1 LSB at tt | 1 LSB | adc_power |
-| midscale_sample | at most 0.5 LSB at tt | 0.32 LSB | adc_power |
+| range_ends (code centres of 2 and 1021 at a rail) | 0 | 0 / 0 / 0 (read 6 and 1018, 7 and 1016, 4 and 1019) | adc_ramp |
+| fit_code_error | at most 1 LSB at tt | 0 LSB | adc_power |
+| midscale_sample | at most 0.5 LSB at tt | 0.07 LSB | adc_power |
 | logic_cosim_code, logic_cosim_reset | 960, 1 | 960, 1 | logic_cosim |
 | frame_driver_delay, frame_driver_edge | at most 5 ps each | 1.00 / 1.52 / 0.64 ps, 1.49 / 2.21 / 0.87 ps | frame_driver, against sg13g2_buf_1 |
 | frame_input_delay, frame_input_capacitance | at most 5 ps, 0.2 fF | 0.02 / 0.01 / 0.02 ps, 0 / 0 / 0 fF | frame_driver |
@@ -70,26 +71,26 @@ Faults, each planted in a copy of the project by signoff:
 | logic_slip | halt decoded one Johnson state early (23rd lap edge) | logic_bench (1129 failures in a trial run, codes still right) |
 | layout_reset_gate | a reset device's gate wired to the wrong net in the layout script | lvs (signoff/epc_ring.toml) |
 
-The drawn ring (signoff/epc_ring.toml): DRC clean, LVS match (106 devices), 591.5 um2, 103.6 fF of extracted wiring.
+The drawn ring (signoff/epc_ring.toml): DRC clean, LVS match (106 devices), 603.1 um2, 105.9 fF of extracted wiring.
 
 Comparator, comparator_energy bench in the same run, extracted ring:
 
 | corner | lap time (ns) | energy a lap (fJ) | energy ratio |
 |---|---|---|---|
-| tt | 1.342 | 196 | 14.62 |
-| slow_cold | 1.891 | 157 | 15.29 |
-| fast_hot | 1.136 | 263 | 11.78 |
-| ff, 85 C, 1.08 V | 1.226 | 161 | 10.27 |
+| tt | 1.443 | 224 | 14.94 |
+| slow_cold | 2.009 | 178 | 15.94 |
+| fast_hot | 1.250 | 315 | 11.31 |
+| ff, 85 C, 1.08 V | 1.300 | 184 | 11.62 |
 
-The comparator works at about 0.65 V: bot5 and bot7 hold vref while tracking and fall to vss with the lift, so the top plates rise by 80 of 512 units, and the starving devices are 1.8/0.64 um. The lower gate voltage raises the starving devices' gm/I, so every device off the starving path weighs about a third less in the offset (split at slow_cold 3.20 mV on the schematic, against 4.50 mV at 0.75 V) and the 64 LSB comparison collapses sooner. The ring is drawn on a compact floorplan with each control net on its own layer and the starving devices in an exact common centroid. The levers that were tried, with their figures, are in doc/notes/epc_ring.md (Margin levers), and the supply charge of a comparison split by net in the same note (Where the energy goes). At fast_hot the +0.5 LSB comparison ends on a collapse a little before the lap limit fired, with the right bit, and the -0.5 LSB one runs to the limit. 24 laps at the slow_cold lap time take 45.4 ns, inside the 62.5 ns window, which is the margin between the lap limit and the closing clock edge that the logic's timing leaves to the frame.
+The comparator works at about 0.65 V: bot5 and bot7 hold vref while tracking and fall to vss with the lift, so the top plates rise by 80 of 512 units, and the starving devices are 1.8/0.64 um. The lower gate voltage raises the starving devices' gm/I, so every device off the starving path weighs less in the offset and the 64 LSB comparison collapses sooner. At 1.08 V with fast devices the drift gain still falls to about 40% of its slow_cold value, and the pull-ups, switches and NANDs then set most of the offset, so the cell pull-ups are 1.2/0.13 um and the NAND input pull-ups and stacks 1.8 and 1.5 um wide (doc/notes/offset_low_supply.md). The schematic split reads 2.61 mV at slow_cold and 3.78 mV at ff, 85 C, 1.08 V. The ring is drawn on a compact floorplan with each control net on its own layer and the starving devices in an exact common centroid. The levers that were tried, with their figures, are in doc/notes/epc_ring.md (Margin levers), and the supply charge of a comparison split by net in the same note (Where the energy goes). At fast_hot both 0.5 LSB comparisons end on a collapse before the lap limit fires, each with the right bit. 24 laps at the slow_cold lap time take 48.2 ns, inside the 62.5 ns window, which is the margin between the lap limit and the closing clock edge that the logic's timing leaves to the frame.
 
 ### Model
 
 The model (model/adc_core_model.sv) samples the input with a gain, an offset and kT/C noise, moves both top plates by the measured weight of every bottom-plate group that the logic switches, and decides each slot as the ring does. A residue r from the trip point gives a drift of r times the drift gain each lap, and the ring collapses once the drift has closed the half lap between the edges. The bit is then the settled level. A ring that is still running when lap_limit raises halt at the 24th lap edge gives the bit from phase. Seeded comparator noise is added to every comparison. model/adc_model.sv puts the core model around rtl/adc_logic.sv, so the frame and bit order are the product's own.
 
-Each run of the model bench simulates, at its corner and mismatch sample, the CDAC weights and the array capacitance, the short offset search (trip point, drift gain, lap time) and the comparator noise, then converts 4096 samples of a -1 dBFS tone at 2039/4096 of the sample rate. The span is taken as exactly 1.00 V there, because the sampling gain only scales a record with about 59 LSB of headroom (design review R44). adc_ramp runs the sampling bench too, with its outer frames at the code centres of 2 and 1021, and gives the model the gain and offset of the sampled charge read near balance. That is the gain the comparisons see, 0.07 to 0.14% below the gain of the level held just after sampling, because the top plate's voltage-dependent load gives back charge as the DAC brings the plate to balance (doc/notes/model_gain.md). The model is then compared with the transistors on the eight ramp inputs that the converter itself sampled, which include the range ends and +-0.5 LSB about mid-scale. 7, 8 and 7 codes of 8 are equal at tt, slow_cold and fast_hot. The others differ by 1 LSB: the code centre of 1021 at tt (1018 for 1017), and the code centre of 130 at fast_hot (131 for 132).
+Each run of the model bench simulates, at its corner and mismatch sample, the CDAC weights and the array capacitance, the short offset search (trip point, drift gain, lap time) and the comparator noise, then converts 4096 samples of a -1 dBFS tone at 2039/4096 of the sample rate. The span is taken as exactly 1.00 V there, because the sampling gain only scales a record with about 59 LSB of headroom (design review R44). adc_ramp runs the sampling bench too, with its outer frames at the code centres of 2 and 1021, and gives the model the gain and offset of the sampled charge read near balance. That is the gain the comparisons see, 0.07 to 0.14% below the gain of the level held just after sampling, because the top plate's voltage-dependent load gives back charge as the DAC brings the plate to balance (doc/notes/model_gain.md). The model is then compared with the transistors on the eight ramp inputs that the converter itself sampled, which include the range ends and +-0.5 LSB about mid-scale. 7, 8 and 5 codes of 8 are equal at tt, slow_cold and fast_hot. The others differ by 1 LSB: the code centre of 893 at tt (the model reads 890 for 891), and at fast_hot the code centres of 2, 1021 and 385 (3 for 4, 1020 for 1019, 386 for 385).
 
-From the tt model run of sample 1 (`make datasheet`), the model's DNL over every code is 0.19 LSB and its INL 0.19 LSB, from a ramp of 16 steps a code that runs 16 codes past each end of the range (doc/notes/datasheet_ramp_range.md).
+From the tt model run of sample 1 (`make datasheet`), the model's DNL over every code is 0.25 LSB and its INL 0.19 LSB, from a ramp of 16 steps a code that runs 16 codes past each end of the range (doc/notes/datasheet_ramp_range.md).
 
 ### Logic
 

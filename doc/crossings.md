@@ -18,24 +18,24 @@ Bench switch, run at commit 998aa9e. Budgets: device voltage (V) at most 1.65, d
 
 ## Capacitor array
 
-Bench sampling, run at commit 998aa9e. Budgets: span (%) 0 to 1.
+Bench sampling, run at commit e9cc44c. Budgets: span (%) 0 to 1.
 
 | crossing | span (%) | status | netlists | command |
 |---|---|---|---|---|
-| ss, -40 C, 1.08 V | 0.8488 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner slow_cold --out build/crossings/array/ss_cold_1v08 -j 1` |
-| ss, -40 C, 1.32 V | 0.8693 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner slow_cold --at vdd=1.32 --out build/crossings/array/ss_cold_1v32 -j 1` |
-| ff, 85 C, 1.08 V | 0.1767 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner fast_hot --at vdd=1.08 --out build/crossings/array/ff_hot_1v08 -j 1` |
-| ss with bcs passives, -40 C, 1.08 V | 0.0745 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml sampling --corner slow_cold_bcs --out build/crossings/array/ss_bcs -j 1` |
-| ff with wcs passives, 85 C, 1.32 V | 0.9377 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml sampling --corner fast_hot_wcs --out build/crossings/array/ff_wcs -j 1` |
+| ss, -40 C, 1.08 V | 0.8206 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner slow_cold --out build/crossings/array/ss_cold_1v08 -j 1` |
+| ss, -40 C, 1.32 V | 0.8411 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner slow_cold --at vdd=1.32 --out build/crossings/array/ss_cold_1v32 -j 1` |
+| ff, 85 C, 1.08 V | 0.1435 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml sampling --corner fast_hot --at vdd=1.08 --out build/crossings/array/ff_hot_1v08 -j 1` |
+| ss with bcs passives, -40 C, 1.08 V | 0.0408 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml sampling --corner slow_cold_bcs --out build/crossings/array/ss_bcs -j 1` |
+| ff with wcs passives, 85 C, 1.32 V | 0.9096 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml sampling --corner fast_hot_wcs --out build/crossings/array/ff_wcs -j 1` |
 
 ## Comparator ring
 
-Bench comparator_energy, run at commit 998aa9e. Budgets: energy ratio at least 10, lap time (ns) 0.8 to 2.2, bit errors at most 0.
+Bench comparator_energy, run at commit e9cc44c. Budgets: energy ratio at least 10, lap time (ns) 0.8 to 2.2, bit errors at most 0.
 
 | crossing | energy ratio | lap time (ns) | bit errors | status | netlists | command |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.08 V | 15.29 | 1.891 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner slow_cold --out build/crossings/ring/ss_cold_1v08 -j 1` |
-| ss, -40 C, 1.32 V | 16.15 | 1.583 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner slow_cold --at vdd=1.32 --out build/crossings/ring/ss_cold_1v32 -j 1` |
-| ff, 85 C, 1.08 V | 10.27 | 1.226 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner fast_hot --at vdd=1.08 --out build/crossings/ring/ff_hot_1v08 -j 1` |
-| ss with bcs passives, -40 C, 1.08 V | 15.29 | 1.891 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml comparator_energy --corner slow_cold_bcs --out build/crossings/ring/ss_bcs -j 1` |
-| ff with wcs passives, 85 C, 1.32 V | 11.78 | 1.136 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml comparator_energy --corner fast_hot_wcs --out build/crossings/ring/ff_wcs -j 1` |
+| ss, -40 C, 1.08 V | 15.94 | 2.009 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner slow_cold --out build/crossings/ring/ss_cold_1v08 -j 1` |
+| ss, -40 C, 1.32 V | 15.65 | 1.723 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner slow_cold --at vdd=1.32 --out build/crossings/ring/ss_cold_1v32 -j 1` |
+| ff, 85 C, 1.08 V | 11.62 | 1.3 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim signoff/adc.toml comparator_energy --corner fast_hot --at vdd=1.08 --out build/crossings/ring/ff_hot_1v08 -j 1` |
+| ss with bcs passives, -40 C, 1.08 V | 15.94 | 2.009 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml comparator_energy --corner slow_cold_bcs --out build/crossings/ring/ss_bcs -j 1` |
+| ff with wcs passives, 85 C, 1.32 V | 11.31 | 1.25 | 0 | met | extracted epc_ring, the rest from the schematic | `signoff sim build/crossings/passives.toml comparator_energy --corner fast_hot_wcs --out build/crossings/ring/ff_wcs -j 1` |

@@ -40,33 +40,33 @@ A conversion takes 32 half-cycles of 31.25 ns. Slots run MSB first, slot 0 givin
 | 3 + 3k to 4 + 3k | slot k comparison window (62.5 ns), start high until a collapse or the lap limit |
 | end of 31 | bit 0 captured, data and valid updated, next track begins |
 
-The lap counter is cleared while the window is closed. 24 laps at the slowest lap time (1.891 ns at slow_cold) take 45.4 ns, inside the 62.5 ns window, so the lap limit always fires before the closing edge. The logic's own timing at the slow and fast library corners, with clk and lap as asynchronous clocks and lap at the 0.8 ns floor, is given below.
+The lap counter is cleared while the window is closed. 24 laps at the slowest lap time (2.009 ns at slow_cold) take 48.2 ns, inside the 62.5 ns window, so the lap limit always fires before the closing edge. The logic's own timing at the slow and fast library corners, with clk and lap as asynchronous clocks and lap at the 0.8 ns floor, is given below.
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` at commit ccc0c5b (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim, its outputs driving the core through a model of the kit's sg13g2_buf_1. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
+Every figure below is from the clean-clone run of `.ci/run` at commit @CI@ (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim, its outputs driving the core through a model of the kit's sg13g2_buf_1. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
 
 | figure | limit | tt / slow_cold / fast_hot | source |
 |---|---|---|---|
 | resolution | 10 bits | 10 bits, no missing code in the model's ramp | RTL, model |
-| SNDR, -1 dBFS tone at 497.8 kHz | at least 54 dB | 60.65 / 60.70 / 60.62 dB mean, 60.47 / 60.48 / 60.43 dB worst of 10 samples | model |
-| SFDR, same tone | at least 68 dB (stretch) | 78.6 / 78.7 / 78.8 dB mean, 74.8 / 74.9 / 75.4 dB worst | model |
-| SINAD, -1 dBFS tone at 444.4 kHz, 9 conversions | at least 50 dB at tt | 59.4 dB at tt | transistors |
-| power at 1 MS/s, reference included, logic excluded | at most 30 uW at tt | 23.40 uW at tt (vdd 19.43, vref 3.97) | transistors |
+| SNDR, -1 dBFS tone at 497.8 kHz | at least 54 dB | 60.67 / 60.69 / 60.62 dB mean, 60.41 / 60.44 / 60.42 dB worst of 10 samples | model |
+| SFDR, same tone | at least 68 dB (stretch) | 79.2 / 78.4 / 78.8 dB mean, 76.1 / 75.5 / 74.9 dB worst | model |
+| SINAD, -1 dBFS tone at 444.4 kHz, 9 conversions | at least 50 dB at tt | 62.6 dB at tt | transistors |
+| power at 1 MS/s, reference included, logic excluded | at most 30 uW at tt | 24.78 uW at tt (vdd 20.81, vref 3.97) | transistors |
 | DNL at the major carries | at most 0.8 LSB | 0.335 LSB worst of 30 samples a corner | schematic array |
-| DNL and INL over every code | | 0.19 LSB and 0.19 LSB at tt, sample 1 | model (`make datasheet`) |
-| ramp error from the endpoint line, 8 points from the code centre of 2 to that of 1021 | at most 2 LSB | 0.01 / 0.26 / 0.50 LSB | transistors |
-| model against transistors, same 8 points | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 7 codes equal | model and transistors |
+| DNL and INL over every code | | 0.25 LSB and 0.19 LSB at tt, sample 1 | model (`make datasheet`) |
+| ramp error from the endpoint line, 8 points from the code centre of 2 to that of 1021 | at most 2 LSB | 0.63 / 0.26 / 0.50 LSB | transistors |
+| model against transistors, same 8 points | at most 1 LSB | 1 / 0 / 1 LSB, 7 / 8 / 5 codes equal | model and transistors |
 | codes at +0.5 and -0.5 LSB | within 1 LSB | 512 and 511 at every corner | transistors |
-| codes at the code centres of 2 and 1021 | not at a rail | 6 and 1017 / 7 and 1016 / 4 and 1019 | transistors |
-| comparator offset sigma | at most 4 mV | 2.33 / 2.02 / 2.70 mV, 30 samples | extracted ring |
-| comparator input-referred noise | at most 900 uV rms | 68.2 / 51.8 / 80.3 uV | extracted ring, .noise estimate |
-| comparison energy ratio, 0.5 LSB over 64 LSB | at least 10 | 14.62 / 15.29 / 11.78, and 10.27 at ff, 85 C, 1.08 V | extracted ring |
-| ring lap time | 0.8 to 2.2 ns | 1.342 / 1.891 / 1.136 ns | extracted ring |
-| span over 1.00 V | 0 to +1% | +0.52 / +0.85 / +0.18 % | schematic |
+| codes at the code centres of 2 and 1021 | not at a rail | 6 and 1018 / 7 and 1016 / 4 and 1019 | transistors |
+| comparator offset sigma | at most 4 mV | 1.96 / 1.91 / 2.03 mV, and 3.15 mV at ff, 85 C, 1.08 V, 30 samples each | extracted ring |
+| comparator input-referred noise | at most 900 uV rms | 62.7 / 48.4 / 73.2 uV | extracted ring, .noise estimate |
+| comparison energy ratio, 0.5 LSB over 64 LSB | at least 10 | 14.94 / 15.94 / 11.31, and 11.62 at ff, 85 C, 1.08 V | extracted ring |
+| ring lap time | 0.8 to 2.2 ns | 1.443 / 2.009 / 1.250 ns, and 1.300 ns at ff, 85 C, 1.08 V | extracted ring |
+| span over 1.00 V | 0 to +1% | +0.48 / +0.82 / +0.15 % | schematic |
 | hold droop over 937.5 ns | at most 0.25 LSB | 0.004 / 0.0001 / 0.243 LSB | schematic switch |
 | sampled kT/C noise, differential | | 52.8 / 44.5 / 60.6 uV rms | array capacitance of the model's block runs |
-| ring area | | 591.5 um2, DRC clean, LVS match | drawn ring |
+| ring area | | 603.1 um2, DRC clean, LVS match | drawn ring |
 
 Every row above is met. Open in signoff/pending: the planted switch_dummy fault, which the droop row no longer catches at the 0.65 V comparator common mode, and the CI budget. The hold droop at fast_hot has 0.007 LSB of margin. The supply is not split between blocks, and the logic's power is not simulated.
 
@@ -103,8 +103,8 @@ Codes of the transistor converter and of the model on the eight ramp inputs, eac
 
 ![Comparison energy against input](comparison_energy.png)
 
-Energy of one comparison against the input's distance from the trip point, from the eight comparisons of the energy bench at each corner. The 0.5 LSB comparisons run to the lap limit.
+Energy of one comparison against the input's distance from the trip point, from the eight comparisons of the energy bench at each corner. The 0.5 LSB comparisons run to the lap limit at tt and slow_cold, and collapse a little before it at fast_hot.
 
 ![Comparator ring layout](epc_ring_layout.png)
 
-The drawn comparator ring, 591.5 um2.
+The drawn comparator ring, 603.1 um2.

@@ -6,15 +6,15 @@ The ring is nand1, c0 to c7, nand2 and c8 to c15, closed from c15 back to nand1.
 
 | device | W/L (um) | reason |
 |---|---|---|
-| pull-up PMOS | 0.8/0.13 | a fast rise raises the drift gain, which scales down every trip-point offset |
+| pull-up PMOS | 1.2/0.13 | a fast rise and a heavier starved node raise the drift gain, which scales down every trip-point offset; at 0.8 um its threshold was the largest share of the offset at ff, 85 C, 1.08 V (the note Offset at ff, 85 C, 1.08 V) |
 | switching NMOS | 0.8/0.2 | its threshold was the largest offset; at 0.2 um its lower threshold keeps the starving drain high enough to saturate the starving device |
-| starving NMOS | 1.8/0.64 | W·L = 1.15 um2 at a 0.65 V gate; wide and short for a high gm/I, so every device off the starving path weighs less (attempt C1d below), 2.1 mV of the offset at slow_cold by the split |
-| NAND | pull-ups 1.2/0.13 (input) and 0.4/0.13 (start), stack 1.0/0.13 | the input pull-up and the stack time the returns; the start pull-up acts only at injection and reset |
+| starving NMOS | 1.8/0.64 | W·L = 1.15 um2 at a 0.65 V gate; wide and short for a high gm/I, so every device off the starving path weighs less (attempt C1d below), 2.0 mV of the offset at slow_cold and 2.0 mV at ff, 85 C, 1.08 V by the split |
+| NAND | pull-ups 1.8/0.13 (input) and 0.4/0.13 (start), stack 1.5/0.13 | the input pull-up and the stack time the returns and load only two nodes, so they are wide for their mismatch; the start pull-up acts only at injection and reset |
 | reset devices | 0.15/0.13 | every ring node, least load |
 | foot NMOS | 1.0/0.2 | shared source resistance, sets the lap |
 | tap inverters | PMOS/NMOS widths 0.15/0.15, then 0.3/0.15, L 0.13 | least crowbar on the slow starved fall |
 
-These sizes come from the offset split and the resizing attempts below (attempt O9), with the starving devices of the margin levers (attempt C1d) at the lower comparator common mode. The ring is drawn (see the note on the ring layout), so the figures of the comparator rows are taken on its extraction, and the schematic carries no wire estimates.
+These sizes come from the offset split and the resizing attempts below (attempt O9), with the starving devices of the margin levers (attempt C1d) at the lower comparator common mode, and the pull-ups and NANDs of the offset repair at ff, 85 C, 1.08 V (attempt G10 of that note). The ring is drawn (see the note on the ring layout), so the figures of the comparator rows are taken on its extraction, and the schematic carries no wire estimates.
 
 ## Foot
 
@@ -327,15 +327,15 @@ The other levers were taken from figures already measured, without a new ring:
 
 ## Results
 
-The ring as built is C1d on the compact floorplan: starving devices 1.8/0.64 um at a 0.65 V common mode, every other size as O9a. Figures from the clean-clone CI run at commit ccc0c5b (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`; the run at af15a3b gave the same figures to the digits shown, its offset search with four comparisons), extracted ring, gear, reltol 1e-3 and a 5 ps maximum step:
+The ring as built is C1d on the compact floorplan with the pull-ups and NANDs of the offset repair: starving devices 1.8/0.64 um at a 0.65 V common mode, cell pull-up 1.2/0.13 um, NAND input pull-up 1.8/0.13 um and stack 1.5/0.13 um, every other size as O9a. Figures from the clean-clone CI run at commit @CI@ (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), extracted ring, gear, reltol 1e-3 and a 5 ps maximum step:
 
 | corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | limit fired at 0.5 LSB | offset sigma, 30 samples (mV) | noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.342 | 195.7 | 453.6 | 14.62 | 5059 | 346.1 | both signs | 2.33 | 68.2 |
-| slow_cold | 1.891 | 156.8 | 267.0 | 15.29 | 3949 | 258.3 | both signs | 2.02 | 51.8 |
-| fast_hot | 1.136 | 263.4 | 573.2 | 11.78 | 5894 | 500.3 | -0.5 LSB only | 2.70 | 80.3 |
-| ff, 85 C, 1.08 V | 1.226 | 160.5 | 420.3 | 10.27 | 4260 | 415.0 | both signs | | |
+| tt | 1.443 | 223.6 | 475.4 | 14.94 | 5704 | 381.8 | both signs | 1.96 | 62.7 |
+| slow_cold | 2.009 | 177.8 | 285.4 | 15.94 | 4472 | 280.5 | both signs | 1.91 | 48.4 |
+| fast_hot | 1.250 | 315.0 | 39.3 | 11.31 | 6220 | 550.0 | neither | 2.03 | 73.2 |
+| ff, 85 C, 1.08 V | 1.300 | 184.2 | 461.8 | 11.62 | 4833 | 415.8 | both signs | 3.15 | |
 
-On the schematic the split at slow_cold reads 3.20 mV with a drift gain of 31.4 ps a lap per LSB and a 1.84 ns lap (`python3 scripts/ring_split.py --corner slow_cold` at commit 998aa9e), against 4.50 mV, 20.9 ps and 1.90 ns for O9a. Every bit of the energy bench is right at every corner. At fast_hot the +0.5 LSB comparison still collapses a little before the lap limit with the right bit, as the note Early collapse at fast_hot with long starving devices describes, and the -0.5 LSB one runs to the limit. 24 laps of the slow_cold lap take 45.4 ns of the 52.8 ns budget, and the fastest lap of any corner or crossing (1.136 ns at fast_hot and at ff with wcs passives, crossings record) stays above the logic's 0.8 ns lap clock.
+On the schematic the split at slow_cold reads 2.61 mV with a drift gain of 34.8 ps a lap per LSB and a 2.05 ns lap, and at ff, 85 C, 1.08 V 3.78 mV with 13.9 ps and 1.38 ns (`python3 scripts/ring_split.py --corner slow_cold` and `--corner crossing` on the sizes of commit e9cc44c). Every bit of the energy bench is right at every corner. At fast_hot both 0.5 LSB comparisons collapse before the lap limit fires, each with the right bit, as the note Early collapse at fast_hot with long starving devices describes, so F there is the slot's energy less 24 e and comes out small. 24 laps of the slow_cold lap take 48.2 ns of the 52.8 ns budget, and the fastest lap of any corner or crossing (crossings record) stays above the logic's 0.8 ns lap clock.
 
-Met against the targets of the margin work: the split at slow_cold (3.2 mV), offset sigma at every corner (at most 3.6 mV), the energy ratio of 10 at every corner and at the crossing, the lap window, noise (at most 150 uV) and power (23.40 uW at tt in the same run, aim 27 uW). Not met: the aim of 11 for the energy ratio at ff, 85 C, 1.08 V (10.27); L = 26 would give about 11.0 (Margin levers) and was not built.
+Met against the targets of the margin work: the split at slow_cold (3.2 mV), offset sigma at every corner and at ff, 85 C, 1.08 V (at most 3.6 mV), the energy ratio of 11 at every corner and at the crossing, the lap window, noise (at most 150 uV) and power (24.78 uW at tt in the same run, aim 27 uW). Not met: every 0.5 LSB comparison run to the lap limit, since both collapse early at fast_hot.

@@ -6,7 +6,7 @@ The ring is drawn by layout/epc_ring.py, a KLayout script that places IHP's SG13
 
 ## Floorplan
 
-The block is 49.5 um wide and 11.95 um high (591.5 um2) with the starving devices at 1.8/0.64 um, and was 42.5 by 12.2 um (519.4 um2) at 1.1/0.87 um. The ring is folded into two rows. The upper row holds nand1, c0 to c3, the tap_y inverters and c4 to c7 from left to right, and the lower row holds c15 to c12, the tap_x inverters, c11 to c8 and nand2. The lower row is the upper row turned by 180 degrees about the block centre, so nand2 sits below c7, nand1 above c15, and every node lies at the mirror position of its partner (s3 and s11, y1 and y2, and so on).
+The block is 50.47 um wide and 11.95 um high (603.1 um2) at the sizes of the ring as built (starving devices 1.8/0.64 um, cell pull-up 1.2/0.13 um), 49.5 um wide (591.5 um2) with the 0.8 um pull-up, and was 42.5 by 12.2 um (519.4 um2) at 1.1/0.87 um. The ring is folded into two rows. The upper row holds nand1, c0 to c3, the tap_y inverters and c4 to c7 from left to right, and the lower row holds c15 to c12, the tap_x inverters, c11 to c8 and nand2. The lower row is the upper row turned by 180 degrees about the block centre, so nand2 sits below c7, nand1 above c15, and every node lies at the mirror position of its partner (s3 and s11, y1 and y2, and so on).
 
 Every device is turned so that its gate runs along the row, and each ring stage is one column. The cell columns all take the width of the widest cell device (the starving device, 3.3 um at 1.8 um wide), and the NAND and tap columns keep their own widths. The starving level is at least as tall as the crossing mid-net legs need above the vinp gate heads, so a starving device shorter than about 0.87 um leaves the level's height unchanged. The levels of the upper row are, from the outer edge:
 
@@ -36,11 +36,11 @@ The vss rails are joined at the left end of the block and the vdd rails at the r
 - The mid nets of an exchanged pair cross into the neighbouring column. The left switch reaches the right starving device over a Metal3 leg on the vss rail, and the right switch reaches the left one over a Metal2 leg just below the rail.
 - The script takes the centroid of each input's eight starving gates from the drawn gate centres and stops if the two differ. `make layout` at commit 87f556e printed x 14.4300 um, y 0.0000 um for both vinp and vinm, in block coordinates with the origin on the left edge of nand1's column at the foot strap's centre line. That point is the centre of the 180 degree turn. The centroids coincide exactly at any sizes in the table, because every cell column has the same width. Two scratch builds with other sizes (a 1.4 um starving device with a 1.5/0.25 um foot, and a 1.2 um pull-up with a 0.6 um switch) also printed equal centroids and were DRC clean.
 - Each starving row ends in a dummy of the same size on both sides, one of them below the NAND. Its gate, source and drain are tied to vss, so LVS drops it as a shorted device.
-- The ring nodes of the lower row are the exact images of those of the upper row. The control gates and the ends of the control lines are not mirrored, and mirror nodes differ by 0.045 fF at most (s7 and s15).
+- The ring nodes of the lower row are the exact images of those of the upper row. The control gates and the ends of the control lines are not mirrored, and mirror nodes differ by 0.056 fF at most (s7 and s15, at the sizes of the ring as built).
 
 ## Sign-off
 
-With the starving devices at 1.8/0.64 um (the ring at the lower comparator common mode, attempt C1d of the note Edge-pursuit comparator ring), `make layout` followed by `signoff run signoff/epc_ring.toml` at commit 998aa9e ended SIGNOFF PASS: DRC clean, LVS matching 106 devices and 8 ports, 103.6 fF of extracted wiring, 591.5 um2, noise 68.2 / 51.8 / 80.3 uV rms and lap times 1.341 / 1.885 / 1.136 ns at tt / slow_cold / fast_hot, and the planted fault caught by LVS. The wiring at those sizes, from `python3 scripts/ring_wiring.py` on the same commit's extraction: ring nodes 1.01 to 1.07 fF except y1 1.37, y2 1.33, s3 and s11 1.75, s7 1.86 and s15 1.92 fF (mirror pairs within 0.06 fF); foot 7.36 fF; run 11.2, hold 8.1 and arm_i 10.3 fF; vinp and vinm 25.5 fF each (21.8 fF at 1.1/0.87 um, where the rows were 7 um shorter). The rest of this section and the next are of the compact floorplan at the O9a sizes.
+At the sizes of the ring as built (starving devices 1.8/0.64 um, cell pull-up 1.2/0.13 um, NAND input pull-up 1.8/0.13 um and stack 1.5/0.13 um), `make layout` followed by `signoff run signoff/epc_ring.toml` in the clean-clone CI run at commit @CI@ ended SIGNOFF PASS: DRC clean, LVS matching 106 devices and 8 ports, 105.9 fF of extracted wiring, 603.1 um2, noise 62.7 / 48.4 / 73.2 uV rms and lap times 1.441 / 2.003 / 1.249 ns at tt / slow_cold / fast_hot, and the planted fault caught by LVS. The wiring at those sizes, from `python3 scripts/ring_wiring.py` on the extraction of commit e9cc44c: ring nodes 1.06 to 1.12 fF except y1 1.58, y2 1.54, s3 and s11 1.80, s7 1.92 and s15 1.98 fF (mirror pairs within 0.06 fF); foot 7.46 fF; run 11.5, hold 8.1 and arm_i 10.4 fF; vinp and vinm 26.0 fF each. With the 0.8 um pull-up and the smaller NANDs (commit 998aa9e) the same run read 103.6 fF, 591.5 um2, ring nodes 1.01 to 1.07 fF, y1 1.37, y2 1.33 and s15 1.92 fF. The rest of this section and the next are of the compact floorplan at the O9a sizes.
 
 The figures below are of the resized ring (switching NMOS 0.8/0.2 um, starving NMOS 1.1/0.87 um, pull-up 0.8/0.13 um, NAND 1.2 and 0.4 um pull-ups over a 1.0 um stack, foot 1.0/0.2 um, from attempt O9a of the note Edge-pursuit comparator ring). `make layout` followed by `signoff run signoff/epc_ring.toml` at commit 87f556e ended SIGNOFF PASS:
 

@@ -16,4 +16,4 @@ The top plate's parasitic that is not cap_cmim grew against the array. Two chang
 
 ## Fix
 
-botc holds 23 units of bot1 (bot1 keeps 105), which adds about 0.195% at every corner. With the crossings record's passive corners the span reads +0.18 / +0.85 / +0.52% at fast_hot / slow_cold / tt, +0.07% at ss with bcs passives and +0.94% at ff with wcs passives (`make crossings` at commit 998aa9e, recorded in doc/crossings.md). 22 units leave fast_hot below zero, and 24 would take slow_cold to about +1.04% and ff with wcs passives to about +1.13% by the step of one unit (not simulated), so 23 is the only count. The margins are 0.07% at the low end and 0.06% at the high end, as thin as before the change.
+botc holds 23 units of bot1 (bot1 keeps 105), which adds about 0.195% at every corner. With the crossings record's passive corners the span reads +0.18 / +0.85 / +0.52% at fast_hot / slow_cold / tt, +0.07% at ss with bcs passives and +0.94% at ff with wcs passives (`make crossings` at commit 998aa9e, recorded in doc/crossings.md). 22 units leave fast_hot below zero, and 24 would take slow_cold to about +1.04% and ff with wcs passives to about +1.13% by the step of one unit (not simulated), so 23 is the only count. The margins are 0.07% at the low end and 0.06% at the high end, as thin as before the change. With the wider cell pull-ups and NANDs of the offset repair (`make crossings` at commit e9cc44c, and the sign-off run of the same files) the span reads +0.15 / +0.82 / +0.48%, +0.04% at ss with bcs passives and +0.91% at ff with wcs passives, so the low end's margin is now 0.04%.

@@ -1,0 +1,54 @@
+# Offset at ff, 85 C, 1.08 V
+
+## Failure
+
+The offset row was run only at tt, slow_cold and fast_hot. At fast devices, 85 C and a 1.08 V supply, which lie inside the specification's ranges, the ring as built at commit 3e31315 (cell pull-up 0.8/0.13 um, NAND input pull-up 1.2/0.13 um, NAND stack 1.0/0.13 um) read an offset sigma of 4.68 mV over the 30 samples of comparator_offset, against 4 mV allowed. The samples ranged from -10.05 to +6.43 mV. Run: `signoff sim signoff/adc.toml comparator_offset --corner fast_hot --at vdd=1.08 --samples 30`, extracted ring.
+
+## Cause
+
+At the low supply the drift gain nearly halves. `python3 scripts/ring_split.py --corner crossing` read 10.5 ps a lap per LSB there, against 31 at slow_cold, and the offset bench's median gain over its 30 samples was 7.7 ps. The starving devices still take the same share of the offset (2.06 mV in the split), while every device off the starving path now weighs about 1.5 times more against the input. The split at the crossing gave:
+
+| class | share (mV) |
+|---|---|
+| starving | 2.06 |
+| switching NMOS | 2.68 |
+| cell pull-up | 2.86 |
+| NAND input stack, start stack, input pull-up | 1.16, 0.44, 0.72 |
+| taps and reset devices | 0.56 together |
+| all | 4.68 |
+
+So the pull-ups, the switches and the NANDs set the offset at this crossing, and the offset row had never been run there.
+
+## Fix
+
+The cell pull-up is now 1.2/0.13 um, the NAND input pull-up 1.8/0.13 um and both NAND stack devices 1.5/0.13 um. The wider pull-up loads the starved node more and rises faster, so the drift gain goes up, and its own threshold spread shrinks with its area. The NANDs load only two nodes, so their larger devices cost little energy. The starving devices are unchanged, so the top-plate load, botc and the span stay as they were. The crossing is now a project row (offset_sigma_crossing) beside energy_ratio_crossing.
+
+## Candidates
+
+Each candidate was first split at the crossing and timed at slow_cold on the schematic ring without wire estimates (`python3 scripts/ring_split.py --corner crossing --sizes FILE`, and `--corner slow_cold --classes ""` for the lap). The split is a schematic estimate, and its class shares move by up to 10% between runs of unchanged devices, so the bench decides. The slow_cold lap must stay well inside 2.2 ns, and the lap energy sets the power row.
+
+| candidate | change from the ring at 3e31315 (W/L in um) | split, crossing (mV) | gain, crossing (ps a lap per LSB) | lap, slow_cold (ns) |
+|---|---|---|---|---|
+| none | | 4.68 | 10.5 | 1.84 |
+| S1 | pull-up 1.2/0.13 | 3.97 | 12.9 | 2.00 |
+| S3 | switch 1.2/0.2 | 3.61 | 15.0 | 2.25 |
+| S4 | pull-up 1.2/0.15, switch 1.2/0.2 | 3.07 | 17.4 | 2.48 |
+| F2 | switch 1.2/0.2, foot 1.6/0.2 | 4.12 | 12.2 | 2.02 |
+| G8 | pull-up 1.6/0.13, foot 1.4/0.2 | 3.79 | 12.4 | 2.00 |
+| G10 | pull-up 1.2/0.13, NAND input pull-up 1.8/0.13, stack 1.5/0.13 | 3.78 | 13.9 | 2.05 |
+| G11 | pull-up 1.2/0.13, switch 1.2/0.2, foot 1.6/0.2 | 3.42 | 13.7 | 2.11 |
+| H2 | G11 with foot 1.9/0.2 and the NANDs of G10 | 3.35 | 13.3 | 2.08 |
+| K2 | pull-up 1.0/0.13, NAND input pull-up 2.4/0.13, stack 2.0/0.13, foot 0.9/0.2 | 3.58 | 14.5 | 2.10 |
+| K3 | G10 with the stack at 1.5/0.18 | 3.49 | 13.9 | 2.07 |
+
+A stronger foot buys the slow_cold lap back but lowers the gain at the crossing, so the offset and the slow_cold lap trade along one line whatever mix of switch, pull-up and foot is taken. A wider switch is the strongest single lever, but it costs the most lap energy. On the schematic energy bench at tt (`signoff sim signoff/adc.toml comparator_energy --corner tt --schematic`) the energy a lap was 189.6 fJ for the ring at 3e31315, 225.2 fJ for G10, 247.9 fJ for I1 (G10 with switch 1.0/0.2 and foot 1.5/0.2) and 257.7 fJ for G11. The ring's lap energy is most of the converter's vdd power, so G11 would have brought the power row near 30 uW.
+
+Three candidates were drawn, extracted and run on the row's bench at the crossing (`signoff sim signoff/adc.toml comparator_offset --corner fast_hot --at vdd=1.08 --samples 30`, each in its own worktree):
+
+| attempt | candidate | offset sigma (mV) | samples (mV) | result |
+|---|---|---|---|---|
+| 1 | K2 | 4.08 | -12.14 to +6.09 | missed, one sample far out |
+| 2 | K3 | 3.30 | -7.07 to +6.99 | met |
+| 3 | G10 | 3.15 | -6.53 to +6.25 | met, chosen |
+
+G10 is the ring as built. Its figures at every corner and at the crossing are in the note Edge-pursuit comparator ring, section Results.
