@@ -17,7 +17,7 @@ satedge is a fully differential 10-bit, 1 MS/s SAR ADC hard block on IHP SG13G2 
 
 ## Results
 
-A run of `.ci/run` on a clean clone with an empty HOME at commit ccc0c5b passed in 35.6 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (every row met; the planted switch_dummy fault is not caught and stands in signoff/pending with its reason) and SIGNOFF PASS for signoff/epc_ring.toml. Every figure below is from that run unless its line names another. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim, its outputs reaching the core through a model of the kit's sg13g2_buf_1 fitted at each corner (doc/notes/frame_drivers.md). "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
+A run of `.ci/run` on a clean clone with an empty HOME at commit f24d505 passed in 36.0 minutes on 8 cores and ended SIGNOFF OPEN for signoff/adc.toml (every row met; the planted switch_dummy fault is not caught and stands in signoff/pending with its reason) and SIGNOFF PASS for signoff/epc_ring.toml. Every figure below is from that run unless its line names another. No figure of signoff/adc.toml is signed off. The comparator ring is extracted (capacitance only) from the drawn layout in every run of both configurations, and every other block is schematic with estimated wire loads. Sign-off labels every figure of the models configuration "on the schematic"; the run folders' netlists show the ring's Magic extraction. "Transistors" means the whole converter in ngspice with every analog block as transistors and the logic as RTL in Icarus through d_cosim, its outputs reaching the core through a model of the kit's sg13g2_buf_1 fitted at each corner (doc/notes/frame_drivers.md). "Model" means the real-number SystemVerilog model (model/) around the same RTL, with its parameters from block simulations made in the same run at the same corner and mismatch sample. Corners are written tt / slow_cold / fast_hot.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -114,27 +114,27 @@ While designing, one bench at one corner runs with `signoff sim signoff/adc.toml
 
 ## CI budget
 
-The clean-clone run above took 35.6 minutes on 8 cores and 225.4 core-minutes of CPU time (223.8 user, 1.7 system, from `/usr/bin/time -v` around `.ci/run`), with nothing else running on the machine. The table is written by `python3 scripts/run_times.py build/signoff/adc/spec` from that run's folders. A run's time is its folder's wall time, which under the full 8-core load is more than its own CPU time, except for adc_ramp and adc_power, which print the CPU time of every simulation they ran (cpu_minutes). The limit is the bench's `minutes`. The column before is the clean-clone run at 0ac3442 (four comparisons in the offset search, 261.0 core-minutes with other runs on the machine beside it).
+The clean-clone run above took 36.0 minutes on 8 cores and 250.4 core-minutes of CPU time (248.7 user, 1.6 system, from `/usr/bin/time -v` around `.ci/run`), with nothing else running on the machine. The table is written by `python3 scripts/run_times.py build/signoff/adc/spec` from that run's folders. A run's time is its folder's wall time, which under the full 8-core load is more than its own CPU time, except for adc_ramp and adc_power, which print the CPU time of every simulation they ran (cpu_minutes). The limit is the bench's `minutes`. The column before is the clean-clone run at ccc0c5b (225.4 core-minutes, ring with the 0.8 um pull-ups and no offset row at ff, 85 C, 1.08 V).
 
-| bench | runs | longest run (min) | limit (min) | share of limit | core-minutes | before (0ac3442) |
+| bench | runs | longest run (min) | limit (min) | share of limit | core-minutes | before (ccc0c5b) |
 |---|---|---|---|---|---|---|
-| adc_ramp (9 conversions beside the model's block runs) | 3 | 19.0 | 60 | 32% | 65.3 | 72.4 |
-| comparator_offset | 90 | 0.9 | 30 | 3% | 58.7 | 86.6 |
-| model | 30 | 1.5 | 10 | 15% | 33.5 | 45.8 |
-| sampling | 4 | 6.1 | 30 | 20% | 21.2 | 23.7 |
-| comparator_energy | 4 | 5.2 | 30 | 17% | 19.7 | 22.7 |
-| adc_power (10 conversions) | 1 | 20.9 | 60 | 35% | 19.2 | 20.6 |
-| logic_flow | 1 | 4.8 | 10 | 48% | 4.8 | 4.4 |
-| frame_driver | 3 | 0.9 | 30 | 3% | 2.4 | |
-| logic_cosim, switch, cdac_weights, comparator_noise, logic_bench, logic_reset | 3, 4, 90, 3, 1, 1 | 0.6 or less | 30 | 2% or less | 5.6 | |
-| all benches of signoff/adc.toml | | | | | 230.4 | |
+| comparator_offset (30 samples at each corner and at ff, 85 C, 1.08 V) | 120 | 0.9 | 30 | 3% | 79.6 | 58.7 (90 runs) |
+| adc_ramp (9 conversions beside the model's block runs) | 3 | 19.3 | 60 | 32% | 65.3 | 65.3 |
+| model | 30 | 1.7 | 10 | 17% | 38.1 | 33.5 |
+| comparator_energy | 4 | 5.8 | 30 | 19% | 22.0 | 19.7 |
+| sampling | 4 | 6.0 | 30 | 20% | 19.6 | 21.2 |
+| adc_power (10 conversions) | 1 | 20.5 | 60 | 34% | 18.8 | 19.2 |
+| logic_flow | 1 | 4.3 | 10 | 43% | 4.3 | 4.8 |
+| frame_driver | 3 | 1.1 | 30 | 4% | 2.8 | 2.4 |
+| logic_cosim, switch, cdac_weights, comparator_noise, logic_bench, logic_reset | 3, 4, 90, 3, 1, 1 | 0.6 or less | 30 | 2% or less | 5.2 | 5.6 |
+| all benches of signoff/adc.toml | | | | | 255.8 | 230.4 |
 
-The faults (1.1 core-minutes), signoff/epc_ring.toml (under a minute) and the build and tests (under 2 minutes) add little. No run reaches half its limit; logic_flow comes nearest (48%).
+The faults (under a minute), signoff/epc_ring.toml (under a minute) and the build and tests (under 2 minutes) add little. No run reaches half its limit; logic_flow comes nearest (43%).
 
-- The offset search makes three comparisons instead of four, with a far-field gain that lands its first step near the trip point. On the row's samples at slow_cold and fast_hot its trip points are within 0.043 and 0.017 mV rms of the four-comparison search's, and the sigma within 0.1% (doc/notes/timing_convergence.md, Three comparisons). comparator_offset and the model's block runs fell by 40 core-minutes together (part of that is the loaded machine of the run before).
-- The comparator at 0.65 V made the sampling bench longer (the ring now races in every frame's hold, doc/notes/ring_state_at_track.md) and the energy bench's 0.5 LSB comparisons run to the lap limit at more corners.
+- The offset row at ff, 85 C, 1.08 V adds 30 runs of comparator_offset, about 20 core-minutes.
+- The wider pull-ups lengthen the lap by 6 to 10%, and the offset search runs a fixed number of laps, so its runs at the three corners grew by about 1 core-minute (59.7 against 58.7). The other benches moved by at most 4.6 core-minutes each, up or down, well inside the host's spread between runs of one commit (below).
 
-A second clean-clone run, at b4e832b (documents, pending, the datasheet's plots and its ramp script changed), gave the same figures in 32.8 minutes and 197.4 core-minutes (196.0 user, 1.4 system) on the same idle machine, with comparator_offset at 48.0, model 28.7 and adc_ramp 60.2 core-minutes by the same script. The spread between the two runs is the host's, and larger than the margin to the budget. 225.4 core-minutes is over the budget of 200, and about 113 minutes on 2 cores with perfect packing, inside the 120-minute landing limit with little room, so ci_two_cores stays in signoff/pending. The largest parts are the three converter decks of adc_ramp (20.6 to 22.5 CPU minutes each, beside their block runs) and the offset search.
+At ccc0c5b and b4e832b (same figures, a documents change apart) the same machine took 225.4 and 197.4 core-minutes, so the host's spread between runs is about 30 core-minutes. 250.4 core-minutes is over the budget of 200 and about 125 minutes on 2 cores with perfect packing, over the 120-minute landing limit, so ci_two_cores stays in signoff/pending. The largest parts are the offset search (comparator_offset and the model's block runs, about 118 core-minutes) and the three converter decks of adc_ramp (20.4 to 22.7 CPU minutes each, beside their block runs).
 
 ## Documents
 

@@ -44,7 +44,7 @@ The lap counter is cleared while the window is closed. 24 laps at the slowest la
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` at commit @CI@ (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim, its outputs driving the core through a model of the kit's sg13g2_buf_1. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
+Every figure below is from the clean-clone run of `.ci/run` at commit f24d505 (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), unless its row names another run. Corners are written tt / slow_cold / fast_hot. "Transistors" is the whole converter in ngspice with the logic as RTL through d_cosim, its outputs driving the core through a model of the kit's sg13g2_buf_1. "Model" is the real-number model with that run's block parameters at the same corner and sample. The comparator ring is extracted from its layout in every simulation, and the other blocks are schematic.
 
 | figure | limit | tt / slow_cold / fast_hot | source |
 |---|---|---|---|

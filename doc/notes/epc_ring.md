@@ -327,7 +327,7 @@ The other levers were taken from figures already measured, without a new ring:
 
 ## Results
 
-The ring as built is C1d on the compact floorplan with the pull-ups and NANDs of the offset repair: starving devices 1.8/0.64 um at a 0.65 V common mode, cell pull-up 1.2/0.13 um, NAND input pull-up 1.8/0.13 um and stack 1.5/0.13 um, every other size as O9a. Figures from the clean-clone CI run at commit @CI@ (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), extracted ring, gear, reltol 1e-3 and a 5 ps maximum step:
+The ring as built is C1d on the compact floorplan with the pull-ups and NANDs of the offset repair: starving devices 1.8/0.64 um at a 0.65 V common mode, cell pull-up 1.2/0.13 um, NAND input pull-up 1.8/0.13 um and stack 1.5/0.13 um, every other size as O9a. Figures from the clean-clone CI run at commit f24d505 (`signoff run signoff/adc.toml` and `signoff run signoff/epc_ring.toml`), extracted ring, gear, reltol 1e-3 and a 5 ps maximum step:
 
 | corner | lap time (ns) | e (fJ a lap) | F (fJ) | energy ratio | E at 0.5 LSB (fJ) | E at 64 LSB (fJ) | limit fired at 0.5 LSB | offset sigma, 30 samples (mV) | noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|

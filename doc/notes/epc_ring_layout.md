@@ -40,7 +40,7 @@ The vss rails are joined at the left end of the block and the vdd rails at the r
 
 ## Sign-off
 
-At the sizes of the ring as built (starving devices 1.8/0.64 um, cell pull-up 1.2/0.13 um, NAND input pull-up 1.8/0.13 um and stack 1.5/0.13 um), `make layout` followed by `signoff run signoff/epc_ring.toml` in the clean-clone CI run at commit @CI@ ended SIGNOFF PASS: DRC clean, LVS matching 106 devices and 8 ports, 105.9 fF of extracted wiring, 603.1 um2, noise 62.7 / 48.4 / 73.2 uV rms and lap times 1.441 / 2.003 / 1.249 ns at tt / slow_cold / fast_hot, and the planted fault caught by LVS. The wiring at those sizes, from `python3 scripts/ring_wiring.py` on the extraction of commit e9cc44c: ring nodes 1.06 to 1.12 fF except y1 1.58, y2 1.54, s3 and s11 1.80, s7 1.92 and s15 1.98 fF (mirror pairs within 0.06 fF); foot 7.46 fF; run 11.5, hold 8.1 and arm_i 10.4 fF; vinp and vinm 26.0 fF each. With the 0.8 um pull-up and the smaller NANDs (commit 998aa9e) the same run read 103.6 fF, 591.5 um2, ring nodes 1.01 to 1.07 fF, y1 1.37, y2 1.33 and s15 1.92 fF. The rest of this section and the next are of the compact floorplan at the O9a sizes.
+At the sizes of the ring as built (starving devices 1.8/0.64 um, cell pull-up 1.2/0.13 um, NAND input pull-up 1.8/0.13 um and stack 1.5/0.13 um), `make layout` followed by `signoff run signoff/epc_ring.toml` in the clean-clone CI run at commit f24d505 ended SIGNOFF PASS: DRC clean, LVS matching 106 devices and 8 ports, 105.9 fF of extracted wiring, 603.1 um2, noise 62.7 / 48.4 / 73.2 uV rms and lap times 1.441 / 2.003 / 1.249 ns at tt / slow_cold / fast_hot, and the planted fault caught by LVS. The wiring at those sizes, from `python3 scripts/ring_wiring.py` on the extraction of commit e9cc44c: ring nodes 1.06 to 1.12 fF except y1 1.58, y2 1.54, s3 and s11 1.80, s7 1.92 and s15 1.98 fF (mirror pairs within 0.06 fF); foot 7.46 fF; run 11.5, hold 8.1 and arm_i 10.4 fF; vinp and vinm 26.0 fF each. With the 0.8 um pull-up and the smaller NANDs (commit 998aa9e) the same run read 103.6 fF, 591.5 um2, ring nodes 1.01 to 1.07 fF, y1 1.37, y2 1.33 and s15 1.92 fF. The rest of this section and the next are of the compact floorplan at the O9a sizes.
 
 The figures below are of the resized ring (switching NMOS 0.8/0.2 um, starving NMOS 1.1/0.87 um, pull-up 0.8/0.13 um, NAND 1.2 and 0.4 um pull-ups over a 1.0 um stack, foot 1.0/0.2 um, from attempt O9a of the note Edge-pursuit comparator ring). `make layout` followed by `signoff run signoff/epc_ring.toml` at commit 87f556e ended SIGNOFF PASS:
 
