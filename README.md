@@ -134,7 +134,7 @@ The faults (under a minute), signoff/epc_ring.toml (under a minute) and the buil
 - The offset row at ff, 85 C, 1.08 V adds 30 runs of comparator_offset, about 20 core-minutes.
 - The wider pull-ups lengthen the lap by 6 to 10%, and the offset search runs a fixed number of laps, so its runs at the three corners grew by about 1 core-minute (59.7 against 58.7). The other benches moved by at most 4.6 core-minutes each, up or down, well inside the host's spread between runs of one commit (below).
 
-At ccc0c5b and b4e832b (same figures, a documents change apart) the same machine took 225.4 and 197.4 core-minutes, so the host's spread between runs is about 30 core-minutes. 250.4 core-minutes is over the budget of 200 and about 125 minutes on 2 cores with perfect packing, over the 120-minute landing limit, so ci_two_cores stays in signoff/pending. The largest parts are the offset search (comparator_offset and the model's block runs, about 118 core-minutes) and the three converter decks of adc_ramp (20.4 to 22.7 CPU minutes each, beside their block runs).
+A second clean-clone run, at a74fe91 (documents, pending and comments only), gave the same figures in 32.6 minutes and 225.9 core-minutes (224.2 user, 1.6 system) on the same idle machine. At ccc0c5b and b4e832b (same figures, a documents change apart) it took 225.4 and 197.4 core-minutes, so the host's spread between runs of one commit's figures is 25 to 30 core-minutes. 250.4 core-minutes is over the budget of 200 and about 125 minutes on 2 cores with perfect packing, over the 120-minute landing limit, so ci_two_cores stays in signoff/pending. The largest parts are the offset search (comparator_offset and the model's block runs, about 118 core-minutes) and the three converter decks of adc_ramp (20.4 to 22.7 CPU minutes each, beside their block runs).
 
 ## Documents
 
