@@ -654,5 +654,5 @@ LSB at fast_hot), because the lower plates shrink the leakage that the fault dou
 difference that the dummy leaves. The fault stands in signoff/pending (the note on the switch dummy
 at 0.65 V).
 
-Found later at the ff, 85 C, 1.08 V crossing: offset sigma 4.68 mV, as the drift gain halves at
+Found later at the ff, 85 C, 1.08 V crossing: offset sigma 4.68 mV, as the drift gain falls at
 low supply. Wider cell pull-ups and NAND devices give 3.15 mV (row offset_sigma_crossing).

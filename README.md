@@ -82,7 +82,7 @@ Comparator, comparator_energy bench in the same run, extracted ring:
 | fast_hot | 1.250 | 315 | 11.31 |
 | ff, 85 C, 1.08 V | 1.300 | 184 | 11.62 |
 
-The comparator works at about 0.65 V: bot5 and bot7 hold vref while tracking and fall to vss with the lift, so the top plates rise by 80 of 512 units, and the starving devices are 1.8/0.64 um. The lower gate voltage raises the starving devices' gm/I, so every device off the starving path weighs less in the offset and the 64 LSB comparison collapses sooner. At 1.08 V with fast devices the drift gain still falls to about 40% of its slow_cold value, and the pull-ups, switches and NANDs then set most of the offset, so the cell pull-ups are 1.2/0.13 um and the NAND input pull-ups and stacks 1.8 and 1.5 um wide (doc/notes/offset_low_supply.md). The schematic split reads 2.61 mV at slow_cold and 3.78 mV at ff, 85 C, 1.08 V. The ring is drawn on a compact floorplan with each control net on its own layer and the starving devices in an exact common centroid. The levers that were tried, with their figures, are in doc/notes/epc_ring.md (Margin levers), and the supply charge of a comparison split by net in the same note (Where the energy goes). At fast_hot both 0.5 LSB comparisons end on a collapse before the lap limit fires, each with the right bit. 24 laps at the slow_cold lap time take 48.2 ns, inside the 62.5 ns window, which is the margin between the lap limit and the closing clock edge that the logic's timing leaves to the frame.
+The comparator works at about 0.65 V: bot5 and bot7 hold vref while tracking and fall to vss with the lift, so the top plates rise by 80 of 512 units, and the starving devices are 1.8/0.64 um. The lower gate voltage raises the starving devices' gm/I, so every device off the starving path weighs less in the offset and the 64 LSB comparison collapses sooner. At 1.08 V with fast devices the drift gain still falls to about 40% of its slow_cold value, and the pull-ups, switches and NANDs then set most of the offset, so the cell pull-ups are 1.2/0.13 um and the NAND input pull-ups and stacks 1.8 and 1.5 um wide (doc/notes/offset_low_supply.md). The schematic split (`python3 scripts/ring_split.py`, sizes of commit e9cc44c) reads 2.61 mV with a gain of 34.8 ps a lap per LSB at slow_cold, and 3.78 mV with 13.9 ps at ff, 85 C, 1.08 V. The ring is drawn on a compact floorplan with each control net on its own layer and the starving devices in an exact common centroid. The levers that were tried, with their figures, are in doc/notes/epc_ring.md (Margin levers), and the supply charge of a comparison split by net in the same note (Where the energy goes). At fast_hot both 0.5 LSB comparisons end on a collapse before the lap limit fires, each with the right bit. 24 laps at the slow_cold lap time take 48.2 ns, inside the 62.5 ns window, which is the margin between the lap limit and the closing clock edge that the logic's timing leaves to the frame.
 
 ### Model
 
@@ -129,7 +129,7 @@ The clean-clone run above took 36.0 minutes on 8 cores and 250.4 core-minutes of
 | logic_cosim, switch, cdac_weights, comparator_noise, logic_bench, logic_reset | 3, 4, 90, 3, 1, 1 | 0.6 or less | 30 | 2% or less | 5.2 | 5.6 |
 | all benches of signoff/adc.toml | | | | | 255.8 | 230.4 |
 
-The faults (under a minute), signoff/epc_ring.toml (under a minute) and the build and tests (under 2 minutes) add little. No run reaches half its limit; logic_flow comes nearest (43%).
+The faults (35 s of wall time, not counted in core-minutes), signoff/epc_ring.toml (under a minute) and the build and tests (under 2 minutes) add little. No run reaches half its limit; logic_flow comes nearest (43%).
 
 - The offset row at ff, 85 C, 1.08 V adds 30 runs of comparator_offset, about 20 core-minutes.
 - The wider pull-ups lengthen the lap by 6 to 10%, and the offset search runs a fixed number of laps, so its runs at the three corners grew by about 1 core-minute (59.7 against 58.7). The other benches moved by at most 4.6 core-minutes each, up or down, well inside the host's spread between runs of one commit (below).

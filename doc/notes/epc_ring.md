@@ -6,10 +6,10 @@ The ring is nand1, c0 to c7, nand2 and c8 to c15, closed from c15 back to nand1.
 
 | device | W/L (um) | reason |
 |---|---|---|
-| pull-up PMOS | 1.2/0.13 | a fast rise and a heavier starved node raise the drift gain, which scales down every trip-point offset; at 0.8 um its threshold was the largest share of the offset at ff, 85 C, 1.08 V (the note Offset at ff, 85 C, 1.08 V) |
+| pull-up PMOS | 1.2/0.13 | a wider pull-up raises the drift gain (10.5 to 12.9 ps a lap per LSB at ff, 85 C, 1.08 V in the split), which scales down every trip-point offset; at 0.8 um its mismatch was the largest share of the offset there (the note Offset at ff, 85 C, 1.08 V) |
 | switching NMOS | 0.8/0.2 | its threshold was the largest offset; at 0.2 um its lower threshold keeps the starving drain high enough to saturate the starving device |
 | starving NMOS | 1.8/0.64 | W·L = 1.15 um2 at a 0.65 V gate; wide and short for a high gm/I, so every device off the starving path weighs less (attempt C1d below), 2.0 mV of the offset at slow_cold and 2.0 mV at ff, 85 C, 1.08 V by the split |
-| NAND | pull-ups 1.8/0.13 (input) and 0.4/0.13 (start), stack 1.5/0.13 | the input pull-up and the stack time the returns and load only two nodes, so they are wide for their mismatch; the start pull-up acts only at injection and reset |
+| NAND | pull-ups 1.8/0.13 (input) and 0.4/0.13 (start), stack 1.5/0.13 | the input pull-up and the stack time the returns; the input pull-up is wide for its mismatch at 1.08 V (its share 0.63 to 0.47 mV in the split), and the stack keeps its ratio to it for the NAND's trip point, which was not simulated alone (the stack's own share stayed at 1.0 mV); the start pull-up acts only at injection and reset |
 | reset devices | 0.15/0.13 | every ring node, least load |
 | foot NMOS | 1.0/0.2 | shared source resistance, sets the lap |
 | tap inverters | PMOS/NMOS widths 0.15/0.15, then 0.3/0.15, L 0.13 | least crowbar on the slow starved fall |

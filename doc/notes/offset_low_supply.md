@@ -6,7 +6,7 @@ The offset row was run only at tt, slow_cold and fast_hot. At fast devices, 85 C
 
 ## Cause
 
-At the low supply the drift gain nearly halves. `python3 scripts/ring_split.py --corner crossing` read 10.5 ps a lap per LSB there, against 31 at slow_cold, and the offset bench's median gain over its 30 samples was 7.7 ps. The starving devices still take about the same share of the offset (2.06 mV in the split), while every device off the starving path weighs more against the input as the gain falls. The same bench read 2.70 mV at fast_hot (1.32 V) in the clean-clone CI run at commit ccc0c5b, so the offset grew 1.7 times with the supply alone. The split at the crossing gave:
+At the low supply the drift gain falls. `python3 scripts/ring_split.py --corner crossing` read 10.5 ps a lap per LSB there, against 14.7 at fast_hot and 31 at slow_cold (`--corner fast_hot --classes ""` on the same cells), and the offset bench's median gain over its 30 samples was 7.7 ps. The starving devices still take about the same share of the offset (2.06 mV in the split), while every device off the starving path weighs more against the input as the gain falls. The same bench read 2.70 mV at fast_hot (1.32 V) in the clean-clone CI run at commit ccc0c5b, so the offset grew 1.7 times with the supply alone. The split at the crossing gave:
 
 | class | share (mV) |
 |---|---|
@@ -21,7 +21,7 @@ So the pull-ups, the switches and the NANDs set the offset at this crossing, and
 
 ## Fix
 
-The cell pull-up is now 1.2/0.13 um, the NAND input pull-up 1.8/0.13 um and both NAND stack devices 1.5/0.13 um. The wider pull-up loads the starved node more and rises faster, so the drift gain goes up, and its own threshold spread shrinks with its area. The NANDs load only two nodes, so their larger devices cost little energy. The starving devices are unchanged, so botc stays at 23 units, and the span moved by only 0.03 to 0.04% (the note Span after the common-mode drop). The crossing is now a project row (offset_sigma_crossing) beside energy_ratio_crossing. In the clean-clone CI run at commit f24d505 the offset reads 3.15 mV there and 1.96 / 1.91 / 2.03 mV at tt / slow_cold / fast_hot, with every other row met.
+The cell pull-up is now 1.2/0.13 um, the NAND input pull-up 1.8/0.13 um and both NAND stack devices 1.5/0.13 um. The wider pull-up raises the drift gain (10.5 to 12.9 ps a lap per LSB in the split, candidate S1), and its own spread shrinks with its area. The wider NAND input pull-up took its share from 0.63 to 0.47 mV (S1 against G10). The stack grew with it to keep the NAND's ratio of pull-up to stack, and with it the NAND's trip point; neither was simulated alone. The stack's own share stayed at 1.0 mV, because its timing weight rose as its spread fell, so the stack's widening brought no offset by itself, and a 1.0 um stack beside the 1.8 um pull-up was not tried. The NAND devices are two of each in the ring. The starving devices are unchanged, so botc stays at 23 units, and the span moved by only 0.03 to 0.04% (the note Span after the common-mode drop). The crossing is now a project row (offset_sigma_crossing) beside energy_ratio_crossing. In the clean-clone CI run at commit f24d505 the offset reads 3.15 mV there and 1.96 / 1.91 / 2.03 mV at tt / slow_cold / fast_hot, with every other row met.
 
 ## Candidates
 
@@ -41,7 +41,7 @@ Each candidate was first split at the crossing and timed at slow_cold on the sch
 | K2 | pull-up 1.0/0.13, NAND input pull-up 2.4/0.13, stack 2.0/0.13, foot 0.9/0.2 | 3.58 | 14.5 | 2.10 |
 | K3 | G10 with the stack at 1.5/0.18 | 3.49 | 13.9 | 2.07 |
 
-A stronger foot buys the slow_cold lap back but lowers the gain at the crossing, so the offset and the slow_cold lap trade along one line whatever mix of switch, pull-up and foot is taken. A wider switch is the strongest single lever, but it costs the most lap energy. On the schematic energy bench at tt (`signoff sim signoff/adc.toml comparator_energy --corner tt --schematic`) the energy a lap was 189.6 fJ for the ring at 3e31315, 225.2 fJ for G10, 247.9 fJ for I1 (G10 with switch 1.0/0.2 and foot 1.5/0.2) and 257.7 fJ for G11. The ring's lap energy is a large part of the converter's vdd power: with G10 the power row went from 23.40 to 24.78 uW (clean-clone CI runs at ccc0c5b and f24d505). G11 and H2 split lower but cost more lap energy and a longer slow_cold lap, so they were not drawn.
+A stronger foot buys the slow_cold lap back but lowers the gain at the crossing, so the offset and the slow_cold lap trade along one line whatever mix of switch, pull-up and foot is taken. A wider switch is the strongest single lever, but it costs the most lap energy. On the schematic energy bench at tt (`signoff sim signoff/adc.toml comparator_energy --corner tt --schematic`) the energy a lap was 189.6 fJ for the ring at 3e31315, 225.2 fJ for G10, 247.9 fJ for I1 (G10 with switch 1.0/0.2 and foot 1.5/0.2) and 257.7 fJ for G11. The ring's lap energy is a large part of the converter's vdd power: with G10 the power row went from 23.40 to 24.78 uW (clean-clone CI runs at ccc0c5b and f24d505). G11 splits lower but took 257.7 fJ a lap and a 2.11 ns slow_cold lap, so it was not drawn. H2, with the same switch, was not run on the energy bench.
 
 Three candidates were drawn, extracted and run on the row's bench at the crossing (`signoff sim signoff/adc.toml comparator_offset --corner fast_hot --at vdd=1.08 --samples 30`, each in its own worktree):
 
