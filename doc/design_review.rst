@@ -656,3 +656,6 @@ at 0.65 V).
 
 Found later at the ff, 85 C, 1.08 V crossing: offset sigma 4.68 mV, as the drift gain falls at
 low supply. Wider cell pull-ups and NAND devices give 3.15 mV (row offset_sigma_crossing).
+
+Found later in the documents: the span row gave the sampled charge's span as the converter's. The
+adc_ramp codes at the code centres of 2 and 1021 give +0.69 / +0.99 / +0.39%, now given beside it.

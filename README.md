@@ -44,8 +44,8 @@ Project rows, from the same run:
 | energy_ratio_crossing (ff, 85 C, 1.08 V) | at least 10 | 11.62 | comparator_energy, extracted ring |
 | offset_sigma_crossing (ff, 85 C, 1.08 V) | at most 4 mV | 3.15 mV (30 samples) | comparator_offset, extracted ring |
 | bit_errors | 0 | 0 / 0 / 0 | comparator_energy |
-| span | 0 to +1% | +0.48 / +0.82 / +0.15% | sampling |
-| span_crossing (ff, 85 C, 1.08 V) | 0 to +1% | +0.14% | sampling |
+| span (of the sampled charge) | 0 to +1% | +0.48 / +0.82 / +0.15%. The converter's, (1021 - 2)/(hi - lo) - 1 from the codes hi and lo that adc_ramp read at the code centres of 1021 and 2 (range_ends below): +0.69 / +0.99 / +0.39%, good to about 0.1%, checked by no row | sampling; adc_ramp for the converter's |
+| span_crossing (ff, 85 C, 1.08 V, of the sampled charge) | 0 to +1% | +0.14%; adc_ramp does not run at this crossing | sampling |
 | charge_nonlinearity (sampled charge, read near balance) | at most 0.25 LSB | 0.051 / 0.067 / 0.042 LSB | sampling |
 | dac_settling (MSB step, 31 ns) | at most 0.1 LSB | 0.004 / 0.0005 / 0.025 LSB | sampling |
 | droop (one input at 0 V, 937.5 ns) | at most 0.25 LSB | 0.004 / 0.0001 / 0.243 LSB | switch |

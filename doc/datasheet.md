@@ -63,12 +63,13 @@ Every figure below is from the clean-clone run of `.ci/run` at commit f24d505 (`
 | comparator input-referred noise | at most 900 uV rms | 62.7 / 48.4 / 73.2 uV | extracted ring, .noise estimate |
 | comparison energy ratio, 0.5 LSB over 64 LSB | at least 10 | 14.94 / 15.94 / 11.31, and 11.62 at ff, 85 C, 1.08 V | extracted ring |
 | ring lap time | 0.8 to 2.2 ns | 1.443 / 2.009 / 1.250 ns, and 1.300 ns at ff, 85 C, 1.08 V | extracted ring |
-| span over 1.00 V | 0 to +1% | +0.48 / +0.82 / +0.15 % | schematic |
+| span over 1.00 V, of the sampled charge (held top plates against the MSB step) | 0 to +1% | +0.48 / +0.82 / +0.15 % | sampling bench, schematic |
+| span over 1.00 V, of the converter: (1021 - 2)/(code read at 1021 - code read at 2) - 1 | 0 to +1% | +0.69 / +0.99 / +0.39 % | transistors (the codes read at the code centres of 2 and 1021, above) |
 | hold droop over 937.5 ns | at most 0.25 LSB | 0.004 / 0.0001 / 0.243 LSB | schematic switch |
 | sampled kT/C noise, differential | | 52.8 / 44.5 / 60.6 uV rms | array capacitance of the model's block runs |
 | ring area | | 603.1 um2, DRC clean, LVS match | drawn ring |
 
-Every row above is met. Open in signoff/pending: the planted switch_dummy fault, which the droop row no longer catches at the 0.65 V comparator common mode, and the CI budget. The hold droop at fast_hot has 0.007 LSB of margin. The supply is not split between blocks, and the logic's power is not simulated.
+Every row above is met, the converter's span as far as two whole codes tell: each code gives the converter's transfer only to within half a code, so the figure is good to about 0.1% (one code in 1012), and at slow_cold it may lie just above +1%. No sign-off row checks the converter's span, and adc_ramp does not run at ff, 85 C, 1.08 V. Open in signoff/pending: the planted switch_dummy fault, which the droop row no longer catches at the 0.65 V comparator common mode, and the CI budget. The hold droop at fast_hot has 0.007 LSB of margin. The supply is not split between blocks, and the logic's power is not simulated.
 
 ## Logic timing
 
