@@ -87,4 +87,4 @@ track_late falls at least 1.46 ns after both switch gates are below 0.2 V (fast_
 - The whole-converter benches (adc_ramp, adc_ends, adc_power) with the group in place.
 - The near-balance reading with mismatch. Its fit takes the binary weights as ideal, so weight errors would add to the figure.
 
-The drawn and resized ring added its larger starving gates and about 22 fF of input wiring on each top plate, and the 13-unit group left the span at -1.1 to -1.7 %. The group now holds 22 units of bot1 (bot1 keeps 106), and its driver is resized for them (the note Span with the drawn ring).
+The drawn and resized ring added its larger starving gates and about 22 fF of input wiring on each top plate, and the 13-unit group left the span at -1.1 to -1.7 %. The group then held 22 units of bot1 (bot1 kept 106), with its driver resized for them (the note Span with the drawn ring), and it holds 23 since the comparator common mode was lowered (the note Span after the common-mode drop).

@@ -21,7 +21,7 @@ The group was sized from the corner where C_track/C_arr is largest, and that mar
 
 ## Fix
 
-botc now holds 22 units of bot1 (bot1 keeps 106), and the group's three-state driver is about twice a plain driver for 22 units (PMOS 1.4 um, NMOS 0.56 um). One unit moves the span by 0.193 to 0.196% in these runs. By that step 21 units would leave ss with bcs passives below zero and 23 would take ff with wcs passives above +1%, so 22 is the only count that fits. Neither was simulated. bot1's own drivers in adc_core are still sized for 115 units.
+botc then held 22 units of bot1 (bot1 kept 106; it holds 23 since the comparator common mode was lowered, as the note Span after the common-mode drop gives), and the group's three-state driver is about twice a plain driver for 22 units (PMOS 1.4 um, NMOS 0.56 um). One unit moves the span by 0.193 to 0.196% in these runs. By that step 21 units would leave ss with bcs passives below zero and 23 would take ff with wcs passives above +1%, so 22 is the only count that fits. Neither was simulated. bot1's own drivers in adc_core are still sized for 115 units.
 
 ## Results
 
